@@ -8,7 +8,8 @@ export PDK_ROOT PDK
 CELLS := pg_bias pg_vref pg_s2d pg_integrator pg_subtractor pg_comparator pg_dac
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists check-tools reset-test tcltest test signoff clean switch-table plots
+.PHONY: all netlists check-tools reset-test tcltest test signoff clean switch-table plots \
+  channel crossings channel-mismatch
 
 all: check-tools netlists build/pg_sequencer.spice
 
@@ -51,6 +52,30 @@ signoff: all
 	signoff run signoff/pecgate.toml
 
 test: tcltest signoff
+
+# the main job: the channel at tt in the low range, its window table and decisions
+channel: all
+	signoff sim signoff/pecgate.toml channel --corner tt --at rng=0 --samples 0 -j 1 --out build/channel
+
+# outside CI: each block's shortest bench at the crossings, then the channel at
+# fast and hot at low supply in both ranges; doc/crossings.rst records the logs
+CROSSING_BENCHES := s2d_loop integrator_loop subtraction range startup dac
+CROSSING_CORNERS := ss_cold ff_hot_low ss_lowrc ff_highrc
+crossings: all
+	@mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || exit 1; done
+	signoff sim benches/crossings.toml channel --corner ff_hot_low --at rng=0,1 --samples 0 -j 2 \
+	  --out build/crossings/channel > build/crossings/channel.log 2>&1
+	grep -h -e '^row' -e ': ' build/crossings/*.log
+
+# outside CI: the channel on five mismatch samples at tt in the low range
+channel-mismatch: all
+	@mkdir -p build/channel_mismatch
+	signoff sim signoff/pecgate.toml channel --corner tt --at rng=0 --samples 5 -j 5 \
+	  --out build/channel_mismatch > build/channel_mismatch.log 2>&1
+	grep -h -e 'code' -e 'case_failures' -e 'missed' build/channel_mismatch/spec/channel/*/run.log
 
 clean:
 	rm -rf build

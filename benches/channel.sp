@@ -35,16 +35,24 @@ ip36 0 in exp(0 {50*ua} {start(36)} 50p {start(36)} 12n)
 ip37 0 in exp(0 {10*ua} {start(37)} 50p {start(37)} 12n)
 
 * CALIBRATION PULSES
-* unit shapes in every second window from 8 to 20, scaled by v(calamp) in volts
-vcal8  cal1 0    exp(0 1 {start(8)}  50p {start(8)}  12n)
-vcal10 cal2 cal1 exp(0 1 {start(10)} 50p {start(10)} 12n)
-vcal12 cal3 cal2 exp(0 1 {start(12)} 50p {start(12)} 12n)
-vcal14 cal4 cal3 exp(0 1 {start(14)} 50p {start(14)} 12n)
-vcal16 cal5 cal4 exp(0 1 {start(16)} 50p {start(16)} 12n)
-vcal18 cal6 cal5 exp(0 1 {start(18)} 50p {start(18)} 12n)
-vcal20 cal7 cal6 exp(0 1 {start(20)} 50p {start(20)} 12n)
+* unit shapes in every window from 8 to 21, A in the even and B in the odd ones,
+* scaled by v(calamp) in volts
+vcal8  cal1  0     exp(0 1 {start(8)} 50p {start(8)} 12n)
+vcal9  cal2  cal1  exp(0 1 {start(9)} 50p {start(9)} 12n)
+vcal10 cal3  cal2  exp(0 1 {start(10)} 50p {start(10)} 12n)
+vcal11 cal4  cal3  exp(0 1 {start(11)} 50p {start(11)} 12n)
+vcal12 cal5  cal4  exp(0 1 {start(12)} 50p {start(12)} 12n)
+vcal13 cal6  cal5  exp(0 1 {start(13)} 50p {start(13)} 12n)
+vcal14 cal7  cal6  exp(0 1 {start(14)} 50p {start(14)} 12n)
+vcal15 cal8  cal7  exp(0 1 {start(15)} 50p {start(15)} 12n)
+vcal16 cal9  cal8  exp(0 1 {start(16)} 50p {start(16)} 12n)
+vcal17 cal10 cal9  exp(0 1 {start(17)} 50p {start(17)} 12n)
+vcal18 cal11 cal10 exp(0 1 {start(18)} 50p {start(18)} 12n)
+vcal19 cal12 cal11 exp(0 1 {start(19)} 50p {start(19)} 12n)
+vcal20 cal13 cal12 exp(0 1 {start(20)} 50p {start(20)} 12n)
+vcal21 cal14 cal13 exp(0 1 {start(21)} 50p {start(21)} 12n)
 vcalamp calamp 0 0
-bcal 0 in i = v(calamp)*v(cal7)/100
+bcal 0 in i = v(calamp)*v(cal14)/100
 
 * TEST CHARGE
 * tp rises in window 40 and falls in window 42
@@ -54,7 +62,7 @@ rtp tpx tp 100
 .control
 set num_threads=1
 save v(hit) v(xdut.xchannel.sumpa) v(xdut.xchannel.sumna) v(xdut.xchannel.sumpb) v(xdut.xchannel.sumnb)
-+ i(vdd) v(scalex) v(vdd)
++ i(vdd) v(scalex) v(vdd) v(xdut.vcm) v(xdut.vlo)
 
 * WINDOW PLAN
 * expected hit of each window, 2 while the trim moves the code
@@ -87,39 +95,51 @@ let residue_pileup = (rpile - rnone)/gain
 let target = residue_pileup/2
 
 * TRIM
-* successive approximation from the MSB, one bit per A window with a
-* calibration pulse at the target; hit means the threshold is still too low
+* Successive approximation from the MSB on each path: A's trials in windows 8
+* to 20, B's in 9 to 21. Each trial code goes in just after the other path's
+* strobe, which leaves the DAC about 19 ns to settle before C_T is sampled.
+* A hit means that path's threshold is still too low. The code is then set
+* midway between the two results, as one code trims both paths.
 alter vcalamp dc = $&target*1e-3
-let code = 0
+let code_a = 0
+let code_b = 0
 let bit = 64
-let window = 8
+let ta = tw0 + 8*tw
+let tstop = ta + 14e-9
+stop when time = $&tstop
+resume
+let trial = code_a + bit
+alter vcode dc = $&trial
 while bit ge 1
-  let code = code + bit
-  let rest = code
-  let index = 0
-  while index lt 7
-    let level = supply*(rest - 2*floor(rest/2))
-    alter vthr$&index dc = $&level
-    let rest = floor(rest/2)
-    let index = index + 1
-  end
-  let tstop = tw0 + window*tw + 44.5e-9
+  let tstop = ta + 39e-9
   stop when time = $&tstop
   resume
-  if v(hit)[length(v(hit)) - 1] lt supply/2
-    let code = code - bit
+  let trial = code_b + bit
+  alter vcode dc = $&trial
+  let tstop = ta + 44.5e-9
+  stop when time = $&tstop
+  resume
+  if v(hit)[length(v(hit)) - 1] gt supply/2
+    let code_a = code_a + bit
+  end
+  if bit gt 1
+    let tstop = ta + 64e-9
+    stop when time = $&tstop
+    resume
+    let trial = code_a + bit/2
+    alter vcode dc = $&trial
+  end
+  let tstop = ta + 69.5e-9
+  stop when time = $&tstop
+  resume
+  if v(hit)[length(v(hit)) - 1] gt supply/2
+    let code_b = code_b + bit
   end
   let bit = bit/2
-  let window = window + 2
+  let ta = ta + 2*tw
 end
-let rest = code
-let index = 0
-while index lt 7
-  let level = supply*(rest - 2*floor(rest/2))
-  alter vthr$&index dc = $&level
-  let rest = floor(rest/2)
-  let index = index + 1
-end
+let code = floor((code_a + code_b + 1)/2)
+alter vcode dc = $&code
 resume
 
 * CASES
@@ -170,12 +190,44 @@ let tto = tw0 + 42*tw
 meas tran supply_current avg i(vdd) from=$&tfrom to=$&tto
 let power = -supply_current*supply*1e3
 
+* REFERENCES AT THEIR SAMPLING INSTANTS
+* Just before each integrator reset opens (step 9) and each sum node is
+* released with its C_S bottom plate (step 6), from the first window on.
+let reference_error = 0
+let window = 0
+while window lt windows
+  let topen = tw0 + window*tw
+  foreach offset -5.1e-9 29.9e-9
+    let instant = topen + $offset
+    let common = -1
+    let low = -1
+    meas tran common find v(xdut.vcm) at=$&instant
+    meas tran low find v(xdut.vlo) at=$&instant
+    if low lt -0.5
+      let unread = unread + 1
+    end
+    let deviation = abs(common - supply/2)
+    if deviation gt reference_error
+      let reference_error = deviation
+    end
+    let deviation = abs(low - 0.28*supply)
+    if deviation gt reference_error
+      let reference_error = deviation
+    end
+  end
+  let window = window + 1
+end
+let reference_error_mv = reference_error*1e3
+
 if unread eq 0
   echo "case_failures = $&failures"
 else
   echo "error: $&unread windows could not be read"
 end
 echo "code = $&code"
+echo "code_a = $&code_a"
+echo "code_b = $&code_b"
+echo "reference_error_mv = $&reference_error_mv"
 echo "residue_tail_mv = $&residue_tail"
 echo "residue_pileup_mv = $&residue_pileup"
 echo "target_mv = $&target"

@@ -1,27 +1,33 @@
-linearity: held-integral nonlinearity in both ranges
+linearity: held-integral nonlinearity from the pad through the input stage, both ranges
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/cells/pg_bias.spice
+.include build/cells/pg_vref.spice
+.include build/cells/pg_s2d.spice
 .include build/cells/pg_integrator.spice
 .param vdd=1.8
 .param amplitude=0
 .param range=0
 
-* SUPPLIES AND REFERENCES
+* SUPPLIES, BIAS AND REFERENCES
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib vdd ib 20u
-vcm vcmsource 0 {vdd/2}
-rcm vcmsource vcm 100
-vlo vlosource 0 {0.28*vdd}
-rlo vlosource vlo 100
+xbias vdd vss ibs ib ibother ibc1 ibc2 pg_bias
+xvref vdd vss vcm vlo dac_top dac_bot pg_vref
+* the comparators' bias inputs
+xc1 ibc1 ibc1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xc2 ibc2 ibc2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
-* INPUT STAGE STAND-IN
-* Frame 0 opens at 15 ns, the pulse starts 2 ns later and the output stage doubles it.
-vipdc ipbase 0 {0.28*vdd}
-vip ipsource ipbase exp(0 {amplitude} 17n 0.1n 17.3n 12n)
-rip ipsource ip 50
-vindc inbase 0 {0.28*vdd}
-vin insource inbase exp(0 {-amplitude} 17n 0.1n 17.3n 12n)
-rin insource in 50
+* PAD AND INPUT STAGE
+* Frame 0 opens at 15 ns and the pulse starts 2 ns later, across 100 ohm and 1 pF.
+rpad pad 0 100
+cpad pad 0 1p
+rpadref padref 0 100
+cpadref padref 0 1p
+ipulse 0 pad exp(0 {amplitude/100} 17n 50p 17n 12n)
+vtp tp 0 0
+xs2d vdd vss pad padref tp vlo ibs ip in pg_s2d
+cwip ip vss 30f
+cwin in vss 30f
 
 * PHASES, 100 ps EDGES THROUGH 100 OHM
 * The run starts at step 7 of frame -1.
@@ -46,6 +52,15 @@ x1 vdd vss ip in int rst trk trk0 trk1 move rd0 rd1 rng ib vcm vlo outp outn mp 
 * The CMFB control node only sees capacitors at DC, so the run starts it at the replica bias.
 .param controlstart=0.8
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(x1.control)={controlstart}
++ v(outpb)={vdd/2} v(outnb)={vdd/2} v(x2.control)={controlstart}
+
+* PATH B, HOLDING ITS PREVIOUS WINDOW WITH ITS GATE SWITCH OPEN
+vlow low 0 0
+x2 vdd vss ip in low low low low low low low low rng ibother vcm vlo outpb outnb mpb mnb spb snb pg_integrator
+rmpb mpb vlo 200
+rmnb mnb vlo 200
+rspb spb vlo 200
+rsnb snb vlo 200
 
 * SUM NODES IN RESET
 rmp mp vlo 200

@@ -1,5 +1,6 @@
 noise: low-range noise in equivalent pulse amplitude, estimated from .noise and kT/C
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/cells/pg_bias.spice
 .include build/cells/pg_vref.spice
 .include build/cells/pg_dac.spice
 .include build/cells/pg_s2d.spice
@@ -15,10 +16,11 @@ noise: low-range noise in equivalent pulse amplitude, estimated from .noise and 
 * SUPPLIES, BIASES AND REFERENCES
 vdd vdd 0 {vdd}
 vss vss 0 0
-iibs vdd ibs 20u
-iibi vdd ibi 20u
-iibc vdd ibc 20u
-iibp vdd ibp 20u
+* The blocks draw their currents from pg_bias and their references from pg_vref, so
+* the noise of both is inside the terms below. B's integrator output stands for its
+* block's input diode.
+xbias vdd vss ibs ibi ibother ibc ibp pg_bias
+xother ibother ibother vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 xvref vdd vss vcm vlo dac_top dac_bot pg_vref
 
 * THRESHOLD AT CODE 32

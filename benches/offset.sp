@@ -1,4 +1,4 @@
-pecgate offset: untrimmed threshold shift from one quiet and one 10 mV window
+pecgate offset: untrimmed threshold shift of both paths at the preamplifier outputs
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/cells/pg_bias.spice
 .include build/cells/pg_vref.spice
@@ -15,23 +15,84 @@ pecgate offset: untrimmed threshold shift from one quiet and one 10 mV window
 * code 32 puts no threshold charge on the sum node
 .param vdd=1.8 rng=0 code=32
 
+* preamplifier-output gain of a healthy path at tt without mismatch, in mV per mV
+* of pulse, the mean of both paths in `signoff sim signoff/pecgate.toml offset
+* --corner tt --samples 0`
+.param typical_gain=8.32
+.csparam typical_gain={typical_gain}
+
 .include benches/pecgate_fixture.spice
 
-* window 0 quiet, window 2 a lone 10 mV pulse, both decided by path A
-ip2 0 in exp(0 {10*ua} {start(2)} 50p {start(2)} 12n)
+* WINDOW PLAN
+* Each read window follows a quiet window of the other path, so every decision
+* subtracts the same held integral and never the reset state.
+* window 2 A quiet, 3 B 10 mV, 5 B quiet, 6 A 10 mV; 4 separates the two pulses
+ip3 0 in exp(0 {10*ua} {start(3)} 50p {start(3)} 12n)
+ip6 0 in exp(0 {10*ua} {start(6)} 50p {start(6)} 12n)
 vtp tp 0 0
 
 .control
 set num_threads=1
-save v(xdut.xchannel.sumpa) v(xdut.xchannel.sumna) v(scalex)
-tran 100p 150n 0 500p
-let residue = v(xdut.xchannel.sumpa) - v(xdut.xchannel.sumna)
-meas tran rnone find residue at=97.4n
-meas tran r10 find residue at=147.4n
-let gain = (r10 - rnone)/(10*v(scalex)[0])
-let offset = rnone/gain
-let latch_gain = gain*1e3
-echo "latch_gain_mv_per_mv = $&latch_gain"
+save v(xdut.xchannel.xcmpa.prep) v(xdut.xchannel.xcmpa.pren)
++ v(xdut.xchannel.xcmpb.prep) v(xdut.xchannel.xcmpb.pren)
++ v(xdut.xchannel.outpa) v(xdut.xchannel.outna) v(xdut.xchannel.outpb) v(xdut.xchannel.outnb)
++ v(xdut.vcm) v(scalex)
+tran 100p 248n 0 500p
+
+* PREAMPLIFIER OUTPUTS JUST BEFORE EACH STROBE
+* The input pair is p-type, so a positive sum-node residue lowers prep.
+let tw0 = 60e-9
+let tw = 25e-9
+let residue_a = v(xdut.xchannel.xcmpa.pren) - v(xdut.xchannel.xcmpa.prep)
+let residue_b = v(xdut.xchannel.xcmpb.pren) - v(xdut.xchannel.xcmpb.prep)
+let ta_quiet = tw0 + 2*tw + 37.4e-9
+let tb_pulse = tw0 + 3*tw + 37.4e-9
+let tb_quiet = tw0 + 5*tw + 37.4e-9
+let ta_pulse = tw0 + 6*tw + 37.4e-9
+meas tran a_quiet find residue_a at=$&ta_quiet
+meas tran a_pulse find residue_a at=$&ta_pulse
+meas tran b_quiet find residue_b at=$&tb_quiet
+meas tran b_pulse find residue_b at=$&tb_pulse
+
+* GAIN AND OFFSET, EQUIVALENT PULSE AMPLITUDE
+let gain_a = (a_pulse - a_quiet)/(10*v(scalex)[0])*1e3
+let gain_b = (b_pulse - b_quiet)/(10*v(scalex)[0])*1e3
+let offset_a = a_quiet*1e3/gain_a
+let offset_b = b_quiet*1e3/gain_b
+let offset = (offset_a + offset_b)/2
+let difference = offset_a - offset_b
+let error_a = 100*abs(gain_a/typical_gain - 1)
+let error_b = 100*abs(gain_b/typical_gain - 1)
+let gain_error = error_a
+if error_b gt error_a
+  let gain_error = error_b
+end
+
+* INTEGRATOR OUTPUTS AT RELEASE
+* just before rst_n rises, and before each path's reset opens for its first window
+let release = 0
+foreach instant 11.9e-9 54.9e-9 79.9e-9
+  meas tran common find v(xdut.vcm) at=$instant
+  foreach path a b
+    meas tran plus find v(xdut.xchannel.outp$path) at=$instant
+    meas tran minus find v(xdut.xchannel.outn$path) at=$instant
+    foreach deviation plus-common minus-common plus-minus
+      let size = abs($deviation)
+      if size gt release
+        let release = size
+      end
+    end
+  end
+end
+let release_mv = release*1e3
+
+echo "gain_a_mv_per_mv = $&gain_a"
+echo "gain_b_mv_per_mv = $&gain_b"
+echo "offset_a_mv = $&offset_a"
+echo "offset_b_mv = $&offset_b"
 echo "offset_mv = $&offset"
+echo "path_difference_mv = $&difference"
+echo "gain_error_pct = $&gain_error"
+echo "release_error_mv = $&release_mv"
 .endc
 .end

@@ -10,14 +10,15 @@ vrng rngx 0 {rng*vdd}
 rrng rngx rng 1k
 
 * THRESHOLD CODE
-.func codebit(k) {vdd*(floor(code/2**k) - 2*floor(code/2**(k+1)))}
-vthr0 thrx0 0 {codebit(0)}
-vthr1 thrx1 0 {codebit(1)}
-vthr2 thrx2 0 {codebit(2)}
-vthr3 thrx3 0 {codebit(3)}
-vthr4 thrx4 0 {codebit(4)}
-vthr5 thrx5 0 {codebit(5)}
-vthr6 thrx6 0 {codebit(6)}
+* one source holds the code, so a trim changes all seven pins with one alter
+vcode codex 0 {code}
+bthr0 thrx0 0 v = {vdd}*(floor(v(codex) + 0.25) - 2*floor((v(codex) + 0.25)/2))
+bthr1 thrx1 0 v = {vdd}*(floor((v(codex) + 0.25)/2) - 2*floor((v(codex) + 0.25)/4))
+bthr2 thrx2 0 v = {vdd}*(floor((v(codex) + 0.25)/4) - 2*floor((v(codex) + 0.25)/8))
+bthr3 thrx3 0 v = {vdd}*(floor((v(codex) + 0.25)/8) - 2*floor((v(codex) + 0.25)/16))
+bthr4 thrx4 0 v = {vdd}*(floor((v(codex) + 0.25)/16) - 2*floor((v(codex) + 0.25)/32))
+bthr5 thrx5 0 v = {vdd}*(floor((v(codex) + 0.25)/32) - 2*floor((v(codex) + 0.25)/64))
+bthr6 thrx6 0 v = {vdd}*(floor((v(codex) + 0.25)/64) - 2*floor((v(codex) + 0.25)/128))
 rthr0 thrx0 thr0 1k
 rthr1 thrx1 thr1 1k
 rthr2 thrx2 thr2 1k
