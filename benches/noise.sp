@@ -74,6 +74,12 @@ copenp openp vss 10f
 xrbn on openn vss sky130_fd_pr__res_high_po W=1.41 L=20.5 mult=1 m=1
 copenn openn vss 10f
 rsumpb sumpb vlo 1k noisy=0
+
+* R_INT PROBE
+* one resistor drawn as each R_int, alone, so that its noise density is read without
+* naming a device inside the core, whose extracted devices are renumbered
+iprobe 0 rprobe dc 0 ac 1
+xrprobe rprobe 0 vss sky130_fd_pr__res_high_po W=1.41 L=20.5 mult=1 m=1
 rsumnb sumnb vlo 1k noisy=0
 
 * WIRE LOADS
@@ -193,12 +199,20 @@ noise v(outp,outn) ipulse dec 50 1k 10g 1
 setplot previous
 set output = $curplot
 let total = onoise_spectrum^2
-let rint = onoise_r.xinta.xr1.rbody^2 + onoise_r.xinta.xr1.rhead^2 + onoise_r.xinta.xr2.rbody^2 + onoise_r.xinta.xr2.rhead^2
 let terminations = onoise_rin^2 + onoise_rinref^2
 setplot const
 let grid = {$output}.frequency
 let total_out = {$output}.total
-let rint_out = {$output}.rint
+
+* R_int sits in series with the input-stage output, so each side's voltage noise
+* reaches the output through the same transfer as the stage's own
+noise v(rprobe) iprobe dec 50 1k 10g 1
+setplot previous
+set resistor = $curplot
+let density = onoise_spectrum^2
+setplot const
+let rint_density = {$resistor}.density
+let rint_out = 2*rint_density*transfer^2
 let terminations_out = {$output}.terminations
 
 * NOISE AT THE INPUT-STAGE OUTPUT
@@ -291,8 +305,8 @@ let noise_total = sqrt(window_noise^2 + noise_sampled^2 + noise_preamp^2 + noise
 * R_INT NOISE CHECK
 * The noise of R_int, read back as a resistance at 1 MHz, must match the kit model's value.
 let probe = 150
-let rint_noise = rint_out[probe]/(2*4*kt*transfer[probe]^2)
-let rint_model = @r.xinta.xr1.rbody[resistance] + @r.xinta.xr1.rhead[resistance]
+let rint_noise = rint_density[probe]/(4*kt)
+let rint_model = @r.xrprobe.rbody[resistance] + @r.xrprobe.rhead[resistance]
 if rint_noise lt 0.8*rint_model or rint_noise gt 1.25*rint_model
   echo "error: R_int's noise does not match its resistance, so no noise figure"
   quit

@@ -117,3 +117,102 @@ not built yet is on the pending list, signoff/pending.
      - The layout description requires the extracted pg_integrator in the
        channel cases, both ranges, every corner, within the CPU budget.
      - not built yet, listed as pending (extracted_channel)
+
+Review of the first channel
+---------------------------
+
+The first whole channel was read and rerun in signoff's simulator mode, and
+eleven more cases were found (V1 to V11). Each is answered in the design or
+in its bench, and each has its own row or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - pg_s2d held its output common mode weakly. At ff, 1.62 V and 85 C it
+       rested 64 mV below vlo in the channel, and 75 mV below it alone on
+       the 26 uA that pg_bias gives there.
+     - margin at a crossing
+     - V1_FIX
+     - s2d_output_cm row (s2d_loop driven from pg_bias and pg_vref, every
+       corner), crossings in doc/crossings.rst
+   * - V2
+     - The offset bench read path A alone at the sum nodes, after a window
+       that subtracted B's reset state, and divided by a gain read in the
+       same sample. Samples out of their working state gave gains from
+       -12.2 to +11.2 mV/mV and a meaningless 337 mV sigma.
+     - measurement
+     - Both paths are read at the preamplifier outputs just before their
+       strobes, each from a quiet and a 10 mV window that follow a quiet
+       window of the other path. The bench prints the mean offset, the
+       path difference and each path's gain.
+     - offset_sigma, offset_path_difference and offset_gain rows (30
+       samples)
+   * - V3
+     - With the input stage at zero the other noise terms still summed to
+       about 141 uV, and every bias came from an ideal noiseless source.
+     - budget
+     - V3_FIX The noise bench draws every bias from pg_bias and every
+       reference from pg_vref.
+     - noise row
+   * - V4
+     - DAC DNL of 5.9e-5 LSB, since nothing varied between the units.
+     - measurement
+     - The DAC bench also runs on 30 mismatch samples.
+     - dac_dnl_mismatch and dac_monotonic_mismatch rows
+   * - V5
+     - No single command ran the main job.
+     - usability
+     - ``make channel`` runs the channel at tt in the low range and prints
+       its window table and decisions; ``make test`` runs every test.
+     - README
+   * - V6
+     - pg_s2d settled in 3.5 ns (tt) and 4.0 ns (ss_cold) against 1 ns, so
+       the 50 mV tail left +0.7 to +1.2 mV equivalent.
+     - margin
+     - V6_FIX
+     - s2d_settling row (at most 1.5 ns, every corner)
+   * - V7
+     - The start-up bench ramped the supply in 1 us, which itself kicked the
+       loop out of its zero-current state.
+     - measurement
+     - pg_bias starts from its zero-current state with the supply up, and
+       after a 10 ns ramp; the later settling time is printed.
+     - bias_startup row, every corner
+   * - V8
+     - The linearity bench drove pg_integrator from an ideal stand-in, so
+       the input stage's own nonlinearity was left out.
+     - measurement
+     - The pulse enters at the pad through its termination, pg_s2d and
+       pg_integrator, with path B's integrator as a load and pg_bias and
+       pg_vref as sources.
+     - inl_low and inl_high rows
+   * - V9
+     - vcm and vlo came from an unbuffered divider that the channel loads,
+       up to 155 mV low in reset and 50 mV low at window 5 (ss_cold).
+     - blocks references
+     - V9_FIX
+     - reference_hold row on the channel (every corner, both ranges,
+       release at ss_cold included)
+   * - V10
+     - The trim searched on path A alone, so path B carried the whole path
+       difference.
+     - blocks function on some channels
+     - A's and B's searches run interleaved in windows 8 to 21, each trial
+       code set just after the other path's strobe, and the code is set
+       midway between the two results.
+     - channel prints code_a, code_b and code; channel mismatch samples in
+       doc/crossings.rst
+   * - V11
+     - The integrators' reset state did not hold their outputs under
+       mismatch (1.2 to 1.44 V with vcm at 0.84 V), which gave window gains
+       of 0.0, 11.2 and -12.2 mV/mV.
+     - blocks function under mismatch
+     - V11_FIX
+     - integrator_release row on the offset bench (30 samples)
