@@ -40,12 +40,12 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sel=true lab=bias_p}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l15 sel=true lab=vdd}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l16 sel=true lab=vdd}
 T {20 uA for cascode bias} 820 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MNCB W=1.1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MNCB W=1.27 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l17 sel=true lab=bias_casc}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sel=true lab=bias_casc}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l19 sel=true lab=vss}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l20 sel=true lab=vss}
-T {sets fold node near 0.4 V} 1080 40 0 0 0.3 0.3 {}
+T {sets fold node near 0.4 V, tuned for vlo at ss_cold and ff_hot} 1080 40 0 0 0.3 0.3 {}
 T {INPUT PAIR} -20 110 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MPI1 W=60 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l21 sel=true lab=fold_p}
@@ -116,13 +116,13 @@ T {replica of one tail, 1/5} 40 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MNFD W=8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 570 0 0 {name=l63 sel=true lab=bias_n}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l64 sel=true lab=bias_n}
-C {devices/lab_pin.sym} 280 630 0 0 {name=l65 sel=true lab=vss}
+C {devices/lab_pin.sym} 280 630 0 0 {name=l65 sel=true lab=sink_d}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l66 sel=true lab=vss}
 T {diode, 1/5 of fixed sink} 300 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MNFp W=40 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 570 0 0 {name=l67 sel=true lab=fold_p}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l68 sel=true lab=bias_n}
-C {devices/lab_pin.sym} 540 630 0 0 {name=l69 sel=true lab=vss}
+C {devices/lab_pin.sym} 540 630 0 0 {name=l69 sel=true lab=sink_p}
 C {devices/lab_pin.sym} 540 600 0 0 {name=l70 sel=true lab=vss}
 T {sinks one pair half, long for matching} 560 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNXp W=12 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -151,7 +151,7 @@ T {load, 50 uA} 1600 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 600 0 0 {name=MNFn W=40 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 570 0 0 {name=l86 sel=true lab=fold_n}
 C {devices/lab_pin.sym} 1800 600 0 0 {name=l87 sel=true lab=bias_n}
-C {devices/lab_pin.sym} 1840 630 0 0 {name=l88 sel=true lab=vss}
+C {devices/lab_pin.sym} 1840 630 0 0 {name=l88 sel=true lab=sink_n}
 C {devices/lab_pin.sym} 1840 600 0 0 {name=l89 sel=true lab=vss}
 T {sinks one pair half, long for matching} 1860 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNXn W=12 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -233,11 +233,11 @@ C {devices/lab_pin.sym} 240 1200 0 0 {name=l136 sel=true lab=bias_p}
 C {devices/lab_pin.sym} 280 1170 0 0 {name=l137 sel=true lab=vdd}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l138 sel=true lab=vdd}
 T {tail 20 uA} 300 1240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1200 0 0 {name=RCM W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 1200 0 0 {name=RCM W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 1170 0 0 {name=l139 sel=true lab=cmfb_source_1}
 C {devices/lab_pin.sym} 520 1230 0 0 {name=l140 sel=true lab=cmfb_source_2}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l141 sel=true lab=vss}
-T {degeneration 16k, slows CM loop} 560 1240 0 0 0.3 0.3 {}
+T {degeneration 10k, CM gain against phase margin} 560 1240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1200 0 0 {name=MPC1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 1230 0 0 {name=l142 sel=true lab=bias_fold}
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l143 sel=true lab=mid}
@@ -264,6 +264,27 @@ T {about ten times RX} 1600 1240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 1200 0 0 {name=MNCD2 W=1.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1170 0 0 {name=l157 sel=true lab=cmfb_ref}
 C {devices/lab_pin.sym} 1800 1200 0 0 {name=l158 sel=true lab=cmfb_ref}
-C {devices/lab_pin.sym} 1840 1230 0 0 {name=l159 sel=true lab=vss}
+C {devices/lab_pin.sym} 1840 1230 0 0 {name=l159 sel=true lab=diode_source2}
 C {devices/lab_pin.sym} 1840 1200 0 0 {name=l160 sel=true lab=vss}
 T {balances pair} 1860 1240 0 0 0.3 0.3 {}
+T {SINK DEGENERATION} -20 1310 0 0 0.5 0.5 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=RFD W=1.128 L=1.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l161 sel=true lab=sink_d}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l162 sel=true lab=vss}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l163 sel=true lab=vss}
+T {five RF units in series, ratio by width} 40 1440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 260 1400 0 0 {name=RFp W=5.64 L=1.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 1370 0 0 {name=l164 sel=true lab=sink_p}
+C {devices/lab_pin.sym} 260 1430 0 0 {name=l165 sel=true lab=vss}
+C {devices/lab_pin.sym} 240 1400 0 0 {name=l166 sel=true lab=vss}
+T {about 150 ohm, sink tracks replica over corners} 300 1440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1400 0 0 {name=RFn W=5.64 L=1.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 1370 0 0 {name=l167 sel=true lab=sink_n}
+C {devices/lab_pin.sym} 520 1430 0 0 {name=l168 sel=true lab=vss}
+C {devices/lab_pin.sym} 500 1400 0 0 {name=l169 sel=true lab=vss}
+T {matches RFp} 560 1440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 780 1400 0 0 {name=RXD2 W=0.69 L=11.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 1370 0 0 {name=l170 sel=true lab=diode_source2}
+C {devices/lab_pin.sym} 780 1430 0 0 {name=l171 sel=true lab=vss}
+C {devices/lab_pin.sym} 760 1400 0 0 {name=l172 sel=true lab=vss}
+T {matches RXD, balances the CMFB pair} 820 1440 0 0 0.3 0.3 {}
