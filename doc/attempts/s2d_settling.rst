@@ -1,0 +1,40 @@
+s2d_settling: attempts
+======================
+
+The row holds pg_s2d's 1 % settling after a 50 mV step from a 100 ohm and
+1 pF source to 1.5 ns at every corner. Figures are from ``signoff sim
+signoff/pecgate.toml s2d_loop`` at tt unless stated, or from hand runs of the
+same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Settling
+     - Why it fell short
+   * - 1
+     - the first cut, driven from pg_bias and pg_vref
+     - 3.49 ns (ss_cold 4.90, ff_hot 2.99, ff_highrc 5.29)
+     - loop unity gain at 100 MHz with 69 deg; the source alone with the
+       pair's gates takes about 0.5 ns
+   * - 2
+     - 300/1.2 um undegenerated low-range pairs, Miller capacitor 18 um
+       square
+     - 5.4 ns
+     - the undegenerated pair clips its fold current on the fast edge, unity
+       gain 100 MHz
+   * - 3
+     - as 2 with a 600 uA output stage (40 um pfet, 60 um with the 12 um
+       capacitor) and Miller capacitors of 18, 14 and 12 um
+     - 4.6, 5.2 and 4.4 ns
+     - unity gain up to 262 MHz, but the margin falls to 41 deg and the step
+       is still slew-shaped
+   * - 4
+     - as 2 with lead capacitors of 12 and 28 um square
+     - 5.5 and 5.0 ns
+     - the lead capacitor moves the margin, not the speed
+
+The row needs a loop near 400 MHz with 60 deg of margin together with the
+pair area that the offset row asks for, which this folded two-stage
+differential-difference amplifier does not give at these currents.
