@@ -225,3 +225,31 @@ Settling
    to 262 MHz at 41 deg of margin, and the step still took 4.4 ns to settle,
    because the undegenerated pair clips its fold current on a fast 50 mV
    edge. The row stays unmet (doc/attempts/s2d_settling.rst).
+
+Quieter share sinks in the stage as it stands
+   Since 61 % of the stage's noise is the 1/f noise of the 12/0.15 um CMFB
+   share sinks, five attempts gave them more gate area (40/0.5, 24/0.3,
+   48/0.15, 24/0.15 and 18/0.15 um) and raised the diode and CMFB currents
+   to keep the pole at their gates above the common-mode crossover. The
+   stage's noise fell to 250 to 280 uV (noise bench at tt) and its offset
+   sigma to 6.1 to 6.5 mV (s2d_loop, 30 samples at tt), short of the 80 uV
+   line and 1 mV aim: the fold sinks and the degenerated pairs come next. Each
+   of them loses the output common mode at some corner (worst 44 to 112 mV),
+   either because a balanced share ratio costs common-mode margin (down to
+   30 deg), or because at 1.62 V and 85 C the CMFB pair runs into triode
+   under the larger share sinks' gate voltage, or because the fold level
+   trades ss_cold against the fast corners. The schematic keeps the first
+   pass's stage; the attempts' netlists stay in build/scratch
+   (doc/attempts/noise.rst 5 to 7, offset_sigma.rst 5 and 6,
+   s2d_output_cm.rst 4 to 8, s2d_settling.rst 5). The fix remains separate
+   undegenerated low-range pairs with a CMFB that has headroom at 1.62 V on
+   the fast corners.
+
+Schematic drawn with wires
+   pg_s2d_amp.sch is drawn with wires: bias on the left, then the input and
+   feedback pairs with their tails above them and their degeneration between
+   the sources, the folded cascode with its sinks and their degeneration at
+   the bottom, the two output stages with their Miller networks, and the
+   common-mode feedback on the right, vdd along the top and vss along the
+   bottom. ``make netlists`` gives the same pg_s2d netlist as before the
+   redraw (compared with diff).

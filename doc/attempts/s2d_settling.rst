@@ -34,6 +34,13 @@ same deck.
      - as 2 with lead capacitors of 12 and 28 um square
      - 5.5 and 5.0 ns
      - the lead capacitor moves the margin, not the speed
+   * - 5
+     - the schematic with larger CMFB share sinks (attempts 4 to 8 of
+       doc/attempts/s2d_output_cm.rst)
+     - 4.5 to 4.8 ns with 0.3 and 0.5 um share sinks; 3.37 ns at tt and
+       4.31 ns at ff_hot with 48/0.15 um
+     - the share sinks' drains load the fold nodes and their gates slow the
+       common-mode loop; the dm unity gain stays near 100 MHz
 
 The row needs a loop near 400 MHz with 60 deg of margin together with the
 pair area that the offset row asks for, which this folded two-stage
