@@ -253,3 +253,22 @@ Schematic drawn with wires
    common-mode feedback on the right, vdd along the top and vss along the
    bottom. ``make netlists`` gives the same pg_s2d netlist as before the
    redraw (compared with diff).
+
+Fold level from a replica of the input pair
+   Taking the cascode bias from a replica of one input pair device less a
+   resistor drop held the output common mode within 6 to 13 mV at tt, but at
+   1.62 V and 85 C it set the fold node to 0.30 V, below what the fold sinks
+   need there (0.29 V of Vdsat plus their degeneration), and the stage lost
+   its operating point (outputs at 0.07 V). The window between the sinks'
+   headroom and the input pair's saturation is about 0.1 V wide at that
+   crossing, so the fold level has to follow the sinks' current as well
+   (doc/attempts/s2d_output_cm.rst, attempt 9, hand runs of the signoff
+   decks). Not in the schematic.
+
+Settling is the loop's bandwidth
+   A 5 mV step settles in 3.45 ns and a 50 mV step in 3.49 ns (hand runs of
+   the tt s2d_loop deck), so the stage as it stands does not slew. Smaller
+   Miller capacitors raise the unity gain to 169 to 233 MHz but take the dm
+   margin to 48 to 55 deg and settle slower (4.4 to 5.1 ns), even with the
+   output stages doubled: the output pole limits
+   (doc/attempts/s2d_settling.rst, attempt 6).

@@ -41,7 +41,21 @@ same deck.
        4.31 ns at ff_hot with 48/0.15 um
      - the share sinks' drains load the fold nodes and their gates slow the
        common-mode loop; the dm unity gain stays near 100 MHz
+   * - 6
+     - the schematic with Miller capacitors 8 and 7 um square (from 11), and
+       with the output stages doubled (40 um pfet, 100 um nfet)
+     - 5.12 ns (8 um); 4.73 and 4.40 ns with the doubled output stages
+     - unity gain 169, 194 and 233 MHz, but dm margin 55, 55 and 48 deg and
+       CM margin 31 to 38 deg: the output pole, not the first stage, limits
 
 The row needs a loop near 400 MHz with 60 deg of margin together with the
 pair area that the offset row asks for, which this folded two-stage
 differential-difference amplifier does not give at these currents.
+
+The schematic's step settles linearly: 3.45 ns for a 5 mV step against
+3.49 ns for 50 mV, and the error falls from 0.94 at 0.5 ns after the step to
+0.44 at 1.5 ns and 0.01 at 3.5 ns, the shape of a well-damped loop near
+100 MHz, not of a slewing one. Attempt 6 and these figures are hand runs of
+the s2d_loop deck that ``signoff sim signoff/pecgate.toml s2d_loop --corner
+tt`` writes, with its .spiceinit (``set ngbehavior=hsa``) and the changed
+sizes in its copy of the cells, on 2026-12-23.
