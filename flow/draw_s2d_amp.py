@@ -108,13 +108,21 @@ def ok(seg, net):
         for (ex, ey) in ((seg[0], seg[1]), (seg[2], seg[3])):
             if on_seg(ex, ey, w): return False
     return True
+def try_path(pts, net):
+    segs = [(p[0], p[1], q[0], q[1], net) for p, q in zip(pts, pts[1:]) if p != q]
+    if all(ok(s, net) for s in segs):
+        wires.extend(segs)
+        return True
+    return False
 def route(a, b, net):
+    # an L first, then a U through a detour row or column
     for c in ((b[0], a[1]), (a[0], b[1])):
-        s1 = (a[0], a[1], c[0], c[1], net); s2 = (c[0], c[1], b[0], b[1], net)
-        if ok(s1, net) and ok(s2, net):
-            for s in (s1, s2):
-                if s[0] != s[2] or s[1] != s[3]: wires.append(s)
-            return True
+        if try_path([a, c, b], net): return True
+    for d in (40, -40, 80, -80, 120, -120, 160, -160):
+        y = max(a[1], b[1]) + d if d > 0 else min(a[1], b[1]) + d
+        if try_path([a, (a[0], y), (b[0], y), b], net): return True
+        x = max(a[0], b[0]) + d if d > 0 else min(a[0], b[0]) + d
+        if try_path([a, (x, a[1]), (x, b[1]), b], net): return True
     return False
 
 RAIL = {'vdd': -500, 'vss': 520}
@@ -169,8 +177,8 @@ for n in order:
     d = devs[n]; x, y, f = P[n]
     out.append('C {%s} %g %g 0 %d {%s}' % (d['sym'], x, y, f, d['attrs']))
     if d['text']:
-        tx = x - 150 if f else x + 40
-        out.append('T {%s} %g %g 0 0 0.2 0.2 {}' % (d['text'], tx, y + 40))
+        if f: out.append('T {%s} %g %g 0 1 0.18 0.18 {}' % (d['text'], x - 40, y + 40))
+        else: out.append('T {%s} %g %g 0 0 0.18 0.18 {}' % (d['text'], x + 40, y + 40))
 for t, x, y in (('BIAS', -1620, -560), ('INPUT PAIR', -740, -560), ('FEEDBACK PAIR', -340, -560),
                 ('FOLDED CASCODE', 180, -560), ('OUTPUT STAGES', 980, -560), ('COMMON-MODE FEEDBACK', 1800, -560)):
     out.append('T {%s} %g %g 0 0 0.4 0.4 {}' % (t, x, y))
