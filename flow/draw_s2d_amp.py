@@ -182,5 +182,6 @@ for n in order:
 for t, x, y in (('BIAS', -1620, -560), ('INPUT PAIR', -740, -560), ('FEEDBACK PAIR', -340, -560),
                 ('FOLDED CASCODE', 180, -560), ('OUTPUT STAGES', 980, -560), ('COMMON-MODE FEEDBACK', 1800, -560)):
     out.append('T {%s} %g %g 0 0 0.4 0.4 {}' % (t, x, y))
+out.append('T {Placement and wires written by flow/draw_s2d_amp.py from the first-cut drawing; edit this drawing in xschem.} -1620 -620 0 0 0.25 0.25 {}')
 open(DST, 'w').write('\n'.join(out) + '\n')
 print('wires', len(wires), 'labels', len(seen), file=sys.stderr)
