@@ -20,8 +20,8 @@ vm3 out3 d3 0
 vm4 out4 d4 0
 vm5 out5 d5 0
 xd1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xd2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xd3 d3 d3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xd2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 W=3.3 L=2 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0.0879 nrs=0.0879 sa=0 sb=0 sd=0
+xd3 d3 d3 0 0 sky130_fd_pr__nfet_01v8 W=3.3 L=2 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0.0879 nrs=0.0879 sa=0 sb=0 sd=0
 xd4 d4 d4 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 xd5 d5 d5 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 cd1 d1 0 0.3p

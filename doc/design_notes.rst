@@ -72,7 +72,8 @@ Output common mode in the first frames
    which happens only in the sequencer's reset state, and then connects both
    outputs to vcm through bootstrapped switches and the control node to the
    OTA's replica bias. At release the sense capacitors hold the right charge,
-   and the refresh keeps it.
+   and the refresh keeps it. This initialisation failed under mismatch and
+   was replaced (see the bootstrapped switches in the reset state).
 
 Loading of vcm
    A first version of the fix drove the outputs to vcm in every rst phase.
@@ -82,8 +83,8 @@ Loading of vcm
    the shared divider. The initialisation now acts only in the reset state. The
    same current still flows while rst_n is low, so vcm starts about 75 mV low
    after release and recovers with the decoupling's time constant of about
-   75 ns. Sixteen channels on one divider need a vcm buffer, which is an
-   open item of the array.
+   75 ns. Sixteen channels on one divider need a vcm buffer. The forcing
+   switches are gone and pg_vref now buffers both references.
 
 C_S bottom-plate switch
    The switch table (``make switch-table``) showed the C_S bottom-plate
@@ -96,6 +97,80 @@ Sum-node common mode
    At the plate move C_M's and C_S's plates go from the output level to vlo,
    which lowers both sum nodes by about 0.2 V. The sum nodes sit near 0.3 V
    at the strobe, well inside the pfet_01v8_lvt preamplifier's input range.
+
+Bootstrapped switches in the reset state
+   While rst_n is low from power-up, rst and trk stay high, so the
+   bootstrap capacitors of the output short and of the forcing switches to
+   vcm never charge. In the operating point their gates settle near vdd
+   minus a junction drop, the output short hardly conducts, and the
+   outputs take the OTA's offset and common-mode imbalance. This is how the
+   mismatch samples of the offset bench sat at 1.2 to 1.44 V. The reset
+   state now uses no bootstrap. Two pfet_01v8_lvt (W=40 L=0.35) in series,
+   with their well at the middle node, short the outputs whenever rst and
+   trk are high together, and a small common-mode amplifier (lvt pfet pair
+   on a 5 uA tail, biased only in that state) drives the CMFB control node
+   so that the output common mode sits at vcm. The sense capacitors are its
+   compensation. The forcing switches to vcm and to the replica bias are
+   removed, so vcm no longer carries the OTA's imbalance in reset.
+   ``signoff sim signoff/pecgate.toml reset_state`` (2026-12-23) reads both
+   outputs half a nanosecond before int closes after release: the worse
+   output is 5.6 mV from vcm at tt, 23.2 mV at ss_cold and 15.5 mV at
+   ff_hot, and 22.4, 6.3 and 6.1 mV at ss_lowrc, ff_hot_low and ff_highrc
+   (``benches/crossings.toml``). Over 30 mismatch samples at tt the worst
+   sample is 18.1 mV from vcm and 10.6 mV between the outputs.
+
+Narrow-width offset in the reset amplifier
+   The first reset amplifier had its vcm device twice as wide (W=4) as
+   each output device (W=2). The lvt pfets' narrow-width threshold shift
+   left the output common mode 17.6 mV above vcm at ff with balanced
+   currents. All four pair devices are now the same W=4 unit, two at vcm.
+
+OTA noise
+   The landed fold sinks (W=70 L=0.5) ran at 0.13 V of saturation voltage
+   and 4.3 mS each, against 2.3 mS in the pair, and gave 62 uV of the
+   102 uV OTA term at tt. The sinks are now W=64 L=2 at 0.28 V, the cascode
+   bias diode L=3 lifts the fold nodes to 0.40 V, and the lvt pair is
+   200 um wide on a 560 uA tail. ``signoff sim signoff/pecgate.toml noise
+   --corner tt`` gives 67.9 uV (65.4 uV with the buffered references), and
+   the window gain rises from 6.42 to 6.66. The line of about 25 uV is
+   still missed. The three attempts and why they fall short are in the
+   attempts note on the OTA noise line. The OTA now draws about 1.0 mA.
+   Margins (``integrator_loop``, 2026-12-23): differential 92.4, 91.5 and
+   95.1 deg, common mode 108.9, 108.6 and 107.5 deg at tt, ss_cold and
+   ff_hot.
+
+References
+----------
+
+Buffered vcm and vlo
+   The unbuffered divider sat up to 155 mV low in reset and recovered
+   slowly, and every frame C_M's plates return charge into vlo. vcm and vlo
+   now come from unity-gain buffers on ladder taps at 0.5 and 0.281 of vdd
+   (89 and 50 of the 178 units), with the 10 pF decoupling kept on each
+   output. Each buffer biases itself from a 46 kohm res_high_po into an
+   nfet diode, which has no zero-current state, about 22 uA at tt and
+   17 uA at ss_cold. The vlo buffer is a 400 um pmos lvt pair on a 490 uA
+   tail (350 uA at ss_cold) with an nmos lvt mirror, which sinks the load
+   current. The vcm buffer is a 20 um nmos lvt pair on 107 uA with a pmos
+   lvt mirror. Together they draw about 0.67 mA at tt.
+
+pfet_01v8 mirror in the vcm buffer
+   A first vcm buffer used a pfet_01v8 mirror. Its diode sat 1.4 V below
+   vdd, which at ss_cold put the input pair's drains 0.1 V above their
+   source, and the buffer missed vcm by 18 mV. An lvt mirror with L=2 keeps
+   the diode near vcm. A first vlo buffer with L=0.5 devices had 24 dB of
+   loop gain and sat 26 mV high with a 12 uA load. Longer devices and the
+   wide pair bring it to 32 dB.
+
+Figures
+   ``signoff sim signoff/pecgate.toml vref_loop`` (2026-12-23), with the
+   decoupling and 12 uA pushed into vlo: vcm margin 87.7, 88.4 and 87.1 deg
+   and vlo margin 85.4, 86.0 and 85.1 deg at tt, ss_cold and ff_hot, with
+   static errors of -0.2, -2.2 and +1.8 mV on vcm and +6.6, +8.5 and
+   +5.1 mV on vlo (1.6 mV of it the tap at 50 units). The vlo error grows
+   with the load by about 0.5 mV a uA. A hand transient at tt (not kept)
+   with a 230 fC step into vlo peaked at 22 mV and left 5.7 mV after 5 ns
+   and 1.1 mV after 10 ns.
 
 Input stage
 -----------
