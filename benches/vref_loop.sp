@@ -5,6 +5,7 @@ vref_loop: loop gain of the vcm and vlo buffers with their decoupling
 
 * SUPPLY AND LADDER TAPS
 vdd vdd 0 {vdd}
+* ideal taps: the ladder with the DAC string sits 0.1 % (vcm) and 0.3 % (vlo) of vdd lower
 vcmref cmref 0 {vdd/2}
 vloref loref 0 {0.28*vdd}
 

@@ -245,13 +245,13 @@ N 380 490 380 470 {}
 N 380 410 380 390 {}
 C {devices/lab_pin.sym} 380 410 0 1 {name=l8 sig_type=std_logic lab=dac_top}
 N 380 330 380 310 {}
-C {devices/lab_pin.sym} 380 330 0 1 {name=l9 sig_type=std_logic lab=vloref}
 N 380 250 380 230 {}
 N 380 170 380 150 {}
 N 380 90 380 70 {}
 N 380 10 380 -10 {}
 N 380 -10 540 -10 {}
 N 540 -10 540 10 {}
+C {devices/lab_pin.sym} 380 -10 0 1 {name=l9 sig_type=std_logic lab=vloref}
 N 540 70 540 90 {}
 N 540 150 540 170 {}
 N 540 230 540 250 {}
@@ -289,12 +289,12 @@ N 700 330 700 310 {}
 N 700 250 700 230 {}
 N 700 170 700 150 {}
 N 700 90 700 70 {}
-C {devices/lab_pin.sym} 700 90 0 1 {name=l10 sig_type=std_logic lab=vcmref}
 N 700 10 700 -10 {}
 N 700 -10 860 -10 {}
 N 860 -10 860 10 {}
 N 860 70 860 90 {}
 N 860 150 860 170 {}
+C {devices/lab_pin.sym} 860 150 0 1 {name=l10 sig_type=std_logic lab=vcmref}
 N 860 230 860 250 {}
 N 860 310 860 330 {}
 N 860 390 860 410 {}
@@ -570,7 +570,8 @@ N 1480 1000 1480 1080 {}
 N 1480 1080 1480 1160 {}
 N 1480 1160 1480 1240 {}
 C {devices/lab_pin.sym} 1480 1240 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {vloref at 50 units is 0.281 vdd, vcmref at 89 is 0.5 vdd} 0 -260 0 0 0.2 0.2 {}
+T {the DAC string shunts dac_bot to dac_top, so vloref at 54 units is 0.277 vdd} 0 -260 0 0 0.2 0.2 {}
+T {and vcmref at 92 is 0.499 vdd} 0 -230 0 0 0.2 0.2 {}
 T {BUFFERS} 1900 -300 0 0 0.3 0.3 {}
 C {pg_vref_buffer_n.sym} 1900 100 0 0 {name=x1}
 C {devices/lab_pin.sym} 1840 60 0 0 {name=l23 sig_type=std_logic lab=vdd}

@@ -145,14 +145,24 @@ References
 Buffered vcm and vlo
    The unbuffered divider sat up to 155 mV low in reset and recovered
    slowly, and every frame C_M's plates return charge into vlo. vcm and vlo
-   now come from unity-gain buffers on ladder taps at 0.5 and 0.281 of vdd
-   (89 and 50 of the 178 units), with the 10 pF decoupling kept on each
-   output. Each buffer biases itself from a 46 kohm res_high_po into an
+   now come from unity-gain buffers on ladder taps 92 and 54 of the 178
+   units, with the 10 pF decoupling kept on each output. The DAC string
+   lies across units 18 to 49, so these taps sit at 0.499 and 0.277 of vdd
+   in an .op of pg_vref with pg_dac at tt. Each buffer biases itself from a 46 kohm res_high_po into an
    nfet diode, which has no zero-current state, about 22 uA at tt and
    17 uA at ss_cold. The vlo buffer is a 400 um pmos lvt pair on a 490 uA
    tail (350 uA at ss_cold) with an nmos lvt mirror, which sinks the load
    current. The vcm buffer is a 20 um nmos lvt pair on 107 uA with a pmos
    lvt mirror. Together they draw about 0.67 mA at tt.
+
+Ladder taps and the DAC string
+   The first buffered cut moved the taps to 89 and 50 units, the unloaded
+   fractions 0.5 and 0.281. The DAC string in parallel with units 18 to 49
+   pulls every tap above dac_top down, to 0.481 and 0.254 of vdd. The
+   channel at ss_cold (``signoff sim signoff/pecgate.toml channel --corner
+   ss_cold``, 2026-12-23) then read vcm at 0.76 to 0.78 V and vlo at 0.39
+   to 0.42 V, 66 mV of reference error, and missed 11 cases at code 127.
+   The taps are back at 92 and 54, as the unbuffered divider had them.
 
 pfet_01v8 mirror in the vcm buffer
    A first vcm buffer used a pfet_01v8 mirror. Its diode sat 1.4 V below
@@ -167,7 +177,8 @@ Figures
    decoupling and 12 uA pushed into vlo: vcm margin 87.7, 88.4 and 87.1 deg
    and vlo margin 85.4, 86.0 and 85.1 deg at tt, ss_cold and ff_hot, with
    static errors of -0.2, -2.2 and +1.8 mV on vcm and +6.6, +8.5 and
-   +5.1 mV on vlo (1.6 mV of it the tap at 50 units). The vlo error grows
+   +5.1 mV on vlo against ideal taps. The tap at 54 units adds -4.2 mV on
+   vlo at 1.62 V and the tap at 92 -1.9 mV on vcm. The vlo error grows
    with the load by about 0.5 mV a uA. A hand transient at tt (not kept)
    with a 230 fC step into vlo peaked at 22 mV and left 5.7 mV after 5 ns
    and 1.1 mV after 10 ns.
