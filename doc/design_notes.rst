@@ -125,6 +125,22 @@ Narrow-width offset in the reset amplifier
    left the output common mode 17.6 mV above vcm at ff with balanced
    currents. All four pair devices are now the same W=4 unit, two at vcm.
 
+Track bootstraps in the first window at ss_cold
+   The C_M and C_S track switches are bootstrapped, and trk stays high from
+   power-up through the reset state, so their capacitors never charge
+   before the first track phase. Their gates sit near vdd minus a junction
+   drop, which at ss_cold leaves the switches nearly off with the outputs
+   now held at vcm. In the channel at ss_cold the first window's 10 mV
+   pulse then left the same latch input as a quiet window (r10 -11.9 mV,
+   rnone -11.8 mV, high range), the trim went to code 0 and 18 cases were
+   missed. Gating the track bootstraps off in the reset state (trk and not
+   init) charges them, but C_M's top plates then float in reset and the
+   release kicked the output common mode 273 mV from vcm at ss_cold
+   (``reset_state``), so that change was not kept. The fix still to be made
+   holds the C_M and C_S top plates at vlo in the reset state through their
+   move and read switches as well, so that the first track start kicks the
+   outputs no more than every later one.
+
 OTA noise
    The landed fold sinks (W=70 L=0.5) ran at 0.13 V of saturation voltage
    and 4.3 mS each, against 2.3 mS in the pair, and gave 62 uV of the
@@ -163,6 +179,20 @@ Ladder taps and the DAC string
    ss_cold``, 2026-12-23) then read vcm at 0.76 to 0.78 V and vlo at 0.39
    to 0.42 V, 66 mV of reference error, and missed 11 cases at code 127.
    The taps are back at 92 and 54, as the unbuffered divider had them.
+
+Channel at ss_cold with the buffers
+   With the taps at 92 and 54, ``signoff sim signoff/pecgate.toml channel
+   --corner ss_cold`` (2026-12-23) read vcm between 0.7996 and 0.8074 V
+   and vlo between 0.4476 and 0.4637 V at the sampling instants (nominal
+   0.810 and 0.454 V), a reference error of 10.4 mV in the high range, just
+   over the 10 mV row. The static part is about 4 mV on vcm (tap and
+   buffer); the rest follows the load steps of each frame, so the vcm
+   buffer needs more transconductance. The same run missed 18 cases at code
+   0 in the high range, and the low-range run stopped at 262 ns on a time
+   step error at the threshold-code source of the bench. Both stay open.
+   At tt the same bench (2026-12-23) missed no case in either range, drew
+   8.17 mW and read vcm between 0.8896 and 0.8977 V and vlo between 0.4909
+   and 0.5079 V, a reference error of 15.3 mV.
 
 pfet_01v8 mirror in the vcm buffer
    A first vcm buffer used a pfet_01v8 mirror. Its diode sat 1.4 V below
