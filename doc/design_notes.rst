@@ -136,10 +136,13 @@ Track bootstraps in the first window at ss_cold
    missed. Gating the track bootstraps off in the reset state (trk and not
    init) charges them, but C_M's top plates then float in reset and the
    release kicked the output common mode 273 mV from vcm at ss_cold
-   (``reset_state``), so that change was not kept. The fix still to be made
-   holds the C_M and C_S top plates at vlo in the reset state through their
-   move and read switches as well, so that the first track start kicks the
-   outputs no more than every later one.
+   (``reset_state``), so that change was not kept. Holding the C_M and C_S
+   top plates at vlo through their move and read switches in the reset
+   state as well left 129 mV at ss_cold and 75 mV at tt half a nanosecond
+   before int closes, the track-start kick of C_M from vlo, so that was not
+   kept either. The track bootstraps still need a charge path in the reset
+   state that keeps C_M on the outputs, for example a static lvt track
+   switch like the output short, in force only in that state.
 
 OTA noise
    The landed fold sinks (W=70 L=0.5) ran at 0.13 V of saturation voltage
