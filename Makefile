@@ -8,7 +8,7 @@ export PDK_ROOT PDK
 CELLS := pg_bias pg_vref pg_s2d pg_integrator pg_subtractor pg_comparator pg_dac
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists check-tools reset-test tcltest test signoff clean switch-table plots
+.PHONY: all netlists check-tools reset-test tcltest test signoff clean switch-table plots layout layout-plot
 
 all: check-tools netlists build/pg_sequencer.spice
 
@@ -70,3 +70,16 @@ plots: netlists build/pg_sequencer.spice
 	ngspice -b doc/plots/dac_transfer.sp > build/plots/dac.log 2>&1
 	ngspice -b doc/plots/channel_windows.sp > build/plots/channel.log 2>&1
 	python3 doc/plots/plot.py
+
+# the drawn core: Magic runs the layout script in build/layout, which gets the .mag files and the GDS
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: build/layout/pg_integrator.gds
+
+build/layout/pg_integrator.gds: layout/pg_integrator.tcl
+	@command -v magic >/dev/null || { echo "error: magic not found on PATH"; exit 1; }
+	@test -f $(MAGICRC) || { echo "error: no $(MAGICRC)"; exit 1; }
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pg_integrator.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q '^pg_integrator: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "error: layout script did not finish"; exit 1; }
+	@test -s $@ || { echo "error: no $@"; exit 1; }

@@ -23,10 +23,13 @@ C {devices/lab_pin.sym} 380 370 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l8 lab=vdd}
 T {2x for equal edges} 405 390 0 0 0.2 0.2 {}
 T {BOOTSTRAP CAPACITOR} 680 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=C1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l9 lab=top}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l10 lab=bottom}
-T {about 100 fF, 8x the gate it drives} 765 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 200 0 0 {name=C2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 860 170 0 0 {name=l50 lab=top}
+C {devices/lab_pin.sym} 860 230 0 0 {name=l51 lab=bottom}
+T {two layout units in parallel, about 100 fF, 8x the gate it drives} 905 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 430 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l12 lab=g}
@@ -59,7 +62,7 @@ C {devices/lab_pin.sym} 1100 630 0 0 {name=l29 lab=bottom}
 C {devices/lab_pin.sym} 1100 600 0 0 {name=l30 lab=vss}
 T {starts the turn-on} 1125 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 800 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 770 0 0 {name=l31 lab=bottom}
+C {devices/lab_pin.sym} 1100 770 0 0 {name=l41 lab=bottom}
 C {devices/lab_pin.sym} 1060 800 0 0 {name=l32 lab=g}
 C {devices/lab_pin.sym} 1100 830 0 0 {name=l33 lab=a}
 C {devices/lab_pin.sym} 1100 800 0 0 {name=l34 lab=vss}

@@ -1,0 +1,645 @@
+# pg_integrator, drawn: one path's integrator in Magic, from the kit's own device generators.
+# Run by `make layout` from build/layout; writes pg_integrator.mag, its device cells and pg_integrator.gds.
+#
+# Floorplan, top to bottom: the capacitor array (feedback, range, C_eq, C_M, C_S0, C_S1 and the CMFB
+# units in common centroid, in a ring of dummies), the bootstrap capacitors, the bootstrap and driver
+# pfets, their nfets, the integrator switches and input resistors, then the OTA (pfets, nfets).
+# Every row has a gate channel above it and a source/drain channel below it: one horizontal metal2
+# track a net, reached by a metal1 stub from each pin (metal3 from each capacitor plate). A net in more
+# than one channel is joined by one vertical metal3 bus: ports and array nets at the left edge, the
+# others beside their pins. In every channel the differential pairs take the outermost tracks, p beside
+# n between grounded metal2 shields, so no control stub crosses a pair and each side of a pair sees
+# the same neighbours: vss, its own partner, vss.
+
+set um_per_unit 0.005            ;# magscale 1 2
+set pitch_track 0.5              ;# metal2 track pitch in a channel: 0.28 wide, 0.22 apart
+set pitch_bus 0.8                ;# metal3 bus pitch: 0.4 wide, 0.4 apart
+set cap_w 4.85                   ;# the one capacitor unit of the core
+set cap_px 8.0                   ;# capacitor column pitch: 6.71 um bottom plate, 1.29 um apart
+
+proc g {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc u {v} {return [format %.3fum [g $v]]}
+proc rect {layer x0 y0 x1 y1} {
+    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    paint $layer
+}
+
+# ---------------------------------------------------------------- device cells from the generators
+# A MOS cell is nf fingers with a tap ring whose left side carries metal1 (the bulk pin); the gate
+# contacts are on top only, so each source/drain strip leaves downwards and each gate upwards.
+array set geo {}
+proc mos_cell {type w l nf} {
+    global geo
+    set key "$type/$w/$l/$nf"
+    if {[info exists geo($key)]} {return $key}
+    set c [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 1 \
+               botc 0 topc 1 viagl 100 viagr 0 viagt 0 viagb 0 full_metal 1]
+    set geo($key) [list cell $c kind mos]
+    return $key
+}
+proc res_cell {l} {
+    global geo
+    set key "res/$l"
+    if {[info exists geo($key)]} {return $key}
+    set c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $l guard 1]
+    set geo($key) [list cell $c kind res]
+    return $key
+}
+proc cap_cell {} {
+    global geo cap_w
+    set key cap
+    if {[info exists geo($key)]} {return $key}
+    set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_w]
+    set geo($key) [list cell $c kind cap]
+    return $key
+}
+
+# Metal1 (or, for the capacitor, metal3 and metal4) pieces of a generated cell, read back from its .mag
+proc read_rects {file} {
+    global um_per_unit
+    set f [open $file]
+    set layer ""
+    set rects {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend rects [list $layer [expr {$a*$um_per_unit}] [expr {$b*$um_per_unit}] \
+                               [expr {$c*$um_per_unit}] [expr {$d*$um_per_unit}]]
+        }
+    }
+    close $f
+    return $rects
+}
+# Join touching rectangles of one layer into pieces, and return each piece's bounding box
+proc pieces {rects layer} {
+    set rs {}
+    foreach r $rects {if {[lindex $r 0] eq $layer} {lappend rs [lrange $r 1 4]}}
+    set n [llength $rs]
+    for {set i 0} {$i < $n} {incr i} {set p($i) $i}
+    proc find {i} {upvar p p; while {$p($i) != $i} {set i $p($i)}; return $i}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $rs $i] a0 b0 a1 b1
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+            lassign [lindex $rs $j] c0 d0 c1 d1
+            if {$a0 <= $c1 && $c0 <= $a1 && $b0 <= $d1 && $d0 <= $b1} {
+                set ri [find $i]; set rj [find $j]
+                if {$ri != $rj} {set p($ri) $rj}
+            }
+        }
+    }
+    array set bb {}
+    for {set i 0} {$i < $n} {incr i} {
+        set r [find $i]
+        lassign [lindex $rs $i] a0 b0 a1 b1
+        if {![info exists bb($r)]} {set bb($r) [list $a0 $b0 $a1 $b1]; continue}
+        lassign $bb($r) c0 d0 c1 d1
+        set bb($r) [list [expr {min($a0,$c0)}] [expr {min($b0,$d0)}] [expr {max($a1,$c1)}] [expr {max($b1,$d1)}]]
+    }
+    set out {}
+    foreach k [array names bb] {lappend out $bb($k)}
+    return [lsort -real -index 0 $out]
+}
+# Pins of each cell: {name x0 x1 yedge direction}, in the cell's own coordinates
+proc learn_cells {} {
+    global geo
+    foreach key [array names geo] {
+        set c [dict get $geo($key) cell]
+        set rects [read_rects $c.mag]
+        set xs {}; set ys {}
+        foreach r $rects {
+            if {[lindex $r 0] in {checkpaint properties}} continue
+            lappend xs [lindex $r 1] [lindex $r 3]; lappend ys [lindex $r 2] [lindex $r 4]
+        }
+        set bbox [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                      [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+        set kind [dict get $geo($key) kind]
+        set pins {}
+        if {$kind eq "mos"} {
+            set m1 [pieces $rects metal1]
+            set bulk [lindex $m1 0]
+            set rest [lrange $m1 1 end]
+            set ytop -1e9
+            foreach p $rest {set ytop [expr {max($ytop, [lindex $p 3])}]}
+            set strips {}; set gates {}
+            foreach p $rest {
+                if {abs([lindex $p 3] - $ytop) < 1e-6} {lappend gates $p} else {lappend strips $p}
+            }
+            set nf [lindex [split $key /] 3]
+            if {[llength $strips] != $nf + 1 || [llength $gates] != $nf} {
+                error "$key: [llength $strips] strips and [llength $gates] gates read back from $c"
+            }
+            foreach p $strips {lappend pins [list s [lindex $p 0] [lindex $p 2] [lindex $p 1] dn]}
+            foreach p $gates {lappend pins [list g [lindex $p 0] [lindex $p 2] [lindex $p 3] up]}
+            lappend pins [list b [lindex $bulk 0] [lindex $bulk 2] [lindex $bulk 1] dn]
+        } elseif {$kind eq "res"} {
+            set m1 [lsort -real -index 1 [pieces $rects metal1]]
+            lassign [lindex $m1 1] a0 b0 a1 b1
+            lappend pins [list p $a0 $a1 $b1 up]
+            lassign [lindex $m1 0] a0 b0 a1 b1
+            lappend pins [list p $a0 $a1 $b0 dn]
+        } else {
+            # capacitor: metal3 bottom plate; the top plate (metal4) leaves by a metal4 stub and a
+            # via3 1.34 um clear of the MIM (capm.11), then by metal3 like the bottom plate
+            set m3 [lindex [pieces $rects metal3] 0]
+            lassign $m3 a0 b0 a1 b1
+            lappend pins [list top -2.01 -1.59 [expr {$b0 - 1.18}] dn]
+            lappend pins [list bot 2.0 2.4 $b0 dn]
+            dict set geo($key) plate $m3
+        }
+        dict set geo($key) bbox $bbox
+        dict set geo($key) pins $pins
+    }
+}
+
+# ---------------------------------------------------------------- the netlist, block by block
+# A row entry: {mos TYPE W L {strip nets, left to right} {gate nets} BULK} (W is one finger's width),
+# {res L top bottom}, {cap TOP BOTTOM} or {gap UM}.
+set rows {}
+
+# Switch driver: input inverter, then the driving inverter and its complement, sharing the supply strip.
+proc driver_n {a y yb} {return [list \
+    [list mos nfet_01v8 0.42 0.15 [list first_$y vss] [list $a] vss] \
+    [list mos nfet_01v8 1 0.15 [list $y vss $yb] [list first_$y $y] vss]]}
+proc driver_p {a y yb} {return [list \
+    [list mos pfet_01v8 0.84 0.15 [list first_$y vdd] [list $a] vdd] \
+    [list mos pfet_01v8 2 0.15 [list $y vdd $yb] [list first_$y $y] vdd]]}
+
+# Bootstrap (on a g): its nets carry the instance's name. The four nfets that share the bottom plate,
+# vss and the pull-down are one generator cell; the two pfets on the capacitor's top plate share a well.
+proc boot_n {k on a g} {return [list \
+    [list mos nfet_01v8 0.42 0.15 [list off$k vss] [list $on] vss] \
+    [list mos nfet_01v8 1 0.15 [list gatepass$k bottom$k vss pulldown$k $g] [list $on off$k off$k vdd] vss] \
+    [list mos nfet_01v8 2 0.15 [list bottom$k $a] [list $g] vss]]}
+proc boot_p {k on a g} {return [list \
+    [list mos pfet_01v8 1 0.15 [list vdd top$k] [list $g] top$k] \
+    [list mos pfet_01v8 2 0.15 [list $g top$k] [list gatepass$k] top$k] \
+    [list mos pfet_01v8 0.84 0.15 [list off$k vdd] [list $on] vdd] \
+    [list mos pfet_01v8 0.5 0.15 [list gatepass$k vdd] [list $on] vdd]]}
+proc boot_c {k} {return [list [list cap top$k bottom$k] [list cap top$k bottom$k]]}
+
+set boots {
+    15 rstd outp gaterefreshp   16 rstd outn gaterefreshn   17 rstb vcm gatecommonp
+    18 rstb vcm gatecommonn     19 rstd outn gateshort      20 trklate outp gatetrackp
+    21 trklate outn gatetrackn  22 trk0late outp gatetrack0p 23 trk0late outn gatetrack0n
+    24 trk1late outp gatetrack1p 25 trk1late outn gatetrack1n 26 init outp gateinitp
+    27 init outn gateinitn
+}
+set drivers {
+    int intd intb  rst rstd rstb  trk trkd trkb  trkd trklate trklateb  trk0 trk0d trk0b
+    trk0d trk0late trk0lateb  trk1 trk1d trk1b  trk1d trk1late trk1lateb  move moved moveb
+    rd0 rd0d rd0b  rd0d rd0late rd0lateb  rd1 rd1d rd1b  rd1d rd1late rd1lateb
+}
+
+set bootcaps {}; set bootp {}; set bootn {}
+foreach {k on a gg} $boots {
+    lappend bootcaps {*}[boot_c $k]
+    lappend bootp {*}[boot_p $k $on $a $gg] [list gap 1.4]
+    lappend bootn {*}[boot_n $k $on $a $gg]
+}
+set drvp {}; set drvn {}
+foreach {a y yb} $drivers {
+    lappend drvp {*}[driver_p $a $y $yb]
+    lappend drvn {*}[driver_n $a $y $yb]
+}
+
+# Integrator switches, each differential pair in one generator cell, mirror-symmetric about its middle
+# strip, so that sp and sn (and every p/n pair) meet the same gate overlap and the same neighbours.
+set switches {
+    {res 20.5 ip resistorp}
+    {mos nfet_01v8 5 0.15 {virtualp resistorp virtualp} {intd intd} vss}
+    {mos nfet_01v8 5 0.15 {virtualn resistorn virtualn} {intd intd} vss}
+    {res 20.5 in resistorn}
+    {mos nfet_01v8 1 0.15 {outp refreshp vcm refreshn outn} {gaterefreshp gatecommonp gatecommonn gaterefreshn} vss}
+    {mos nfet_01v8 1 0.15 {refreshtopp control refreshtopn reference refreshtopp} {rstd rstd rstb rstb} vss}
+    {mos nfet_01v8 4 0.15 {virtualp vlo virtualn vlo virtualp} {rstd rstd rstd rstd} vss}
+    {mos nfet_01v8 4 0.15 {outp outn outp} {gateshort gateshort} vss}
+    {mos nfet_01v8 5 0.15 {virtualp rangep virtualp rangep virtualp} {rng rng rng rng} vss}
+    {mos nfet_01v8 5 0.15 {virtualn rangen virtualn rangen virtualn} {rng rng rng rng} vss}
+    {mos nfet_01v8 5 0.15 {loadp vss loadn vss loadp} {rng rng rng rng} vss}
+    {mos nfet_01v8 3 0.15 {outp heldp outp} {gatetrackp gatetrackp} vss}
+    {mos nfet_01v8 3 0.15 {outn heldn outn} {gatetrackn gatetrackn} vss}
+    {mos nfet_01v8 2 0.15 {heldp vlo heldn vlo heldp} {moved moved moved moved} vss}
+    {mos nfet_01v8 2 0.15 {held0p outp} {gatetrack0p} vss}
+    {mos nfet_01v8 1 0.15 {sp bottom0p vlo bottom0n sn} {rd0d trk0d trk0d rd0d} vss}
+    {mos nfet_01v8 2 0.15 {held0p vlo held0n} {rd0late rd0late} vss}
+    {mos nfet_01v8 2 0.15 {held0n outn} {gatetrack0n} vss}
+    {mos nfet_01v8 2 0.15 {held1p outp} {gatetrack1p} vss}
+    {mos nfet_01v8 1 0.15 {sp bottom1p vlo bottom1n sn} {rd1d trk1d trk1d rd1d} vss}
+    {mos nfet_01v8 2 0.15 {held1p vlo held1n} {rd1late rd1late} vss}
+    {mos nfet_01v8 2 0.15 {held1n outn} {gatetrack1n} vss}
+}
+
+# ---------------------------------------------------------------- OTA and reset (follows their schematics)
+# Reset initialisation: NAND of rstd and trkd, its inverter, the output presets to vcm and the
+# CMFB reference preset.
+set resetn {
+    {mos nfet_01v8 0.42 0.15 {initb nandmid vss} {rstd trkd} vss}
+    {mos nfet_01v8 0.42 0.15 {init vss} {initb} vss}
+    {mos nfet_01v8 1 0.15 {outp vcm outn} {gateinitp gateinitn} vss}
+    {mos nfet_01v8 1 0.15 {reference control} {init} vss}
+}
+set resetp {
+    {mos pfet_01v8 0.42 0.15 {initb vdd initb} {rstd trkd} vdd}
+    {mos pfet_01v8 0.84 0.15 {init vdd} {initb} vdd}
+}
+# pg_ota: folded cascode. Pairs interleaved finger by finger (A B B A), so each side has the same
+# centroid; the input pair sits in its own well tied to the tail.
+set otap {
+    {mos pfet_01v8 6 0.5 {biasp vdd cascoden} {biasp biasp} vdd}
+    {mos pfet_01v8 1 0.5 {cascodep vdd} {cascodep} vdd}
+    {mos pfet_01v8 10 0.5 {tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd}
+        {biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp} vdd}
+    {mos pfet_01v8 7.5 0.5 {replicatail vdd replicatail} {biasp biasp} vdd}
+    {mos pfet_01v8 10 0.5 {sourcen vdd sourcep vdd sourcen vdd sourcep} {control control control control control control} vdd}
+    {mos pfet_01v8 7.5 0.25 {outn sourcen outn} {cascodep cascodep} vdd}
+    {mos pfet_01v8 7.5 0.25 {outp sourcep outp} {cascodep cascodep} vdd}
+    {mos pfet_01v8 3 0.25 {reference replicasource} {cascodep} vdd}
+    {mos pfet_01v8 6 0.5 {replicasource vdd} {reference} vdd}
+    {gap 1.4}
+    {mos pfet_01v8_lvt 10 0.35
+        {foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn}
+        {virtualp virtualn virtualn virtualp virtualp virtualn virtualn virtualp virtualp virtualn virtualn virtualp virtualp virtualn virtualn virtualp virtualp virtualn virtualn virtualp virtualp virtualn virtualn virtualp} tail}
+    {gap 1.4}
+    {mos pfet_01v8_lvt 12 0.35 {replicafold replicatail replicafold} {vlo vlo} replicatail}
+}
+set otan {
+    {mos nfet_01v8 4 0.5 {ib vss biasp} {ib ib} vss}
+    {mos nfet_01v8 4 0.5 {cascodep vss} {ib} vss}
+    {mos nfet_01v8 10 0.5 {foldn vss foldp vss foldn vss foldp vss foldn vss foldp vss foldn vss foldp}
+        {ib ib ib ib ib ib ib ib ib ib ib ib ib ib} vss}
+    {mos nfet_01v8 7 0.5 {replicafold vss replicafold} {ib ib} vss}
+    {mos nfet_01v8 1 1.5 {cascoden vss} {cascoden} vss}
+    {mos nfet_01v8 5 0.25 {outn foldn outn} {cascoden cascoden} vss}
+    {mos nfet_01v8 5 0.25 {outp foldp outp} {cascoden cascoden} vss}
+    {mos nfet_01v8 2 0.25 {reference replicafold} {cascoden} vss}
+}
+
+# ---------------------------------------------------------------- the capacitor array
+# 14 rows of 16 units inside a ring of dummies. Row i holds its p units in one half and their n mirror
+# images in the other, p on the left in even rows and on the right in odd rows, so every array's p and
+# n sides share one centroid in x; every array's rows are symmetric about the middle, so all arrays
+# share the array's centre in y. Outermost: C_eq (48 per side); then the range array (32); then a row
+# pair of range (4) and feedback (4); the middle pair holds C_eq 1, C_f 1, CMFB 2, C_M 3 and one C_S.
+proc half {kind n} {
+    # {top bottom} of one unit of an array, side p or n
+    set t [dict create \
+        load  {{outp loadp} {outn loadn}} \
+        range {{rangep outn} {rangen outp}} \
+        cf    {{virtualp outn} {virtualn outp}} \
+        ctl   {{control outp} {control outn}} \
+        ref   {{refreshtopp refreshp} {refreshtopn refreshn}} \
+        cm    {{mp heldp} {mn heldn}} \
+        s0    {{held0p bottom0p} {held0n bottom0n}} \
+        s1    {{held1p bottom1p} {held1n bottom1n}}]
+    return [lindex [dict get $t $kind] $n]
+}
+# the eight units of a half row, from the array's outer edge to its middle
+set halfrows {
+    {load load load load load load load load}
+    {load load load load load load load load}
+    {load load load load load load load load}
+    {range range range range range range range range}
+    {range range range range range range range range}
+    {range range range range cf cf cf cf}
+    {load cf ctl ref cm cm cm s0}
+    {load cf ctl ref cm cm cm s1}
+    {range range range range cf cf cf cf}
+    {range range range range range range range range}
+    {range range range range range range range range}
+    {load load load load load load load load}
+    {load load load load load load load load}
+    {load load load load load load load load}
+}
+set dummyrow {}
+for {set j 0} {$j < 18} {incr j} {lappend dummyrow {cap vss vss}}
+set arrayrows [list $dummyrow]
+set i 0
+foreach hr $halfrows {
+    set left {}; set right {}
+    set pside [expr {$i % 2 == 0 ? 0 : 1}]
+    foreach kind $hr {
+        lappend left [list cap {*}[half $kind $pside]]
+        set right [linsert $right 0 [list cap {*}[half $kind [expr {1 - $pside}]]]]
+    }
+    lappend arrayrows [list {cap vss vss} {*}$left {*}$right {cap vss vss}]
+    incr i
+}
+lappend arrayrows $dummyrow
+
+# ---------------------------------------------------------------- floorplan
+# {name kind entries}; kind cap rows sit at the capacitor pitch
+set rows {}
+set r 0
+foreach ar $arrayrows {lappend rows [list array$r cap $ar]; incr r}
+lappend rows [list bootcaps cap $bootcaps]
+lappend rows [list pfets mos [concat $bootp $drvp $resetp]]
+lappend rows [list nfets mos [concat $bootn $drvn $resetn]]
+lappend rows [list switches mos $switches]
+lappend rows [list otap mos $otap]
+lappend rows [list otan mos $otan]
+
+# At lengths under 0.3 um the generator staggers gate contacts above and below the fingers; such a
+# cell is drawn as one single-finger cell a finger, in the same order, so that gates leave upwards.
+proc split_fingers {entries} {
+    set out {}
+    foreach e $entries {
+        if {[lindex $e 0] eq "mos" && [lindex $e 3] < 0.3 && [llength [lindex $e 5]] > 1} {
+            lassign $e kind type w l strips gates bulk
+            for {set i 0} {$i < [llength $gates]} {incr i} {
+                lappend out [list mos $type $w $l [lrange $strips $i [expr {$i+1}]] [list [lindex $gates $i]] $bulk]
+            }
+        } else {
+            lappend out $e
+        }
+    }
+    return $out
+}
+set rows [lmap row $rows {lreplace $row 2 2 [split_fingers [lindex $row 2]]}]
+
+# differential pairs: outermost tracks, p beside n, shielded by vss
+set pairs {
+    {sp sn} {virtualp virtualn} {resistorp resistorn} {ip in} {outp outn} {rangep rangen}
+    {loadp loadn} {mp mn} {heldp heldn} {held0p held0n} {held1p held1n} {bottom0p bottom0n}
+    {bottom1p bottom1n} {refreshp refreshn} {refreshtopp refreshtopn} {foldn foldp}
+    {sourcen sourcep} {gaterefreshp gaterefreshn} {gatecommonp gatecommonn} {gatetrackp gatetrackn}
+    {gatetrack0p gatetrack0n} {gatetrack1p gatetrack1n} {gateinitp gateinitn}
+}
+set ports {vdd vss ip in int rst trk trk0 trk1 move rd0 rd1 rng ib vcm vlo outp outn mp mn sp sn}
+
+# ---------------------------------------------------------------- engine: place, stub, track, bus
+proc entry_key {e} {
+    switch [lindex $e 0] {
+        mos {lassign $e - type w l strips gates; return [mos_cell $type $w $l [llength $gates]]}
+        res {return [res_cell [lindex $e 1]]}
+        cap {return [cap_cell]}
+    }
+    return ""
+}
+proc well_of {e} {
+    switch [lindex $e 0] {
+        mos {if {[string match pfet* [lindex $e 1]]} {return "n:[lindex $e 6]"} {return p}}
+        res {return p}
+    }
+    return ""
+}
+# nets of a cell's pins, in the order learn_cells lists them
+proc entry_nets {e key} {
+    global geo
+    switch [lindex $e 0] {
+        mos {
+            lassign $e - type w l strips gates bulk
+            if {[string match nfet* $type]} {set bulk vss}
+            return [concat $strips $gates [list $bulk]]
+        }
+        res {return [list [lindex $e 2] [lindex $e 3]]}
+        cap {return [list [lindex $e 1] [lindex $e 2]]}
+    }
+}
+
+load pg_integrator
+cellname rename pg_integrator pg_integrator
+snap internal
+# make every cell first, so that each can be read back
+foreach row $rows {foreach e [lindex $row 2] {entry_key $e}}
+writeall force
+learn_cells
+
+# pass 1: x placement and pins, y relative to the row's centre line
+set rowinfo {}
+foreach row $rows {
+    lassign $row name kind entries
+    set x 0.0; set prev ""; set placed {}; set pins {}
+    set top -1e9; set bot 1e9
+    foreach e $entries {
+        if {[lindex $e 0] eq "gap"} {set x [expr {$x + [lindex $e 1]}]; set prev ""; continue}
+        set key [entry_key $e]
+        lassign [dict get $geo($key) bbox] bx0 by0 bx1 by1
+        if {$kind eq "cap"} {
+            set pitch $cap_px
+            set ox [g [expr {$x + $pitch / 2.0}]]
+            set x [expr {$x + $pitch}]
+        } else {
+            set w [well_of $e]
+            if {$prev eq ""} {set gap 0.0} elseif {$w eq $prev && [string match n:* $w]} {
+                set gap 0.0 } elseif {$w eq "p" && $prev eq "p"} {set gap 0.3} else {set gap 1.4}
+            set ox [g [expr {$x + $gap - $bx0}]]
+            set x [expr {$ox + $bx1}]
+            set prev $w
+        }
+        set oy [g [expr {-($by0 + $by1) / 2.0}]]
+        lappend placed [list $key $ox $oy]
+        set top [expr {max($top, $oy + $by1)}]; set bot [expr {min($bot, $oy + $by0)}]
+        foreach p [dict get $geo($key) pins] net [entry_nets $e $key] {
+            lassign $p - px0 px1 py dir
+            lappend pins [list $net [expr {$ox + $px0}] [expr {$ox + $px1}] [expr {$oy + $py}] $dir]
+        }
+    }
+    # capacitor rows: metal3 of another net keeps 1.34 um from the MIM (capm.11)
+    if {$kind eq "cap"} {set bot [expr {$bot - 1.7}]; set top [expr {$top + 1.2}]}
+    lappend rowinfo [list $name $kind $placed $pins $top $bot $x]
+}
+
+# pass 2: tracks of each channel. Nearest the row: vss, then single nets by name, then the pairs,
+# each p beside n between vss shields.
+proc pair_of {net} {
+    global pairs
+    foreach p $pairs {if {$net in $p} {return $p}}
+    return ""
+}
+proc order_tracks {nets} {
+    set singles {}; set prs {}
+    foreach n [lsort $nets] {
+        if {$n eq "vss"} continue
+        set p [pair_of $n]
+        if {$p eq ""} {lappend singles $n} elseif {$p ni $prs} {lappend prs $p}
+    }
+    set out {}
+    if {"vss" in $nets} {lappend out vss}
+    lappend out {*}$singles
+    foreach p $prs {
+        lappend out shield
+        foreach n $p {if {$n in $nets} {lappend out $n}}
+    }
+    if {[llength $prs]} {lappend out shield}
+    return $out
+}
+set chans {}
+foreach ri $rowinfo {
+    lassign $ri name kind placed pins top bot
+    foreach dir {up dn} {
+        set nets {}
+        foreach p $pins {if {[lindex $p 4] eq $dir && [lindex $p 0] ni $nets} {lappend nets [lindex $p 0]}}
+        dict set chans $name/$dir [order_tracks $nets]
+    }
+}
+proc chan_height {tracks} {
+    global pitch_track
+    if {[llength $tracks] == 0} {return 0.6}
+    return [expr {0.6 + [llength $tracks] * $pitch_track + 0.4}]
+}
+
+# pass 3: rows from the top down
+set y 0.0
+set rowy {}
+foreach ri $rowinfo {
+    lassign $ri name kind placed pins top bot
+    set y [expr {$y - [chan_height [dict get $chans $name/up]]}]
+    set cy [g [expr {$y - $top}]]
+    dict set rowy $name $cy
+    set y [expr {$cy + $bot - [chan_height [dict get $chans $name/dn]]}]
+}
+set ybottom $y
+
+# track y of (channel, index)
+proc track_y {name dir k} {
+    global rowy rowinfo pitch_track
+    foreach ri $rowinfo {if {[lindex $ri 0] eq $name} break}
+    set cy [dict get $rowy $name]
+    if {$dir eq "up"} {return [g [expr {$cy + [lindex $ri 4] + 0.6 + $k * $pitch_track}]]}
+    return [g [expr {$cy + [lindex $ri 5] - 0.6 - $k * $pitch_track}]]
+}
+
+# pass 4: cells, stubs and vias; collect each track's span
+set spans {}      ;# channel/index -> {net xmin xmax}
+set m3used {}     ;# metal3 rectangles that a bus must keep 0.3 um from
+set netchans {}   ;# net -> list of channel/index
+set maxx 0.0
+foreach ri $rowinfo {
+    lassign $ri name kind placed pins top bot xend
+    set maxx [expr {max($maxx, $xend)}]
+    set cy [dict get $rowy $name]
+    foreach pl $placed {
+        lassign $pl key ox oy
+        getcell [dict get $geo($key) cell] child 0 0 parent [u $ox] [u [expr {$cy + $oy}]]
+        if {$kind eq "cap"} {
+            # top plate: metal4 stub, via3 below the bottom plate, then metal3
+            lassign [dict get $geo($key) plate] a0 b0 a1 b1
+            set x0 [expr {$ox - 2.01}]; set x1 [expr {$ox - 1.59}]
+            set yb [expr {$cy + $oy + $b0}]
+            rect metal4 $x0 [expr {$yb - 1.6}] $x1 [expr {$cy + $oy - 2.0}]
+            rect via3 [expr {$x0 + 0.05}] [expr {$yb - 1.55}] [expr {$x1 - 0.05}] [expr {$yb - 1.23}]
+            lappend m3used [list [expr {$ox + $a0}] $yb [expr {$ox + $a1}] [expr {$cy + $oy + $b1}]]
+        }
+    }
+    foreach p $pins {
+        lassign $p net px0 px1 py dir
+        set tracks [dict get $chans $name/$dir]
+        set k [lsearch -exact $tracks $net]
+        set ty [track_y $name $dir $k]
+        set xc [expr {($px0 + $px1) / 2.0}]
+        set yp [expr {$cy + $py}]
+        if {$kind eq "cap"} {
+            rect metal3 $px0 [expr {$ty - 0.19}] $px1 $yp
+            rect via2 [expr {$xc - 0.14}] [expr {$ty - 0.14}] [expr {$xc + 0.14}] [expr {$ty + 0.14}]
+            lappend m3used [list $px0 [expr {$ty - 0.19}] $px1 $yp]
+        } else {
+            if {$dir eq "up"} {
+                rect metal1 [expr {$xc - 0.13}] [expr {$yp - 0.05}] [expr {$xc + 0.13}] [expr {$ty + 0.18}]
+            } else {
+                rect metal1 [expr {$xc - 0.13}] [expr {$ty - 0.18}] [expr {$xc + 0.13}] [expr {$yp + 0.05}]
+            }
+            rect via1 [expr {$xc - 0.13}] [expr {$ty - 0.13}] [expr {$xc + 0.13}] [expr {$ty + 0.13}]
+        }
+        set ck $name/$dir/$k
+        if {[dict exists $spans $ck]} {
+            lassign [dict get $spans $ck] - a b
+            dict set spans $ck [list $net [expr {min($a, $xc)}] [expr {max($b, $xc)}]]
+        } else {
+            dict set spans $ck [list $net $xc $xc]
+            dict lappend netchans $net $ck
+        }
+    }
+    # shields span their pair's tracks
+    foreach dir {up dn} {
+        set tracks [dict get $chans $name/$dir]
+        for {set k 0} {$k < [llength $tracks]} {incr k} {
+            if {[lindex $tracks $k] ne "shield"} continue
+            set a 1e9; set b -1e9
+            foreach j [list [expr {$k-2}] [expr {$k-1}] [expr {$k+1}] [expr {$k+2}]] {
+                if {[dict exists $spans $name/$dir/$j] && [lindex $tracks $j] ne "shield"} {
+                    lassign [dict get $spans $name/$dir/$j] - a1 b1
+                    set a [expr {min($a, $a1)}]; set b [expr {max($b, $b1)}]
+                }
+            }
+            dict set spans $name/$dir/$k [list vss [expr {$a - 0.5}] [expr {$b + 0.5}]]
+            dict lappend netchans vss $name/$dir/$k
+        }
+    }
+}
+
+# pass 5: buses. Ports and nets of the array at the left edge, sp and sn innermost, then the pairs;
+# other nets of several channels on a bus beside their pins.
+set arraynets {}
+foreach ri $rowinfo {
+    if {[lindex $ri 1] ne "cap" || [lindex $ri 0] eq "bootcaps"} continue
+    foreach p [lindex $ri 3] {lappend arraynets [lindex $p 0]}
+}
+set globals {sp sn}
+foreach p $pairs {foreach n $p {if {$n ni $globals && ($n in $ports || $n in $arraynets)} {lappend globals $n}}}
+foreach n [concat $ports [lsort -unique $arraynets]] {if {$n ni $globals} {lappend globals $n}}
+
+proc bus_free {x y0 y1} {
+    global m3used
+    foreach r $m3used {
+        lassign $r a0 b0 a1 b1
+        if {$x + 0.2 + 0.35 > $a0 && $x - 0.2 - 0.35 < $a1 && $y1 + 0.35 > $b0 && $y0 - 0.35 < $b1} {return 0}
+    }
+    return 1
+}
+set busx {}
+set i 0
+foreach n $globals {dict set busx $n [g [expr {-2.0 - $i * $pitch_bus}]]; incr i}
+set xleft [expr {-2.0 - $i * $pitch_bus}]
+dict for {n cks} $netchans {
+    if {[dict exists $busx $n] || [llength $cks] < 2} continue
+    set ys {}; set xs {}
+    foreach ck $cks {
+        lassign [split $ck /] name dir k
+        lappend ys [track_y $name $dir $k]
+        lassign [dict get $spans $ck] - a b
+        lappend xs $a $b
+    }
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]; set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    set xs [lsort -real $xs]
+    set x0 [g [lindex $xs [expr {[llength $xs] / 2}]]]
+    set found ""
+    for {set s 0} {$s < 600} {incr s} {
+        set x [g [expr {$x0 + ($s % 2 ? 1 : -1) * (($s + 1) / 2) * 0.4}]]
+        if {[bus_free $x $y0 $y1]} {set found $x; break}
+    }
+    if {$found eq ""} {error "no room for the bus of $n"}
+    dict set busx $n $found
+    lappend m3used [list [expr {$found - 0.2}] $y0 [expr {$found + 0.2}] $y1]
+}
+
+# tracks, buses and the vias between them
+dict for {ck sp} $spans {
+    lassign $sp net a b
+    lassign [split $ck /] name dir k
+    set ty [track_y $name $dir $k]
+    if {[dict exists $busx $net]} {
+        set bx [dict get $busx $net]
+        set a [expr {min($a, $bx)}]; set b [expr {max($b, $bx)}]
+        rect via2 [expr {$bx - 0.14}] [expr {$ty - 0.14}] [expr {$bx + 0.14}] [expr {$ty + 0.14}]
+    }
+    rect metal2 [expr {$a - 0.2}] [expr {$ty - 0.14}] [expr {$b + 0.2}] [expr {$ty + 0.14}]
+}
+dict for {n bx} $busx {
+    if {![dict exists $netchans $n]} {error "port $n has no pin"}
+    set ys {}
+    foreach ck [dict get $netchans $n] {lappend ys [track_y {*}[split $ck /]]}
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]; set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    if {$n in $ports} {set y1 [expr {max($y1, $y0 + 1.0)}]}
+    rect metal3 [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1
+    if {$n in $ports} {
+        box values [u [expr {$bx - 0.2}]] [u [expr {$y1 - 0.4}]] [u [expr {$bx + 0.2}]] [u $y1]
+        label $n c metal3
+        port make
+    }
+}
+
+select top cell
+puts "pg_integrator: [format %.1f [expr {$maxx - $xleft}]] um by [format %.1f [expr {-$ybottom}]] um"
+writeall force
+gds write pg_integrator.gds
+quit -noprompt
