@@ -12,8 +12,9 @@
 # the same neighbours: vss, its own partner, vss.
 
 set um_per_unit 0.005            ;# magscale 1 2
-set pitch_track 0.5              ;# metal2 track pitch in a channel: 0.28 wide, 0.22 apart
-set pitch_bus 0.8                ;# metal3 bus pitch: 0.4 wide, 0.4 apart
+set pitch_track 0.7              ;# metal2 track pitch in a channel: 0.28 wide, 0.42 apart
+set pitch_bus 2.0                ;# metal3 port bus pitch: 0.4 wide, 1.6 apart
+set bus_clear 3.0                ;# one bus from another, for little coupling
 set cap_w 4.85                   ;# the one capacitor unit of the core
 set cap_px 8.0                   ;# capacitor column pitch: 6.71 um bottom plate, 1.29 um apart
 
@@ -143,7 +144,9 @@ proc learn_cells {} {
             set m3 [lindex [pieces $rects metal3] 0]
             lassign $m3 a0 b0 a1 b1
             lappend pins [list top -2.01 -1.59 [expr {$b0 - 1.18}] dn]
-            lappend pins [list bot 2.0 2.4 $b0 dn]
+            lappend pins [list bot 2.0 2.42 $b0 dn]
+            dict set geo($key) pinsup [list [list top -2.01 -1.59 [expr {$b1 + 1.18}] up] \
+                                           [list bot 2.0 2.42 $b1 up]]
             dict set geo($key) plate $m3
         }
         dict set geo($key) bbox $bbox
@@ -176,13 +179,14 @@ proc boot_p {k on a g} {return [list \
     [list mos pfet_01v8 0.84 0.15 [list off$k vdd] [list $on] vdd] \
     [list mos pfet_01v8 0.5 0.15 [list gatepass$k vdd] [list $on] vdd]]}
 proc boot_c {k} {return [list [list cap top$k bottom$k] [list cap top$k bottom$k]]}
+proc boot {k on a g} {return [concat [boot_c $k] [list [list tag b$k]] [boot_p $k $on $a $g] [boot_n $k $on $a $g]]}
 
 set boots {
-    15 rstd outp gaterefreshp   16 rstd outn gaterefreshn   17 rstb vcm gatecommonp
-    18 rstb vcm gatecommonn     19 rstd outn gateshort      20 trklate outp gatetrackp
-    21 trklate outn gatetrackn  22 trk0late outp gatetrack0p 23 trk0late outn gatetrack0n
-    24 trk1late outp gatetrack1p 25 trk1late outn gatetrack1n 26 init outp gateinitp
-    27 init outn gateinitn
+    20 trklate outp gatetrackp  21 trklate outn gatetrackn  22 trk0late outp gatetrack0p
+    23 trk0late outn gatetrack0n 24 trk1late outp gatetrack1p 25 trk1late outn gatetrack1n
+    26 init outp gateinitp      27 init outn gateinitn      15 rstd outp gaterefreshp
+    16 rstd outn gaterefreshn   17 rstb vcm gatecommonp     18 rstb vcm gatecommonn
+    19 rstd outn gateshort
 }
 set drivers {
     int intd intb  rst rstd rstb  trk trkd trkb  trkd trklate trklateb  trk0 trk0d trk0b
@@ -190,11 +194,13 @@ set drivers {
     rd0 rd0d rd0b  rd0d rd0late rd0lateb  rd1 rd1d rd1b  rd1d rd1late rd1lateb
 }
 
-set bootcaps {}; set bootp {}; set bootn {}
+# three rows of bootstraps, each beside its two capacitor units: the track switches' first
+set bootrows {{} {} {}}
+set i 0
 foreach {k on a gg} $boots {
-    lappend bootcaps {*}[boot_c $k]
-    lappend bootp {*}[boot_p $k $on $a $gg] [list gap 1.4]
-    lappend bootn {*}[boot_n $k $on $a $gg]
+    set r [expr {$i < 4 ? 0 : ($i < 8 ? 1 : 2)}]
+    lset bootrows $r [concat [lindex $bootrows $r] [boot $k $on $a $gg] [list [list gap 1.0]]]
+    incr i
 }
 set drvp {}; set drvn {}
 foreach {a y yb} $drivers {
@@ -204,29 +210,41 @@ foreach {a y yb} $drivers {
 
 # Integrator switches, each differential pair in one generator cell, mirror-symmetric about its middle
 # strip, so that sp and sn (and every p/n pair) meet the same gate overlap and the same neighbours.
+# {at bK} moves a switch over bootstrap K in the rows below, so that its gate line is short.
 set switches {
-    {res 20.5 ip resistorp}
-    {mos nfet_01v8 5 0.15 {virtualp resistorp virtualp} {intd intd} vss}
-    {mos nfet_01v8 5 0.15 {virtualn resistorn virtualn} {intd intd} vss}
-    {res 20.5 in resistorn}
+    {at b20}
+    {mos nfet_01v8 3 0.15 {outp heldp outp} {gatetrackp gatetrackp} vss}
+    {mos nfet_01v8 2 0.15 {heldp vlo heldn vlo heldp} {moved moved moved moved} vss}
+    {at b21}
+    {mos nfet_01v8 3 0.15 {outn heldn outn} {gatetrackn gatetrackn} vss}
     {mos nfet_01v8 1 0.15 {outp refreshp vcm refreshn outn} {gaterefreshp gatecommonp gatecommonn gaterefreshn} vss}
     {mos nfet_01v8 1 0.15 {refreshtopp control refreshtopn reference refreshtopp} {rstd rstd rstb rstb} vss}
-    {mos nfet_01v8 4 0.15 {virtualp vlo virtualn vlo virtualp} {rstd rstd rstd rstd} vss}
-    {mos nfet_01v8 4 0.15 {outp outn outp} {gateshort gateshort} vss}
-    {mos nfet_01v8 5 0.15 {virtualp rangep virtualp rangep virtualp} {rng rng rng rng} vss}
-    {mos nfet_01v8 5 0.15 {virtualn rangen virtualn rangen virtualn} {rng rng rng rng} vss}
-    {mos nfet_01v8 5 0.15 {loadp vss loadn vss loadp} {rng rng rng rng} vss}
-    {mos nfet_01v8 3 0.15 {outp heldp outp} {gatetrackp gatetrackp} vss}
-    {mos nfet_01v8 3 0.15 {outn heldn outn} {gatetrackn gatetrackn} vss}
-    {mos nfet_01v8 2 0.15 {heldp vlo heldn vlo heldp} {moved moved moved moved} vss}
+    {at b22}
     {mos nfet_01v8 2 0.15 {held0p outp} {gatetrack0p} vss}
     {mos nfet_01v8 1 0.15 {sp bottom0p vlo bottom0n sn} {rd0d trk0d trk0d rd0d} vss}
     {mos nfet_01v8 2 0.15 {held0p vlo held0n} {rd0late rd0late} vss}
+    {at b23}
     {mos nfet_01v8 2 0.15 {held0n outn} {gatetrack0n} vss}
+    {mos nfet_01v8 4 0.15 {virtualp vlo virtualn vlo virtualp} {rstd rstd rstd rstd} vss}
+    {mos nfet_01v8 4 0.15 {outp outn outp} {gateshort gateshort} vss}
+    {at b24}
     {mos nfet_01v8 2 0.15 {held1p outp} {gatetrack1p} vss}
     {mos nfet_01v8 1 0.15 {sp bottom1p vlo bottom1n sn} {rd1d trk1d trk1d rd1d} vss}
     {mos nfet_01v8 2 0.15 {held1p vlo held1n} {rd1late rd1late} vss}
+    {at b25}
     {mos nfet_01v8 2 0.15 {held1n outn} {gatetrack1n} vss}
+    {mos nfet_01v8 5 0.15 {virtualp rangep virtualp rangep virtualp} {rng rng rng rng} vss}
+    {mos nfet_01v8 5 0.15 {virtualn rangen virtualn rangen virtualn} {rng rng rng rng} vss}
+    {at b26}
+    {mos nfet_01v8 5 0.15 {loadp vss loadn vss loadp} {rng rng rng rng} vss}
+    {mos nfet_01v8 1 0.15 {outp vcm outn} {gateinitp gateinitn} vss}
+    {mos nfet_01v8 1 0.15 {reference control} {init} vss}
+    {mos nfet_01v8 5 0.15 {virtualp resistorp virtualp} {intd intd} vss}
+    {mos nfet_01v8 5 0.15 {virtualn resistorn virtualn} {intd intd} vss}
+}
+set inputs {
+    {res 20.5 ip resistorp}
+    {res 20.5 in resistorn}
 }
 
 # ---------------------------------------------------------------- OTA and reset (follows their schematics)
@@ -235,8 +253,6 @@ set switches {
 set resetn {
     {mos nfet_01v8 0.42 0.15 {initb nandmid vss} {rstd trkd} vss}
     {mos nfet_01v8 0.42 0.15 {init vss} {initb} vss}
-    {mos nfet_01v8 1 0.15 {outp vcm outn} {gateinitp gateinitn} vss}
-    {mos nfet_01v8 1 0.15 {reference control} {init} vss}
 }
 set resetp {
     {mos pfet_01v8 0.42 0.15 {initb vdd initb} {rstd trkd} vdd}
@@ -328,15 +344,23 @@ lappend arrayrows $dummyrow
 
 # ---------------------------------------------------------------- floorplan
 # {name kind entries}; kind cap rows sit at the capacitor pitch
+# The upper half of the array sends its plates' stubs down, the lower half up, into a band between
+# them that holds the switches, the OTA and the bootstraps, so that the hold, subtraction and
+# summing nodes stay short. Drivers, the reset logic and the input resistors sit below the array.
 set rows {}
 set r 0
-foreach ar $arrayrows {lappend rows [list array$r cap $ar]; incr r}
-lappend rows [list bootcaps cap $bootcaps]
-lappend rows [list pfets mos [concat $bootp $drvp $resetp]]
-lappend rows [list nfets mos [concat $bootn $drvn $resetn]]
-lappend rows [list switches mos $switches]
-lappend rows [list otap mos $otap]
-lappend rows [list otan mos $otan]
+foreach ar $arrayrows {
+    if {$r == 8} {
+        lappend rows [list switches mos $switches]
+        foreach br $bootrows {lappend rows [list boot[llength $rows] mos $br]}
+        lappend rows [list otap mos $otap] [list otan mos $otan]
+    }
+    lappend rows [list array$r [expr {$r < 8 ? "cap" : "capup"}] $ar]
+    incr r
+}
+lappend rows [list drvp mos [concat $drvp $resetp]]
+lappend rows [list drvn mos [concat $drvn $resetn]]
+lappend rows [list inputs mos $inputs]
 
 # At lengths under 0.3 um the generator staggers gate contacts above and below the fingers; such a
 # cell is drawn as one single-finger cell a finger, in the same order, so that gates leave upwards.
@@ -369,6 +393,7 @@ set ports {vdd vss ip in int rst trk trk0 trk1 move rd0 rd1 rng ib vcm vlo outp 
 # ---------------------------------------------------------------- engine: place, stub, track, bus
 proc entry_key {e} {
     switch [lindex $e 0] {
+        gap - tag - at {return ""}
         mos {lassign $e - type w l strips gates; return [mos_cell $type $w $l [llength $gates]]}
         res {return [res_cell [lindex $e 1]]}
         cap {return [cap_cell]}
@@ -404,43 +429,61 @@ foreach row $rows {foreach e [lindex $row 2] {entry_key $e}}
 writeall force
 learn_cells
 
-# pass 1: x placement and pins, y relative to the row's centre line
+# pass 1: x placement and pins, y relative to the row's centre line. Capacitor rows of kind "capup"
+# send their plates' stubs upwards; a capacitor in a transistor row sends them down.
 set rowinfo {}
-foreach row $rows {
+set tags {}
+set order {}
+foreach row $rows {if {[string match boot* [lindex $row 0]]} {lappend order $row}}
+foreach row $rows {if {![string match boot* [lindex $row 0]]} {lappend order $row}}
+foreach row $order {
     lassign $row name kind entries
     set x 0.0; set prev ""; set placed {}; set pins {}
     set top -1e9; set bot 1e9
     foreach e $entries {
         if {[lindex $e 0] eq "gap"} {set x [expr {$x + [lindex $e 1]}]; set prev ""; continue}
+        if {[lindex $e 0] eq "tag"} {dict set tags [lindex $e 1] $x; continue}
+        if {[lindex $e 0] eq "at"} {
+            set x [expr {max($x + 1.4, [dict get $tags [lindex $e 1]])}]; set prev ""; continue
+        }
         set key [entry_key $e]
         lassign [dict get $geo($key) bbox] bx0 by0 bx1 by1
-        if {$kind eq "cap"} {
-            set pitch $cap_px
-            set ox [g [expr {$x + $pitch / 2.0}]]
-            set x [expr {$x + $pitch}]
+        set w [well_of $e]
+        if {$kind in {cap capup}} {
+            set ox [g [expr {$x + $cap_px / 2.0}]]
+            set x [expr {$x + $cap_px}]
         } else {
-            set w [well_of $e]
             if {$prev eq ""} {set gap 0.0} elseif {$w eq $prev && [string match n:* $w]} {
                 set gap 0.0 } elseif {$w eq "p" && $prev eq "p"} {set gap 0.3} else {set gap 1.4}
             set ox [g [expr {$x + $gap - $bx0}]]
             set x [expr {$ox + $bx1}]
-            set prev $w
         }
+        set prev $w
         set oy [g [expr {-($by0 + $by1) / 2.0}]]
-        lappend placed [list $key $ox $oy]
+        set up [expr {$kind eq "capup"}]
+        lappend placed [list $key $ox $oy $up]
         set top [expr {max($top, $oy + $by1)}]; set bot [expr {min($bot, $oy + $by0)}]
-        foreach p [dict get $geo($key) pins] net [entry_nets $e $key] {
+        if {[lindex $e 0] eq "cap"} {
+            # metal3 of other nets keeps 1.34 um from the MIM (capm.11): the far side gets 1.2 um
+            # of margin, the side of the stubs their via3 and 1.7 um
+            if {$up} {
+                set top [expr {max($top, $oy + $by1 + 1.7)}]; set bot [expr {min($bot, $oy + $by0 - 1.2)}]
+            } else {
+                set top [expr {max($top, $oy + $by1 + 1.2)}]; set bot [expr {min($bot, $oy + $by0 - 1.7)}]
+            }
+            set layer m3
+        } else {set layer m1}
+        foreach p [dict get $geo($key) [expr {$up ? "pinsup" : "pins"}]] net [entry_nets $e $key] {
             lassign $p - px0 px1 py dir
-            lappend pins [list $net [expr {$ox + $px0}] [expr {$ox + $px1}] [expr {$oy + $py}] $dir]
+            lappend pins [list $net [expr {$ox + $px0}] [expr {$ox + $px1}] [expr {$oy + $py}] $dir $layer]
         }
     }
-    # capacitor rows: metal3 of another net keeps 1.34 um from the MIM (capm.11)
-    if {$kind eq "cap"} {set bot [expr {$bot - 1.7}]; set top [expr {$top + 1.2}]}
-    lappend rowinfo [list $name $kind $placed $pins $top $bot $x]
+    dict set rowdone $name [list $name $kind $placed $pins $top $bot $x]
 }
+foreach row $rows {lappend rowinfo [dict get $rowdone [lindex $row 0]]}
 
 # pass 2: tracks of each channel. Nearest the row: vss, then single nets by name, then the pairs,
-# each p beside n between vss shields.
+# each p and each n between vss shields.
 proc pair_of {net} {
     global pairs
     foreach p $pairs {if {$net in $p} {return $p}}
@@ -457,8 +500,7 @@ proc order_tracks {nets} {
     if {"vss" in $nets} {lappend out vss}
     lappend out {*}$singles
     foreach p $prs {
-        lappend out shield
-        foreach n $p {if {$n in $nets} {lappend out $n}}
+        foreach n $p {if {$n in $nets} {lappend out shield $n}}
     }
     if {[llength $prs]} {lappend out shield}
     return $out
@@ -501,7 +543,7 @@ proc track_y {name dir k} {
 
 # pass 4: cells, stubs and vias; collect each track's span
 set spans {}      ;# channel/index -> {net xmin xmax}
-set m3used {}     ;# metal3 rectangles that a bus must keep 0.3 um from
+set m3used {}     ;# metal3 that a bus keeps clear of (plates grown so that it stays 1.34 um from the MIM)
 set netchans {}   ;# net -> list of channel/index
 set maxx 0.0
 foreach ri $rowinfo {
@@ -509,29 +551,37 @@ foreach ri $rowinfo {
     set maxx [expr {max($maxx, $xend)}]
     set cy [dict get $rowy $name]
     foreach pl $placed {
-        lassign $pl key ox oy
+        lassign $pl key ox oy up
         getcell [dict get $geo($key) cell] child 0 0 parent [u $ox] [u [expr {$cy + $oy}]]
-        if {$kind eq "cap"} {
-            # top plate: metal4 stub, via3 below the bottom plate, then metal3
+        if {[dict get $geo($key) kind] eq "cap"} {
+            # top plate: metal4 stub to a via3 beyond the bottom plate, then metal3
             lassign [dict get $geo($key) plate] a0 b0 a1 b1
             set x0 [expr {$ox - 2.01}]; set x1 [expr {$ox - 1.59}]
-            set yb [expr {$cy + $oy + $b0}]
-            rect metal4 $x0 [expr {$yb - 1.6}] $x1 [expr {$cy + $oy - 2.0}]
-            rect via3 [expr {$x0 + 0.05}] [expr {$yb - 1.55}] [expr {$x1 - 0.05}] [expr {$yb - 1.23}]
-            lappend m3used [list [expr {$ox + $a0}] $yb [expr {$ox + $a1}] [expr {$cy + $oy + $b1}]]
+            if {$up} {
+                set yb [expr {$cy + $oy + $b1}]
+                rect metal4 $x0 [expr {$cy + $oy + 2.0}] $x1 [expr {$yb + 1.6}]
+                rect via3 [expr {$x0 + 0.05}] [expr {$yb + 1.23}] [expr {$x1 - 0.05}] [expr {$yb + 1.55}]
+            } else {
+                set yb [expr {$cy + $oy + $b0}]
+                rect metal4 $x0 [expr {$yb - 1.6}] $x1 [expr {$cy + $oy - 2.0}]
+                rect via3 [expr {$x0 + 0.05}] [expr {$yb - 1.55}] [expr {$x1 - 0.05}] [expr {$yb - 1.23}]
+            }
+            lappend m3used [list [expr {$ox + $a0 - 0.6}] [expr {$cy + $oy + $b0 - 0.6}] \
+                                [expr {$ox + $a1 + 0.6}] [expr {$cy + $oy + $b1 + 0.6}]]
         }
     }
     foreach p $pins {
-        lassign $p net px0 px1 py dir
+        lassign $p net px0 px1 py dir layer
         set tracks [dict get $chans $name/$dir]
         set k [lsearch -exact $tracks $net]
         set ty [track_y $name $dir $k]
         set xc [expr {($px0 + $px1) / 2.0}]
         set yp [expr {$cy + $py}]
-        if {$kind eq "cap"} {
-            rect metal3 $px0 [expr {$ty - 0.19}] $px1 $yp
+        if {$layer eq "m3"} {
+            if {$dir eq "up"} {set s0 $yp; set s1 [expr {$ty + 0.19}]} {set s0 [expr {$ty - 0.19}]; set s1 $yp}
+            rect metal3 $px0 $s0 $px1 $s1
             rect via2 [expr {$xc - 0.14}] [expr {$ty - 0.14}] [expr {$xc + 0.14}] [expr {$ty + 0.14}]
-            lappend m3used [list $px0 [expr {$ty - 0.19}] $px1 $yp]
+            lappend m3used [list $px0 $s0 $px1 $s1]
         } else {
             if {$dir eq "up"} {
                 rect metal1 [expr {$xc - 0.13}] [expr {$yp - 0.05}] [expr {$xc + 0.13}] [expr {$ty + 0.18}]
@@ -549,13 +599,13 @@ foreach ri $rowinfo {
             dict lappend netchans $net $ck
         }
     }
-    # shields span their pair's tracks
+    # a shield spans the tracks beside it
     foreach dir {up dn} {
         set tracks [dict get $chans $name/$dir]
         for {set k 0} {$k < [llength $tracks]} {incr k} {
             if {[lindex $tracks $k] ne "shield"} continue
             set a 1e9; set b -1e9
-            foreach j [list [expr {$k-2}] [expr {$k-1}] [expr {$k+1}] [expr {$k+2}]] {
+            foreach j [list [expr {$k-1}] [expr {$k+1}]] {
                 if {[dict exists $spans $name/$dir/$j] && [lindex $tracks $j] ne "shield"} {
                     lassign [dict get $spans $name/$dir/$j] - a1 b1
                     set a [expr {min($a, $a1)}]; set b [expr {max($b, $b1)}]
@@ -567,49 +617,59 @@ foreach ri $rowinfo {
     }
 }
 
-# pass 5: buses. Ports and nets of the array at the left edge, sp and sn innermost, then the pairs;
-# other nets of several channels on a bus beside their pins.
-set arraynets {}
-foreach ri $rowinfo {
-    if {[lindex $ri 1] ne "cap" || [lindex $ri 0] eq "bootcaps"} continue
-    foreach p [lindex $ri 3] {lappend arraynets [lindex $p 0]}
-}
-set globals {sp sn}
-foreach p $pairs {foreach n $p {if {$n ni $globals && ($n in $ports || $n in $arraynets)} {lappend globals $n}}}
-foreach n [concat $ports [lsort -unique $arraynets]] {if {$n ni $globals} {lappend globals $n}}
+# pass 5: buses. Ports at the left edge, sp and sn innermost, then the pairs; every other net of
+# several channels on a bus beside its pins, or at the array's edge where the plates are in the way.
+# each side of a pair has quiet neighbours: a supply or a reference
+set globals {sp vlo sn vcm mp vss mn vdd outp ib outn}
+foreach n $ports {if {$n ni $globals} {lappend globals $n}}
 
 proc bus_free {x y0 y1} {
-    global m3used
+    global m3used m3bus bus_clear
     foreach r $m3used {
         lassign $r a0 b0 a1 b1
-        if {$x + 0.2 + 0.35 > $a0 && $x - 0.2 - 0.35 < $a1 && $y1 + 0.35 > $b0 && $y0 - 0.35 < $b1} {return 0}
+        if {$x + 0.2 + 0.6 > $a0 && $x - 0.2 - 0.6 < $a1 && $y1 + 0.6 > $b0 && $y0 - 0.6 < $b1} {return 0}
+    }
+    foreach r $m3bus {
+        lassign $r a0 b0 a1 b1
+        if {$x + 0.2 + $bus_clear > $a0 && $x - 0.2 - $bus_clear < $a1 && $y1 > $b0 && $y0 < $b1} {return 0}
     }
     return 1
 }
+set m3bus {}
+proc bus_span {n} {
+    global netchans ports
+    set ys {}
+    foreach ck [dict get $netchans $n] {lappend ys [track_y {*}[split $ck /]]}
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]; set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    if {$n in $ports} {set y1 [expr {max($y1, $y0 + 1.0)}]}
+    return [list $y0 $y1]
+}
 set busx {}
 set i 0
-foreach n $globals {dict set busx $n [g [expr {-2.0 - $i * $pitch_bus}]]; incr i}
+foreach n $globals {
+    if {![dict exists $netchans $n]} {error "port $n has no pin"}
+    set bx [g [expr {-2.0 - $i * $pitch_bus}]]
+    dict set busx $n $bx
+    lassign [bus_span $n] y0 y1
+    lappend m3bus [list [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1]
+    incr i
+}
 set xleft [expr {-2.0 - $i * $pitch_bus}]
 dict for {n cks} $netchans {
     if {[dict exists $busx $n] || [llength $cks] < 2} continue
-    set ys {}; set xs {}
-    foreach ck $cks {
-        lassign [split $ck /] name dir k
-        lappend ys [track_y $name $dir $k]
-        lassign [dict get $spans $ck] - a b
-        lappend xs $a $b
-    }
-    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]; set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    lassign [bus_span $n] y0 y1
+    set xs {}
+    foreach ck $cks {lassign [dict get $spans $ck] - a b; lappend xs $a $b}
     set xs [lsort -real $xs]
     set x0 [g [lindex $xs [expr {[llength $xs] / 2}]]]
     set found ""
-    for {set s 0} {$s < 600} {incr s} {
+    for {set s 0} {$s < 2000} {incr s} {
         set x [g [expr {$x0 + ($s % 2 ? 1 : -1) * (($s + 1) / 2) * 0.4}]]
-        if {[bus_free $x $y0 $y1]} {set found $x; break}
+        if {$x > $xleft + 1.0 && [bus_free $x $y0 $y1]} {set found $x; break}
     }
     if {$found eq ""} {error "no room for the bus of $n"}
     dict set busx $n $found
-    lappend m3used [list [expr {$found - 0.2}] $y0 [expr {$found + 0.2}] $y1]
+    lappend m3bus [list [expr {$found - 0.2}] $y0 [expr {$found + 0.2}] $y1]
 }
 
 # tracks, buses and the vias between them
@@ -625,11 +685,7 @@ dict for {ck sp} $spans {
     rect metal2 [expr {$a - 0.2}] [expr {$ty - 0.14}] [expr {$b + 0.2}] [expr {$ty + 0.14}]
 }
 dict for {n bx} $busx {
-    if {![dict exists $netchans $n]} {error "port $n has no pin"}
-    set ys {}
-    foreach ck [dict get $netchans $n] {lappend ys [track_y {*}[split $ck /]]}
-    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]; set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    if {$n in $ports} {set y1 [expr {max($y1, $y0 + 1.0)}]}
+    lassign [bus_span $n] y0 y1
     rect metal3 [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1
     if {$n in $ports} {
         box values [u [expr {$bx - 0.2}]] [u [expr {$y1 - 0.4}]] [u [expr {$bx + 0.2}]] [u $y1]
