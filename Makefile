@@ -10,10 +10,10 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists check-tools reset-test tcltest test signoff clean switch-table plots layout layout-plot
 
-all: check-tools netlists build/pg_sequencer.spice
+all: check-tools netlists build/pg_sequencer.spice build/layout/pg_integrator.gds
 
 check-tools:
-	@for tool in xschem ngspice yosys iverilog tclsh signoff; do \
+	@for tool in xschem ngspice yosys iverilog tclsh signoff magic; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool not found on PATH"; exit 1; }; done
 	@test -f $(XSCHEMRC) || { echo "error: no $(PDK) under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
@@ -49,6 +49,7 @@ tcltest:
 signoff: all
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run signoff/pecgate.toml
+	signoff run signoff/pg_integrator.toml
 
 test: tcltest signoff
 

@@ -184,9 +184,8 @@ proc boot {k on a g} {return [concat [boot_c $k] [list [list tag b$k]] [boot_p $
 set boots {
     20 trklate outp gatetrackp  21 trklate outn gatetrackn  22 trk0late outp gatetrack0p
     23 trk0late outn gatetrack0n 24 trk1late outp gatetrack1p 25 trk1late outn gatetrack1n
-    26 init outp gateinitp      27 init outn gateinitn      15 rstd outp gaterefreshp
-    16 rstd outn gaterefreshn   17 rstb vcm gatecommonp     18 rstb vcm gatecommonn
-    19 rstd outn gateshort
+    15 rstd outp gaterefreshp   16 rstd outn gaterefreshn   17 rstb vcm gatecommonp
+    18 rstb vcm gatecommonn     19 rstd outn gateshort
 }
 set drivers {
     int intd intb  rst rstd rstb  trk trkd trkb  trkd trklate trklateb  trk0 trk0d trk0b
@@ -198,7 +197,7 @@ set drivers {
 set bootrows {{} {} {}}
 set i 0
 foreach {k on a gg} $boots {
-    set r [expr {$i < 4 ? 0 : ($i < 8 ? 1 : 2)}]
+    set r [expr {$i < 4 ? 0 : ($i < 7 ? 1 : 2)}]
     lset bootrows $r [concat [lindex $bootrows $r] [boot $k $on $a $gg] [list [list gap 1.0]]]
     incr i
 }
@@ -235,10 +234,8 @@ set switches {
     {mos nfet_01v8 2 0.15 {held1n outn} {gatetrack1n} vss}
     {mos nfet_01v8 5 0.15 {virtualp rangep virtualp rangep virtualp} {rng rng rng rng} vss}
     {mos nfet_01v8 5 0.15 {virtualn rangen virtualn rangen virtualn} {rng rng rng rng} vss}
-    {at b26}
+    {at b15}
     {mos nfet_01v8 5 0.15 {loadp vss loadn vss loadp} {rng rng rng rng} vss}
-    {mos nfet_01v8 1 0.15 {outp vcm outn} {gateinitp gateinitn} vss}
-    {mos nfet_01v8 1 0.15 {reference control} {init} vss}
     {mos nfet_01v8 5 0.15 {virtualp resistorp virtualp} {intd intd} vss}
     {mos nfet_01v8 5 0.15 {virtualn resistorn virtualn} {intd intd} vss}
 }
@@ -248,47 +245,64 @@ set inputs {
 }
 
 # ---------------------------------------------------------------- OTA and reset (follows their schematics)
-# Reset initialisation: NAND of rstd and trkd, its inverter, the output presets to vcm and the
-# CMFB reference preset.
+# Reset state: NAND of rstd and trkd and its inverter (init), the output short (two lvt pfets with
+# their well at the middle node, interleaved finger by finger, in the switch row), and the small
+# common-mode amplifier that holds the outputs at vcm through the CMFB control node while in reset.
 set resetn {
     {mos nfet_01v8 0.42 0.15 {initb nandmid vss} {rstd trkd} vss}
     {mos nfet_01v8 0.42 0.15 {init vss} {initb} vss}
+    {mos nfet_01v8 1 0.15 {net1 vss} {init} vss}
 }
 set resetp {
     {mos pfet_01v8 0.42 0.15 {initb vdd initb} {rstd trkd} vdd}
     {mos pfet_01v8 0.84 0.15 {init vdd} {initb} vdd}
+    {mos pfet_01v8 0.42 0.15 {auxbias vdd} {init} vdd}
+}
+set resetshort {
+    {mos pfet_01v8_lvt 10 0.35 {outp shortmid outn shortmid outp shortmid outn shortmid outp}
+        {initb initb initb initb initb initb initb initb} shortmid}
+}
+set auxp {
+    {mos pfet_01v8 6 0.5 {auxbias vdd} {auxbias} vdd}
+    {mos pfet_01v8 1.5 0.5 {auxtail vdd} {auxbias} vdd}
+    {gap 1.4}
+    {mos pfet_01v8_lvt 4 1 {auxsense auxtail control auxtail auxsense} {outp vcm vcm outn} auxtail}
+}
+set auxn {
+    {mos nfet_01v8 3.3 2 {auxbias net1} {ib} vss}
+    {mos nfet_01v8 1 2 {auxsense vss control} {auxsense auxsense} vss}
+    {mos nfet_01v8 0.42 0.15 {auxsense vss} {initb} vss}
 }
 # pg_ota: folded cascode. Pairs interleaved finger by finger (A B B A), so each side has the same
 # centroid; the input pair sits in its own well tied to the tail.
-set otap {
-    {mos pfet_01v8 6 0.5 {biasp vdd cascoden} {biasp biasp} vdd}
-    {mos pfet_01v8 1 0.5 {cascodep vdd} {cascodep} vdd}
-    {mos pfet_01v8 10 0.5 {tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd}
-        {biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp biasp} vdd}
-    {mos pfet_01v8 7.5 0.5 {replicatail vdd replicatail} {biasp biasp} vdd}
-    {mos pfet_01v8 10 0.5 {sourcen vdd sourcep vdd sourcen vdd sourcep} {control control control control control control} vdd}
-    {mos pfet_01v8 7.5 0.25 {outn sourcen outn} {cascodep cascodep} vdd}
-    {mos pfet_01v8 7.5 0.25 {outp sourcep outp} {cascodep cascodep} vdd}
-    {mos pfet_01v8 3 0.25 {reference replicasource} {cascodep} vdd}
-    {mos pfet_01v8 6 0.5 {replicasource vdd} {reference} vdd}
-    {gap 1.4}
-    {mos pfet_01v8_lvt 10 0.35
-        {foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn}
-        {virtualp virtualn virtualn virtualp virtualp virtualn virtualn virtualp virtualp virtualn virtualn virtualp virtualp virtualn virtualn virtualp virtualp virtualn virtualn virtualp virtualp virtualn virtualn virtualp} tail}
-    {gap 1.4}
-    {mos pfet_01v8_lvt 12 0.35 {replicafold replicatail replicafold} {vlo vlo} replicatail}
-}
-set otan {
-    {mos nfet_01v8 4 0.5 {ib vss biasp} {ib ib} vss}
-    {mos nfet_01v8 4 0.5 {cascodep vss} {ib} vss}
-    {mos nfet_01v8 10 0.5 {foldn vss foldp vss foldn vss foldp vss foldn vss foldp vss foldn vss foldp}
-        {ib ib ib ib ib ib ib ib ib ib ib ib ib ib} vss}
-    {mos nfet_01v8 7 0.5 {replicafold vss replicafold} {ib ib} vss}
-    {mos nfet_01v8 1 1.5 {cascoden vss} {cascoden} vss}
-    {mos nfet_01v8 5 0.25 {outn foldn outn} {cascoden cascoden} vss}
-    {mos nfet_01v8 5 0.25 {outp foldp outp} {cascoden cascoden} vss}
-    {mos nfet_01v8 2 0.25 {reference replicafold} {cascoden} vss}
-}
+proc repeat {n list} {set out {}; for {set i 0} {$i < $n} {incr i} {lappend out {*}$list}; return $out}
+set otap [list \
+    {mos pfet_01v8 6 0.5 {biasp vdd cascoden} {biasp biasp} vdd} \
+    {mos pfet_01v8 1 0.5 {cascodep vdd} {cascodep} vdd} \
+    [list mos pfet_01v8 10 0.5 [concat [repeat 9 {tail vdd}] tail] [repeat 18 biasp] vdd] \
+    {mos pfet_01v8 9 0.5 {replicatail vdd replicatail} {biasp biasp} vdd} \
+    {mos pfet_01v8 10 0.5 {sourcen vdd sourcep vdd sourcen vdd sourcep} {control control control control control control} vdd} \
+    {mos pfet_01v8 7.5 0.25 {outn sourcen outn} {cascodep cascodep} vdd} \
+    {mos pfet_01v8 7.5 0.25 {outp sourcep outp} {cascodep cascodep} vdd} \
+    {mos pfet_01v8 3 0.25 {reference replicasource} {cascodep} vdd} \
+    {mos pfet_01v8 6 0.5 {replicasource vdd} {reference} vdd} \
+    {gap 1.4} \
+    [list mos pfet_01v8_lvt 10 0.35 [concat [repeat 10 {foldn tail foldp tail}] foldn] \
+         [repeat 10 {virtualp virtualn virtualn virtualp}] tail] \
+    {gap 1.4} \
+    {mos pfet_01v8_lvt 10 0.35 {replicafold replicatail replicafold replicatail replicafold} {vlo vlo vlo vlo} replicatail} \
+    {gap 1.4} \
+    {*}$auxp]
+set otan [list \
+    {mos nfet_01v8 3.3 2 {ib vss biasp} {ib ib} vss} \
+    {mos nfet_01v8 3.3 2 {cascodep vss} {ib} vss} \
+    [list mos nfet_01v8 8 2 [concat [repeat 4 {foldn vss foldp vss}] foldn] [repeat 16 ib] vss] \
+    {mos nfet_01v8 6.4 2 {replicafold vss replicafold} {ib ib} vss} \
+    {mos nfet_01v8 1 3 {cascoden vss} {cascoden} vss} \
+    {mos nfet_01v8 5 0.25 {outn foldn outn} {cascoden cascoden} vss} \
+    {mos nfet_01v8 5 0.25 {outp foldp outp} {cascoden cascoden} vss} \
+    {mos nfet_01v8 2 0.25 {reference replicafold} {cascoden} vss} \
+    {*}$auxn]
 
 # ---------------------------------------------------------------- the capacitor array
 # 14 rows of 16 units inside a ring of dummies. Row i holds its p units in one half and their n mirror
@@ -351,7 +365,7 @@ set rows {}
 set r 0
 foreach ar $arrayrows {
     if {$r == 8} {
-        lappend rows [list switches mos $switches]
+        lappend rows [list switches mos [concat $switches [list {gap 1.4}] $resetshort]]
         foreach br $bootrows {lappend rows [list boot[llength $rows] mos $br]}
         lappend rows [list otap mos $otap] [list otan mos $otan]
     }
@@ -386,7 +400,7 @@ set pairs {
     {loadp loadn} {mp mn} {heldp heldn} {held0p held0n} {held1p held1n} {bottom0p bottom0n}
     {bottom1p bottom1n} {refreshp refreshn} {refreshtopp refreshtopn} {foldn foldp}
     {sourcen sourcep} {gaterefreshp gaterefreshn} {gatecommonp gatecommonn} {gatetrackp gatetrackn}
-    {gatetrack0p gatetrack0n} {gatetrack1p gatetrack1n} {gateinitp gateinitn}
+    {gatetrack0p gatetrack0n} {gatetrack1p gatetrack1n}
 }
 set ports {vdd vss ip in int rst trk trk0 trk1 move rd0 rd1 rng ib vcm vlo outp outn mp mn sp sn}
 
