@@ -1,6 +1,7 @@
 # pecgate build: netlists, sequencer, tests and sign-off
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 export PDK_ROOT PDK
@@ -84,3 +85,7 @@ build/layout/pg_integrator.gds: layout/pg_integrator.tcl
 	  || { tail -20 magic.log; exit 1; }
 	@grep -q '^pg_integrator: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "error: layout script did not finish"; exit 1; }
 	@test -s $@ || { echo "error: no $@"; exit 1; }
+
+# the layout picture of the datasheet, committed in doc/plots
+layout-plot: build/layout/pg_integrator.gds
+	$(PYTHON_EXE) doc/plots/layout_png.py

@@ -142,3 +142,68 @@ Reset noise on C_f
    The budget has no line for the kT/C left on C_f when the integrator's
    reset opens. Nothing after the integrator cancels it, and it adds at least
    20 uV.
+
+Layout
+------
+
+Figures below come from ``signoff run signoff/pg_integrator.toml`` (the
+subtraction bench on the extracted core at tt, ss_cold and ff_hot) and from
+``signoff sim signoff/pecgate.toml BENCH --corner C`` with pg_integrator's
+layout key, on 23 December 2026.
+
+Staggered gate contacts
+~~~~~~~~~~~~~~~~~~~~~~~
+At gate lengths under 0.3 um Magic's generator puts the gate contacts of a
+multi-finger cell alternately above and below the fingers, so a
+source/drain stub leaving downwards would meet a gate pad. The first build
+read back three gates too few, and the extraction shorted vdd, vss and five
+signal ports. Fix: the script checks the number of strips and gates it reads
+back from every generated cell and stops on a difference, and draws a
+short-channel device as one single-finger cell a finger, in the same order.
+
+MIM keep-out
+~~~~~~~~~~~~
+Magic's full rules gave 2,512 capm.11 errors (metal3 of another net within
+1.34 um of a MIM) and 314 met3.3d errors: the top-plate stub's via3 sat 0.38
+um below the bottom plate. Fix: the top plate leaves by a metal4 stub to a
+via3 1.2 um beyond the plate, and capacitor rows keep 1.2 to 1.7 um of
+margin. Zero errors in both decks since.
+
+Long buses on the hold nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first floorplan put the array above all the transistor rows and joined
+every array net on a bus at the left edge. The buses of a pair ran side by
+side for 500 um: bottom0p carried 136 fF (55 fF to bottom0n, 33 fF to
+held1n), and subtraction_ratio_drawn read 0.0015 to 0.058. Fix: the
+switches, bootstraps, drivers, OTA and input resistors sit in a band between
+the two halves of the array (the lower half's plates leave upwards), a net
+in several channels gets its own bus beside its pins, and buses keep 5 um
+apart. bottom0p fell to 20 fF and the ratio to 0.1705 (ss_cold) to 0.1734
+(ff_hot).
+
+Bootstrapped gates
+~~~~~~~~~~~~~~~~~~
+With the bootstraps in rows of their own, gatetrackp carried 67 fF against
+the 100 fF bootstrap capacitor. At ss_cold the track switch of C_M then had
+0.71 V of gate drive, heldp lagged outp by 90 mV at the end of tracking,
+and the ratio read 0.183. Fix: each bootstrap sits under its switch (the
+switch row places a switch over its bootstrap), and tracks are 0.7 um apart;
+gatetrackp fell to 40 fF and the ratio to 0.1705 at ss_cold.
+
+Injection onto the sum nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The injection bench on the extracted core read 25 mV equivalent (tt) with
+buses 3 um apart: initb coupled 6.9 fF to resistorn and under 0.3 fF to
+resistorp, rd1late and trk1d 4 fF each to bottom1n alone. With buses 5 um
+apart the read is 0.28 mV (tt) and 0.26 mV (ss_cold). Keeping the buses of a
+pair 10 um from others made it worse (13.9 mV at tt), since the greedy bus
+placement then put p and n in different surroundings: the symmetry of the
+buses is not enforced by the script, only their distance.
+
+Range ratio on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+range_gain_ratio reads 4.541 (tt) and 4.144 (ss_cold) on the extracted core
+against 4.972 on the schematic (tt). Each unit adds about 3 fF from its
+top-plate wiring to its bottom plate (rangep to outn 118 fF over 40 units,
+virtualp to outn 32 fF over 10), rangep couples 16 fF to virtualp, and the
+held integral in the low range falls by 21% at tt. Not mended yet.

@@ -1,34 +1,91 @@
 Layout of the core
 ==================
 
-The core is not drawn yet. This note fixes what the drawn pg_integrator must
-meet, so that the layout and its runs are planned before they start.
+One path's pg_integrator is drawn by ``layout/pg_integrator.tcl``, a Magic
+script that ``make layout`` runs in ``build/layout`` with the kit's
+magicrc. Every device comes from Magic's own sky130 generators
+(``magic::gencell_makecell``); the script places them in rows and draws
+its wires in loops, from a device table written by hand beside each block.
+The GDS, the .mag files and every extraction stay in ``build/``.
+``make layout-plot`` draws ``doc/plots/pg_integrator_layout.png``.
 
-Drawing
+.. image:: plots/pg_integrator_layout.png
+   :width: 200
+
+Floorplan
+---------
+
+- Top and bottom: the capacitor array, 14 rows of 16 units of one size
+  (cap_mim_m3_1, 4.85 um square) in a ring of 68 dummies (both plates at
+  vss). The upper half sends its plates' stubs down, the lower half up.
+- Between the halves, a band with, top down: the switch row (hold,
+  subtraction, reset, range and load switches, the lvt output short), three
+  rows of bootstraps, each beside its two capacitor units and under the
+  switch it drives, the driver and reset-logic rows, the OTA (pfets, then
+  nfets, with the reset common-mode amplifier), and the input resistors.
+- Size 265 um by 746 um (213,000 um2 as signoff reports it).
+
+Centroid pattern
+----------------
+
+Row i holds its p units in one half of the row and their n mirror images in
+the other, p on the left in even rows and on the right in odd rows, so every
+array's p and n sides share one centroid in x; each array's rows are
+symmetric about the array's middle, so all arrays share its centre in y.
+Outermost: C_eq (3 rows on each side); then the range array (2 rows); then a
+row of 4 range and 4 feedback units; the middle pair of rows holds one C_eq,
+one C_f, the CMFB sense and refresh units, C_M (3 per row) and C_S0 (upper)
+or C_S1 (lower), with C_S next to the centre line. The single C_S units
+cannot share a centroid with their partner; they sit side by side at the
+centre of the array.
+
+Routing
 -------
 
-- One path's pg_integrator is drawn in Magic Tcl, with the range array
-  (C_f 10 and 40 more units, the C_eq load units) and the hold and
-  subtraction array (C_M 6 units, C_S0 and C_S1 1 unit each per side) in
-  common centroid, with a ring of dummy units.
-- The read lines rd0 and rd1 and the sp and sn nets are routed as matched
-  pairs. Every capacitance from a control line to sp must equal the one to
-  sn within 1 fF. An 8 fF imbalance from rd0 to sp puts about 14 fC onto the
-  other path's sum node at a 1.8 V swing, or about 6 mV equivalent, after
-  even windows only. One threshold code cannot trim a path- and
-  parity-dependent error, and it exceeds the 4.6 mV margin.
-- The drawn core gets its layout key in signoff/pecgate.toml and its own
-  configuration of kind analog with one row on the core alone, and loses its
-  estimated wire loads.
+- Every row has a gate channel above it and a source/drain channel below
+  it, with one metal2 track a net. A pin reaches its track by a metal1 stub
+  (metal3 from a capacitor plate; a top plate leaves by metal4 to a via3
+  1.2 um clear of the MIM, as capm.11 asks).
+- In every channel the differential pairs take the outermost tracks, and
+  each side of a pair lies between two vss shields, so no control stub
+  crosses a pair and each side sees the same neighbours.
+- A net in several channels is joined by one vertical metal3 bus: the
+  ports at the left edge, with sp and sn innermost and each side of a pair
+  between quiet neighbours (vlo, vcm, vss, vdd, ib); every other net beside
+  its pins, 5 um from any other bus, or at the array's edge where the plates
+  are in the way.
+- Each switch pair is one generator cell or a row of single-finger cells,
+  mirror-symmetric about its middle strip (for example sp, bottom0p, vlo,
+  bottom0n, sn with gates rd0d, trk0d, trk0d, rd0d), and the OTA's pairs are
+  interleaved finger by finger (A B B A).
+
+What is not enforced: the script keeps buses apart but does not mirror the
+bus of a p net against its n partner, so the coupling of a control line to
+the two sides of a pair is equal only as far as the distances make it small.
+The injection bench measures what is left.
+
+Why the injection row
+---------------------
+
+Every capacitance from a control line to sp must equal the one to sn
+within about 1 fF. An 8 fF imbalance from rd0 to sp puts about 14 fC onto
+the other path's sum node at a 1.8 V swing, or about 6 mV equivalent, after
+even windows only. One threshold code cannot trim a path- and
+parity-dependent error, and it exceeds the 4.6 mV margin.
+``benches/injection.sp`` runs pg_integrator alone with no input through two
+frames of the sequencer's timing, and prints the sp-sn difference that each
+C_S read leaves, divided by the sum-node volts per mV of input pulse through
+C_M measured in the same bench (a second run with a 10 mV pulse), which is
+how the other path's own window reaches that sum node.
 
 Runs on the extracted core
 --------------------------
 
-- subtraction and range on the extracted core alone, every corner.
-- The channel cases with the extracted pg_integrator in both paths, in both
-  ranges and at every corner. Gain rows cancel a fixed coupling error, so
-  only the channel shows it. These runs count against the 15 CPU-minute
-  budget of each channel run, and the extracted netlist carries
-  capacitances only.
-- One planted layout fault: a patch that unbalances the rd0 routing to sp,
-  which the extracted channel must catch.
+``signoff run signoff/pg_integrator.toml`` passes: zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only
+extraction (8.4 pF of wiring), and subtraction_ratio_drawn 0.1722 (tt),
+0.1705 (ss_cold), 0.1734 (ff_hot). In ``signoff/pecgate.toml``
+pg_integrator has its layout key, so every bench that holds it simulates
+the extracted core; the figures of those runs are in the design notes
+(section Layout). The channel cases on the extracted core in both ranges at
+every corner have not been run yet.
