@@ -192,18 +192,27 @@ gatetrackp fell to 40 fF and the ratio to 0.1705 at ss_cold.
 
 Injection onto the sum nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The injection bench on the extracted core read 25 mV equivalent (tt) with
-buses 3 um apart: initb coupled 6.9 fF to resistorn and under 0.3 fF to
-resistorp, rd1late and trk1d 4 fF each to bottom1n alone. With buses 5 um
-apart the read is 0.28 mV (tt) and 0.26 mV (ss_cold). Keeping the buses of a
-pair 10 um from others made it worse (13.9 mV at tt), since the greedy bus
-placement then put p and n in different surroundings: the symmetry of the
-buses is not enforced by the script, only their distance.
+With buses 3 um apart the injection bench first read 25 mV equivalent at tt
+when scaled by the C_S0 transfer, and the bench was then changed to scale by
+the C_M transfer (the other path's own window, as the row is meant). initb
+coupled 6.9 fF to resistorn and under 0.3 fF to resistorp, rd1late and trk1d
+4 fF each to bottom1n alone. Attempt: drivers moved into the band and buses
+5 um apart, which gave 0.28 mV (tt) and 0.26 mV (ss_cold), but the buses that
+no longer fit went round the array: 303,000 um2, 10.3 pF of wiring, and
+subtraction_ratio_drawn 0.048 (ss_cold) and 0.190 (ff_hot). Keeping the buses
+of a pair 10 um from others gave 13.9 mV at tt, since the greedy placement
+then put p and n in different surroundings. The committed layout is the one
+with buses 3 um apart, which passes the drawn core's sign-off and reads
+4.53 mV at tt (read of C_S1) and 0.90 mV at ss_cold (`signoff sim
+signoff/pecgate.toml injection`), so injection_imbalance is unmet; the symmetry
+of the buses of a pair is not enforced by the script, only their distance,
+and that is what is left to mend.
 
 Range ratio on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-range_gain_ratio reads 4.541 (tt) and 4.144 (ss_cold) on the extracted core
-against 4.972 on the schematic (tt). Each unit adds about 3 fF from its
-top-plate wiring to its bottom plate (rangep to outn 118 fF over 40 units,
-virtualp to outn 32 fF over 10), rangep couples 16 fF to virtualp, and the
-held integral in the low range falls by 21% at tt. Not mended yet.
+range_gain_ratio reads 4.577 (tt) and 4.144 (ss_cold) on the extracted core
+(`signoff sim signoff/pecgate.toml range`) against 4.972 on the schematic
+(tt). Each unit adds about 3 fF from its top-plate wiring to its bottom plate
+(rangep to outn 118 fF over 40 units, virtualp to outn 32 fF over 10),
+rangep couples 16 fF to virtualp, and the held integral in the low range
+falls by 21% at tt. Not mended yet.

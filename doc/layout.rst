@@ -21,9 +21,11 @@ Floorplan
 - Between the halves, a band with, top down: the switch row (hold,
   subtraction, reset, range and load switches, the lvt output short), three
   rows of bootstraps, each beside its two capacitor units and under the
-  switch it drives, the driver and reset-logic rows, the OTA (pfets, then
-  nfets, with the reset common-mode amplifier), and the input resistors.
-- Size 265 um by 746 um (213,000 um2 as signoff reports it).
+  switch it drives, and the OTA (pfets, then nfets, with the reset
+  common-mode amplifier).
+- Below the array: the switch drivers and reset logic (pfets, nfets), and
+  the input resistors.
+- 213,000 um2 as signoff reports it (about 265 um by 750 um).
 
 Centroid pattern
 ----------------
@@ -52,7 +54,7 @@ Routing
 - A net in several channels is joined by one vertical metal3 bus: the
   ports at the left edge, with sp and sn innermost and each side of a pair
   between quiet neighbours (vlo, vcm, vss, vdd, ib); every other net beside
-  its pins, 5 um from any other bus, or at the array's edge where the plates
+  its pins, 3 um from any other bus, or at the array's edge where the plates
   are in the way.
 - Each switch pair is one generator cell or a row of single-finger cells,
   mirror-symmetric about its middle strip (for example sp, bottom0p, vlo,
@@ -87,5 +89,8 @@ extraction (8.4 pF of wiring), and subtraction_ratio_drawn 0.1722 (tt),
 0.1705 (ss_cold), 0.1734 (ff_hot). In ``signoff/pecgate.toml``
 pg_integrator has its layout key, so every bench that holds it simulates
 the extracted core; the figures of those runs are in the design notes
-(section Layout). The channel cases on the extracted core in both ranges at
+(section Layout): subtraction_ratio 0.1722 (tt) and 0.1705 (ss_cold),
+range_gain_ratio 4.577 (tt) and 4.144 (ss_cold), unmet, and
+injection_imbalance 4.53 mV (tt) and 0.90 mV (ss_cold), unmet at tt. The
+channel cases on the extracted core in both ranges at
 every corner have not been run yet.

@@ -14,7 +14,7 @@
 set um_per_unit 0.005            ;# magscale 1 2
 set pitch_track 0.7              ;# metal2 track pitch in a channel: 0.28 wide, 0.42 apart
 set pitch_bus 2.0                ;# metal3 port bus pitch: 0.4 wide, 1.6 apart
-set bus_clear 5.0                ;# one bus from another, for little coupling
+set bus_clear 3.0                ;# one bus from another, for little coupling
 set cap_w 4.85                   ;# the one capacitor unit of the core
 set cap_px 8.0                   ;# capacitor column pitch: 6.71 um bottom plate, 1.29 um apart
 
@@ -359,21 +359,22 @@ lappend arrayrows $dummyrow
 # ---------------------------------------------------------------- floorplan
 # {name kind entries}; kind cap rows sit at the capacitor pitch
 # The upper half of the array sends its plates' stubs down, the lower half up, into a band between
-# them that holds the switches, the bootstraps, the drivers and reset logic, the OTA and the input
-# resistors, so that the hold, subtraction, summing and gate nodes all stay short.
+# them that holds the switches, the OTA and the bootstraps, so that the hold, subtraction and
+# summing nodes stay short. Drivers, the reset logic and the input resistors sit below the array.
 set rows {}
 set r 0
 foreach ar $arrayrows {
     if {$r == 8} {
         lappend rows [list switches mos [concat $switches [list {gap 1.4}] $resetshort]]
         foreach br $bootrows {lappend rows [list boot[llength $rows] mos $br]}
-        lappend rows [list drvp mos [concat $drvp $resetp]] [list drvn mos [concat $drvn $resetn]]
-        lappend rows [list otap mos $otap] [list otan mos $otan] [list inputs mos $inputs]
+        lappend rows [list otap mos $otap] [list otan mos $otan]
     }
     lappend rows [list array$r [expr {$r < 8 ? "cap" : "capup"}] $ar]
     incr r
 }
-
+lappend rows [list drvp mos [concat $drvp $resetp]]
+lappend rows [list drvn mos [concat $drvn $resetn]]
+lappend rows [list inputs mos $inputs]
 
 # At lengths under 0.3 um the generator staggers gate contacts above and below the fingers; such a
 # cell is drawn as one single-finger cell a finger, in the same order, so that gates leave upwards.
@@ -636,16 +637,15 @@ foreach ri $rowinfo {
 set globals {sp vlo sn vcm mp vss mn vdd outp ib outn}
 foreach n $ports {if {$n ni $globals} {lappend globals $n}}
 
-proc bus_free {x y0 y1 clear} {
-    global m3used m3bus
+proc bus_free {x y0 y1} {
+    global m3used m3bus bus_clear
     foreach r $m3used {
         lassign $r a0 b0 a1 b1
         if {$x + 0.2 + 0.6 > $a0 && $x - 0.2 - 0.6 < $a1 && $y1 + 0.6 > $b0 && $y0 - 0.6 < $b1} {return 0}
     }
     foreach r $m3bus {
-        lassign $r a0 b0 a1 b1 c
-        set c [expr {max($c, $clear)}]
-        if {$x + 0.2 + $c > $a0 && $x - 0.2 - $c < $a1 && $y1 > $b0 && $y0 < $b1} {return 0}
+        lassign $r a0 b0 a1 b1
+        if {$x + 0.2 + $bus_clear > $a0 && $x - 0.2 - $bus_clear < $a1 && $y1 > $b0 && $y0 < $b1} {return 0}
     }
     return 1
 }
@@ -665,7 +665,7 @@ foreach n $globals {
     set bx [g [expr {-2.0 - $i * $pitch_bus}]]
     dict set busx $n $bx
     lassign [bus_span $n] y0 y1
-    lappend m3bus [list [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1 $bus_clear]
+    lappend m3bus [list [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1]
     incr i
 }
 set xleft [expr {-2.0 - $i * $pitch_bus}]
@@ -676,15 +676,14 @@ dict for {n cks} $netchans {
     foreach ck $cks {lassign [dict get $spans $ck] - a b; lappend xs $a $b}
     set xs [lsort -real $xs]
     set x0 [g [lindex $xs [expr {[llength $xs] / 2}]]]
-    set clear $bus_clear
     set found ""
-    for {set s 0} {$s < 4000} {incr s} {
+    for {set s 0} {$s < 2000} {incr s} {
         set x [g [expr {$x0 + ($s % 2 ? 1 : -1) * (($s + 1) / 2) * 0.4}]]
-        if {$x > $xleft + 1.0 && [bus_free $x $y0 $y1 $clear]} {set found $x; break}
+        if {$x > $xleft + 1.0 && [bus_free $x $y0 $y1]} {set found $x; break}
     }
     if {$found eq ""} {error "no room for the bus of $n"}
     dict set busx $n $found
-    lappend m3bus [list [expr {$found - 0.2}] $y0 [expr {$found + 0.2}] $y1 $clear]
+    lappend m3bus [list [expr {$found - 0.2}] $y0 [expr {$found + 0.2}] $y1]
 }
 
 # tracks, buses and the vias between them
