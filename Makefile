@@ -1,6 +1,7 @@
 # pecgate build: netlists, sequencer, tests and sign-off
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 export PDK_ROOT PDK
@@ -9,12 +10,12 @@ CELLS := pg_bias pg_vref pg_s2d pg_integrator pg_subtractor pg_comparator pg_dac
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists check-tools reset-test tcltest test signoff clean switch-table plots \
-  channel crossings channel-mismatch
+  channel crossings channel-mismatch layout layout-plot
 
-all: check-tools netlists build/pg_sequencer.spice
+all: check-tools netlists build/pg_sequencer.spice build/layout/pg_integrator.gds
 
 check-tools:
-	@for tool in xschem ngspice yosys iverilog tclsh signoff; do \
+	@for tool in xschem ngspice yosys iverilog tclsh signoff magic; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool not found on PATH"; exit 1; }; done
 	@test -f $(XSCHEMRC) || { echo "error: no $(PDK) under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
@@ -50,6 +51,7 @@ tcltest:
 signoff: all
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run signoff/pecgate.toml
+	signoff run signoff/pg_integrator.toml
 
 test: tcltest signoff
 
@@ -95,3 +97,20 @@ plots: netlists build/pg_sequencer.spice
 	ngspice -b doc/plots/dac_transfer.sp > build/plots/dac.log 2>&1
 	ngspice -b doc/plots/channel_windows.sp > build/plots/channel.log 2>&1
 	python3 doc/plots/plot.py
+
+# the drawn core: Magic runs the layout script in build/layout, which gets the .mag files and the GDS
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: build/layout/pg_integrator.gds
+
+build/layout/pg_integrator.gds: layout/pg_integrator.tcl
+	@command -v magic >/dev/null || { echo "error: magic not found on PATH"; exit 1; }
+	@test -f $(MAGICRC) || { echo "error: no $(MAGICRC)"; exit 1; }
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pg_integrator.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q '^pg_integrator: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "error: layout script did not finish"; exit 1; }
+	@test -s $@ || { echo "error: no $@"; exit 1; }
+
+# the layout picture of the datasheet, committed in doc/plots
+layout-plot: build/layout/pg_integrator.gds
+	$(PYTHON_EXE) doc/plots/layout_png.py
