@@ -18,7 +18,7 @@ pecgate offset: untrimmed threshold shift of both paths at the preamplifier outp
 * preamplifier-output gain of a healthy path at tt without mismatch, in mV per mV
 * of pulse, the mean of both paths in `signoff sim signoff/pecgate.toml offset
 * --corner tt --samples 0`
-.param typical_gain=8.32
+.param typical_gain=8.63
 .csparam typical_gain={typical_gain}
 
 .include benches/pecgate_fixture.spice
