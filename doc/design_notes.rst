@@ -23,6 +23,21 @@ Reset and the first window
    first hit bit is A's first decision, loaded at 8.5 of the second frame.
    Benches time their pulses from clk and rst_n alone.
 
+Track phases after release
+   trk stayed high from power-up until step 6 of each path's first window,
+   so the bootstrap capacitors of the C_M and C_S track switches never
+   charged before that window. With the closed-loop reset state at ss_cold
+   the first window's 10 mV pulse left the same latch input as a quiet
+   window, the trim went to code 0 and 18 cases were missed. The track
+   phases now follow the count from release on, armed or not, so each path
+   has trk low in steps 6 to 8 (A) or 1 to 3 (B) of the first frame and its
+   bootstraps charge before its first window. With rst_n low the count sits
+   at step 0, where trk is high, so the reset state is unchanged. The
+   channel at ss_cold then passes in both ranges at code 39 (A trims to 38,
+   B to 40)
+   (``signoff sim signoff/pecgate.toml channel --corner ss_cold``,
+   2026-12-23).
+
 Too many transistors in the first cut
    The first sequencer decoded a binary step counter into registered phases.
    It mapped to 133 cells (about 1,540 transistors), and 230 ns of it alone
@@ -140,9 +155,9 @@ Track bootstraps in the first window at ss_cold
    top plates at vlo through their move and read switches in the reset
    state as well left 129 mV at ss_cold and 75 mV at tt half a nanosecond
    before int closes, the track-start kick of C_M from vlo, so that was not
-   kept either. The track bootstraps still need a charge path in the reset
-   state that keeps C_M on the outputs, for example a static lvt track
-   switch like the output short, in force only in that state.
+   kept either. The sequencer now drops trk for three steps between
+   release and each path's first window, which charges the bootstraps (see
+   the sequencer's track phases after release).
 
 OTA noise
    The landed fold sinks (W=70 L=0.5) ran at 0.13 V of saturation voltage

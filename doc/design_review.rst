@@ -139,7 +139,10 @@ in its bench, and each has its own row or run.
        rested 64 mV below vlo in the channel, and 75 mV below it alone on
        the 26 uA that pg_bias gives there.
      - margin at a crossing
-     - V1_FIX
+     - The CMFB resistor, the cascode-bias diode and fold-sink degeneration
+       were retuned, and the loop bench now draws its current from pg_bias.
+       The outputs hold within 15.6 mV of vlo at ss_cold and at the three
+       crossings, but 38.1 mV at ff_hot stays open (nine attempts recorded).
      - s2d_output_cm row (s2d_loop driven from pg_bias and pg_vref, every
        corner), crossings in doc/crossings.rst
    * - V2
@@ -158,8 +161,11 @@ in its bench, and each has its own row or run.
      - With the input stage at zero the other noise terms still summed to
        about 141 uV, and every bias came from an ideal noiseless source.
      - budget
-     - V3_FIX The noise bench draws every bias from pg_bias and every
-       reference from pg_vref.
+     - The OTA's fold sinks are long and run at 0.28 V of saturation
+       voltage, with a wider lvt pair, which takes its term from 102 to
+       65 uV. The noise bench draws every bias from pg_bias and every
+       reference from pg_vref. The input stage stays at about 335 uV, so
+       the row stays open with its attempts recorded.
      - noise row
    * - V4
      - DAC DNL of 5.9e-5 LSB, since nothing varied between the units.
@@ -176,7 +182,9 @@ in its bench, and each has its own row or run.
      - pg_s2d settled in 3.5 ns (tt) and 4.0 ns (ss_cold) against 1 ns, so
        the 50 mV tail left +0.7 to +1.2 mV equivalent.
      - margin
-     - V6_FIX
+     - Not fixed. The stage settles by its loop bandwidth, near 100 MHz,
+       which the output pole limits; faster loops lost their margins (six
+       attempts recorded).
      - s2d_settling row (at most 1.5 ns, every corner)
    * - V7
      - The start-up bench ramped the supply in 1 us, which itself kicked the
@@ -197,7 +205,10 @@ in its bench, and each has its own row or run.
      - vcm and vlo came from an unbuffered divider that the channel loads,
        up to 155 mV low in reset and 50 mV low at window 5 (ss_cold).
      - blocks references
-     - V9_FIX
+     - vcm and vlo are driven by buffers inside pg_vref, self-biased from a
+       res_high_po, with the vlo buffer sinking up to 490 uA. The worst
+       deviation at the sampling instants fell from 155 mV to 18 mV (tt)
+       and 14 mV (ss_cold); the 10 mV row stays open.
      - reference_hold row on the channel (every corner, both ranges,
        release at ss_cold included)
    * - V10
@@ -214,5 +225,10 @@ in its bench, and each has its own row or run.
        mismatch (1.2 to 1.44 V with vcm at 0.84 V), which gave window gains
        of 0.0, 11.2 and -12.2 mV/mV.
      - blocks function under mismatch
-     - V11_FIX
-     - integrator_release row on the offset bench (30 samples)
+     - In the reset state two lvt pfets short the outputs and a small
+       common-mode amplifier, biased only then, drives the CMFB control
+       node to put the outputs at vcm. The track phases now drop for three
+       steps after release, so the track bootstraps charge before each
+       path's first window.
+     - integrator_release row on the offset bench (30 samples), the four
+       reset_state rows
