@@ -510,11 +510,18 @@ proc order_tracks {nets} {
         set p [pair_of $n]
         if {$p eq ""} {lappend singles $n} elseif {$p ni $prs} {lappend prs $p}
     }
+    # the virtual-ground pair nearest the row: its stubs stay short beside other nets' stubs
+    set vg {virtualp virtualn}
+    if {$vg in $prs} {set prs [linsert [lsearch -all -inline -not -exact $prs $vg] 0 $vg]}
     set out {}
     if {"vss" in $nets} {lappend out vss}
     lappend out {*}$singles
+    # the outputs keep a free track from their shields: less load on the OTA
     foreach p $prs {
-        foreach n $p {if {$n in $nets} {lappend out shield $n}}
+        foreach n $p {
+            if {$n ni $nets} continue
+            if {$n in {outp outn}} {lappend out shield gap $n gap} {lappend out shield $n}
+        }
     }
     if {[llength $prs]} {lappend out shield}
     return $out
@@ -620,6 +627,7 @@ foreach ri $rowinfo {
             if {[lindex $tracks $k] ne "shield"} continue
             set a 1e9; set b -1e9
             foreach j [list [expr {$k-1}] [expr {$k+1}]] {
+                if {[lindex $tracks $j] eq "gap"} {set j [expr {2 * $j - $k}]}
                 if {[dict exists $spans $name/$dir/$j] && [lindex $tracks $j] ne "shield"} {
                     lassign [dict get $spans $name/$dir/$j] - a1 b1
                     set a [expr {min($a, $a1)}]; set b [expr {max($b, $b1)}]
