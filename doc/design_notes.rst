@@ -210,9 +210,34 @@ and that is what is left to mend.
 
 Range ratio on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-range_gain_ratio reads 4.577 (tt) and 4.144 (ss_cold) on the extracted core
-(`signoff sim signoff/pecgate.toml range`) against 4.972 on the schematic
-(tt). Each unit adds about 3 fF from its top-plate wiring to its bottom plate
-(rangep to outn 118 fF over 40 units, virtualp to outn 32 fF over 10),
-rangep couples 16 fF to virtualp, and the held integral in the low range
-falls by 21% at tt. Not mended yet.
+range_gain_ratio read 4.577 (tt) and 4.144 (ss_cold) on the extracted core
+(`signoff sim signoff/pecgate.toml range`, runs rng0_tt, rng0_ss_cold)
+against 4.972 on the schematic (tt). The held integral fell 21% in the low
+range and 14% in the high range. Causes, from the extracted netlist and from
+the range deck rerun in ngspice with single wiring capacitors removed (tt):
+
+- 2.47 fF from top to bottom plate inside every generated MIM unit (Magic
+  extracts it from the cell alone; not wiring), 25 fF of virtualp to outn.
+- rangep (floating in the low range, so it follows outn) to virtualp 16.6
+  fF, mostly from parallel metal1 stubs in the switch row: the virtual-ground
+  pair had the tracks farthest from the row, so its stubs ran long beside
+  the range switch's rangep stubs. Removing every virtual-to-output-side
+  capacitor gave 4.80; keeping the 2.47 fF units, 4.68.
+- Output load: outp and outn had 550 and 605 fF to vss, mostly from the vss
+  shields 0.42 um beside their tracks. Setting both to 250 fF gave 4.71.
+  The low range, with five times the swing, is the one that loses.
+
+Fix: the virtual-ground pair takes the pair tracks nearest each row, and
+outp and outn keep a free track on either side from their shields.
+rangep-virtualp fell to 8.0 fF, outn-virtualp to 29.5 fF, outp and outn to
+vss to 423 and 480 fF. range_gain_ratio now reads 4.656 (tt), 4.210
+(ss_cold) and 4.346 (ff_hot) (runs rng3_tt, rng3_ss, rng3_ff), still
+unmet. subtraction_ratio 0.1730 (tt, run sub3_tt); the drawn core's
+sign-off passes (subtraction_ratio_drawn 0.1730 tt, 0.1709 ss_cold, 0.1743
+ff_hot; 229,570 um2). injection_imbalance moved to 4.81 mV (tt) and 1.25
+mV (ss_cold) on this layout (runs inj3_tt, inj3_ss). Also tried: free tracks beside rangep, rangen, loadp
+and loadn as well, 4.603 (tt), and two free tracks beside the outputs,
+4.660 (tt) for 57 um more height; both dropped. What is left is in the units
+themselves (2.47 fF each) and in the output tracks that cross the whole
+array width from the port buses at the left edge; routing alone will not
+reach 4.8 at ss_cold.

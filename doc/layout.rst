@@ -25,7 +25,7 @@ Floorplan
   common-mode amplifier).
 - Below the array: the switch drivers and reset logic (pfets, nfets), and
   the input resistors.
-- 213,000 um2 as signoff reports it (about 265 um by 750 um).
+- 229,570 um2 as signoff reports it (about 265 um by 803 um).
 
 Centroid pattern
 ----------------
@@ -50,7 +50,9 @@ Routing
   1.2 um clear of the MIM, as capm.11 asks).
 - In every channel the differential pairs take the outermost tracks, and
   each side of a pair lies between two vss shields, so no control stub
-  crosses a pair and each side sees the same neighbours.
+  crosses a pair and each side sees the same neighbours. The virtual-ground
+  pair takes the pair tracks nearest the row, so its stubs stay short beside
+  the range switch's; outp and outn keep a free track from their shields.
 - A net in several channels is joined by one vertical metal3 bus: the
   ports at the left edge, with sp and sn innermost and each side of a pair
   between quiet neighbours (vlo, vcm, vss, vdd, ib); every other net beside
@@ -85,12 +87,12 @@ Runs on the extracted core
 
 ``signoff run signoff/pg_integrator.toml`` passes: zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only
-extraction (8.4 pF of wiring), and subtraction_ratio_drawn 0.1722 (tt),
-0.1705 (ss_cold), 0.1734 (ff_hot). In ``signoff/pecgate.toml``
-pg_integrator has its layout key, so every bench that holds it simulates
-the extracted core; the figures of those runs are in the design notes
-(section Layout): subtraction_ratio 0.1722 (tt) and 0.1705 (ss_cold),
-range_gain_ratio 4.577 (tt) and 4.144 (ss_cold), unmet, and
-injection_imbalance 4.53 mV (tt) and 0.90 mV (ss_cold), unmet at tt. The
-channel cases on the extracted core in both ranges at
-every corner have not been run yet.
+extraction, and subtraction_ratio_drawn 0.1730 (tt), 0.1709 (ss_cold),
+0.1743 (ff_hot). In ``signoff/pecgate.toml`` pg_integrator has its layout
+key, so every bench that holds it simulates the extracted core (``signoff
+sim signoff/pecgate.toml BENCH --corner C``): subtraction_ratio 0.1730 (tt,
+run sub3_tt); range_gain_ratio 4.656 (tt), 4.210 (ss_cold), 4.346
+(ff_hot), unmet (runs rng3_tt, rng3_ss, rng3_ff); injection_imbalance
+4.81 mV (tt) and 1.25 mV (ss_cold), unmet (runs inj3_tt, inj3_ss). The
+design notes (section Layout) give the causes. The channel cases on the
+extracted core in both ranges at every corner have not been run yet.
