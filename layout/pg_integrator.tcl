@@ -511,8 +511,9 @@ proc order_tracks {nets} {
         if {$p eq ""} {lappend singles $n} elseif {$p ni $prs} {lappend prs $p}
     }
     # the virtual-ground pair nearest the row: its stubs stay short beside other nets' stubs
-    set vg {virtualp virtualn}
-    if {$vg in $prs} {set prs [linsert [lsearch -all -inline -not -exact $prs $vg] 0 $vg]}
+    foreach vg {{outp outn} {virtualp virtualn}} {
+        if {$vg in $prs} {set prs [linsert [lsearch -all -inline -not -exact $prs $vg] 0 $vg]}
+    }
     set out {}
     if {"vss" in $nets} {lappend out vss}
     lappend out {*}$singles
