@@ -227,17 +227,22 @@ the range deck rerun in ngspice with single wiring capacitors removed (tt):
   shields 0.42 um beside their tracks. Setting both to 250 fF gave 4.71.
   The low range, with five times the swing, is the one that loses.
 
-Fix: the virtual-ground pair takes the pair tracks nearest each row, and
-outp and outn keep a free track on either side from their shields.
-rangep-virtualp fell to 8.0 fF, outn-virtualp to 29.5 fF, outp and outn to
-vss to 423 and 480 fF. range_gain_ratio now reads 4.656 (tt), 4.210
-(ss_cold) and 4.346 (ff_hot) (runs rng3_tt, rng3_ss, rng3_ff), still
-unmet. subtraction_ratio 0.1730 (tt, run sub3_tt); the drawn core's
-sign-off passes (subtraction_ratio_drawn 0.1730 tt, 0.1709 ss_cold, 0.1743
-ff_hot; 229,570 um2). injection_imbalance moved to 4.81 mV (tt) and 1.25
-mV (ss_cold) on this layout (runs inj3_tt, inj3_ss). Also tried: free tracks beside rangep, rangen, loadp
+Fix: the virtual-ground pair takes the pair tracks nearest each row, the
+output pair the next ones (short stubs), and outp and outn keep a free
+track on either side from their shields. rangep-virtualp fell to 8.0 fF,
+outn-virtualp to 29.5 fF, outp and outn to vss to 389 and 445 fF, outp to
+outn from 38 to 28.5 fF. range_gain_ratio now reads 4.658 (tt), 4.302
+(ss_cold) and 4.347 (ff_hot) (runs rng6_tt, rng6_ss, rng6_ff), still
+unmet. subtraction_ratio 0.1740 (tt, run sub6_tt); the drawn core's
+sign-off passes (subtraction_ratio_drawn 0.1740 tt, 0.1714 ss_cold, 0.1755
+ff_hot; 229,570 um2). injection_imbalance on this layout: 4.41 mV (tt)
+and 0.76 mV (ss_cold) (runs inj6_tt, inj6_ss). The step before, with the
+output pair in its old place, read 4.656 (tt), 4.210 (ss_cold), 4.346
+(ff_hot). Also tried: free tracks beside rangep, rangen, loadp
 and loadn as well, 4.603 (tt), and two free tracks beside the outputs,
-4.660 (tt) for 57 um more height; both dropped. What is left is in the units
-themselves (2.47 fF each) and in the output tracks that cross the whole
-array width from the port buses at the left edge; routing alone will not
-reach 4.8 at ss_cold.
+4.660 (tt) for 57 um more height; both dropped. What is left, from the
+same ngspice reruns on the rng3 deck (tt): without any wiring capacitor 4.97, without the outputs'
+capacitance to vss and to each other 4.88, without the virtual-ground
+nets' to output-side nets 4.84. The output tracks cross the whole array
+width in about 20 channels, and every unit carries its 2.47 fF; routing
+alone will not reach 4.8 at ss_cold.

@@ -52,7 +52,8 @@ Routing
   each side of a pair lies between two vss shields, so no control stub
   crosses a pair and each side sees the same neighbours. The virtual-ground
   pair takes the pair tracks nearest the row, so its stubs stay short beside
-  the range switch's; outp and outn keep a free track from their shields.
+  the range switch's, and the output pair the next ones; outp and outn
+  keep a free track from their shields.
 - A net in several channels is joined by one vertical metal3 bus: the
   ports at the left edge, with sp and sn innermost and each side of a pair
   between quiet neighbours (vlo, vcm, vss, vdd, ib); every other net beside
@@ -87,12 +88,12 @@ Runs on the extracted core
 
 ``signoff run signoff/pg_integrator.toml`` passes: zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only
-extraction, and subtraction_ratio_drawn 0.1730 (tt), 0.1709 (ss_cold),
-0.1743 (ff_hot). In ``signoff/pecgate.toml`` pg_integrator has its layout
+extraction, and subtraction_ratio_drawn 0.1740 (tt), 0.1714 (ss_cold),
+0.1755 (ff_hot). In ``signoff/pecgate.toml`` pg_integrator has its layout
 key, so every bench that holds it simulates the extracted core (``signoff
-sim signoff/pecgate.toml BENCH --corner C``): subtraction_ratio 0.1730 (tt,
-run sub3_tt); range_gain_ratio 4.656 (tt), 4.210 (ss_cold), 4.346
-(ff_hot), unmet (runs rng3_tt, rng3_ss, rng3_ff); injection_imbalance
-4.81 mV (tt) and 1.25 mV (ss_cold), unmet (runs inj3_tt, inj3_ss). The
+sim signoff/pecgate.toml BENCH --corner C``): subtraction_ratio 0.1740 (tt,
+run sub6_tt); range_gain_ratio 4.658 (tt), 4.302 (ss_cold), 4.347
+(ff_hot), unmet (runs rng6_tt, rng6_ss, rng6_ff); injection_imbalance
+4.41 mV (tt, unmet) and 0.76 mV (ss_cold) (runs inj6_tt, inj6_ss). The
 design notes (section Layout) give the causes. The channel cases on the
 extracted core in both ranges at every corner have not been run yet.

@@ -510,7 +510,7 @@ proc order_tracks {nets} {
         set p [pair_of $n]
         if {$p eq ""} {lappend singles $n} elseif {$p ni $prs} {lappend prs $p}
     }
-    # the virtual-ground pair nearest the row: its stubs stay short beside other nets' stubs
+    # the virtual-ground pair nearest the row, the outputs next: short stubs beside other nets' stubs
     foreach vg {{outp outn} {virtualp virtualn}} {
         if {$vg in $prs} {set prs [linsert [lsearch -all -inline -not -exact $prs $vg] 0 $vg]}
     }
