@@ -240,7 +240,8 @@ and 0.76 mV (ss_cold) (runs inj6_tt, inj6_ss). The step before, with the
 output pair in its old place, read 4.656 (tt), 4.210 (ss_cold), 4.346
 (ff_hot). Also tried: free tracks beside rangep, rangen, loadp
 and loadn as well, 4.603 (tt), and two free tracks beside the outputs,
-4.660 (tt) for 57 um more height; both dropped. What is left, from the
+4.660 (tt) for 57 um more height, and the range and load pairs on the
+tracks after the outputs, 4.659 (tt); all dropped. What is left, from the
 same ngspice reruns on the rng3 deck (tt): without any wiring capacitor 4.97, without the outputs'
 capacitance to vss and to each other 4.88, without the virtual-ground
 nets' to output-side nets 4.84. The output tracks cross the whole array
