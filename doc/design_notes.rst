@@ -476,9 +476,40 @@ and that is what is left to mend.
 
 Range ratio on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-range_gain_ratio reads 4.577 (tt) and 4.144 (ss_cold) on the extracted core
-(`signoff sim signoff/pecgate.toml range`) against 4.972 on the schematic
-(tt). Each unit adds about 3 fF from its top-plate wiring to its bottom plate
-(rangep to outn 118 fF over 40 units, virtualp to outn 32 fF over 10),
-rangep couples 16 fF to virtualp, and the held integral in the low range
-falls by 21% at tt. Not mended yet.
+range_gain_ratio read 4.577 (tt) and 4.144 (ss_cold) on the extracted core
+(`signoff sim signoff/pecgate.toml range`, runs rng0_tt, rng0_ss_cold)
+against 4.972 on the schematic (tt). The held integral fell 21% in the low
+range and 14% in the high range. Causes, from the extracted netlist and from
+the range deck rerun in ngspice with single wiring capacitors removed (tt):
+
+- 2.47 fF from top to bottom plate inside every generated MIM unit (Magic
+  extracts it from the cell alone; not wiring), 25 fF of virtualp to outn.
+- rangep (floating in the low range, so it follows outn) to virtualp 16.6
+  fF, mostly from parallel metal1 stubs in the switch row: the virtual-ground
+  pair had the tracks farthest from the row, so its stubs ran long beside
+  the range switch's rangep stubs. Removing every virtual-to-output-side
+  capacitor gave 4.80; keeping the 2.47 fF units, 4.68.
+- Output load: outp and outn had 550 and 605 fF to vss, mostly from the vss
+  shields 0.42 um beside their tracks. Setting both to 250 fF gave 4.71.
+  The low range, with five times the swing, is the one that loses.
+
+Fix: the virtual-ground pair takes the pair tracks nearest each row, the
+output pair the next ones (short stubs), and outp and outn keep a free
+track on either side from their shields. rangep-virtualp fell to 8.0 fF,
+outn-virtualp to 29.5 fF, outp and outn to vss to 389 and 445 fF, outp to
+outn from 38 to 28.5 fF. range_gain_ratio now reads 4.658 (tt), 4.302
+(ss_cold) and 4.347 (ff_hot) (runs rng6_tt, rng6_ss, rng6_ff), still
+unmet. subtraction_ratio 0.1740 (tt, run sub6_tt); the drawn core's
+sign-off passes (subtraction_ratio_drawn 0.1740 tt, 0.1714 ss_cold, 0.1755
+ff_hot; 229,570 um2). injection_imbalance on this layout: 4.41 mV (tt)
+and 0.76 mV (ss_cold) (runs inj6_tt, inj6_ss). The step before, with the
+output pair in its old place, read 4.656 (tt), 4.210 (ss_cold), 4.346
+(ff_hot). Also tried: free tracks beside rangep, rangen, loadp
+and loadn as well, 4.603 (tt), and two free tracks beside the outputs,
+4.660 (tt) for 57 um more height, and the range and load pairs on the
+tracks after the outputs, 4.659 (tt); all dropped. What is left, from the
+same ngspice reruns on the rng3 deck (tt): without any wiring capacitor 4.97, without the outputs'
+capacitance to vss and to each other 4.88, without the virtual-ground
+nets' to output-side nets 4.84. The output tracks cross the whole array
+width in about 20 channels, and every unit carries its 2.47 fF; routing
+alone will not reach 4.8 at ss_cold.
