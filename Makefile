@@ -63,20 +63,25 @@ channel: all
 # fast and hot at low supply in both ranges; doc/crossings.rst records the logs
 CROSSING_BENCHES := s2d_loop integrator_loop subtraction range reset_state vref_loop startup dac
 CROSSING_CORNERS := ss_cold ff_hot_low ss_lowrc ff_highrc
+# signoff sim exits non-zero on a missed row, which is recorded, so only a run
+# that did not finish stops the target
 crossings: all
 	@mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
-	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || exit 1; done
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  grep -q '^Not a sign-off' build/crossings/$$corner.log || exit 1; done
 	signoff sim benches/crossings.toml channel --corner ff_hot_low --at rng=0,1 --samples 0 -j 2 \
-	  --out build/crossings/channel > build/crossings/channel.log 2>&1
+	  --out build/crossings/channel > build/crossings/channel.log 2>&1; \
+	  grep -q '^Not a sign-off' build/crossings/channel.log
 	grep -h -e '^row' -e ': ' build/crossings/*.log
 
 # outside CI: the channel on five mismatch samples at tt in the low range
 channel-mismatch: all
 	@mkdir -p build/channel_mismatch
 	signoff sim signoff/pecgate.toml channel --corner tt --at rng=0 --samples 5 -j 5 \
-	  --out build/channel_mismatch > build/channel_mismatch.log 2>&1
+	  --out build/channel_mismatch > build/channel_mismatch.log 2>&1; \
+	  grep -q '^Not a sign-off' build/channel_mismatch.log
 	grep -h -e 'code' -e 'case_failures' -e 'missed' build/channel_mismatch/spec/channel/*/run.log
 
 clean:
