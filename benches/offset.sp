@@ -69,9 +69,10 @@ if error_b gt error_a
 end
 
 * INTEGRATOR OUTPUTS AT RELEASE
-* just before rst_n rises, and before each path's reset opens for its first window
+* just before rst_n rises, and just before each path's reset opens at its arming
+* (9.5 of the first frame for A, 4.5 of the second for B)
 let release = 0
-foreach instant 11.9e-9 54.9e-9 79.9e-9
+foreach instant 11.9e-9 57.4e-9 82.4e-9
   meas tran common find v(xdut.vcm) at=$instant
   foreach path a b
     meas tran plus find v(xdut.xchannel.outp$path) at=$instant

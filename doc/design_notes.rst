@@ -28,15 +28,18 @@ Track phases after release
    so the bootstrap capacitors of the C_M and C_S track switches never
    charged before that window. With the closed-loop reset state at ss_cold
    the first window's 10 mV pulse left the same latch input as a quiet
-   window, the trim went to code 0 and 18 cases were missed. The track
-   phases now follow the count from release on, armed or not, so each path
-   has trk low in steps 6 to 8 (A) or 1 to 3 (B) of the first frame and its
-   bootstraps charge before its first window. With rst_n low the count sits
-   at step 0, where trk is high, so the reset state is unchanged. The
-   channel at ss_cold then passes in both ranges at code 39 (A trims to 38,
-   B to 40)
-   (``signoff sim signoff/pecgate.toml channel --corner ss_cold``,
-   2026-12-23).
+   window, the trim went to code 0 and 18 cases were missed. A first fix
+   let the track phases follow the count from release, which put trk low
+   in steps 6 to 8 of the first frame for A. The channel at ss_cold then
+   passed in both ranges at code 39 (``signoff sim signoff/pecgate.toml
+   channel --corner ss_cold``, 2026-12-23), but the reset state, which
+   pg_integrator detects as rst and trk high together, was off in those
+   steps. The offset bench, reading the outputs in those steps, found them
+   up to 282 mV from vcm, and over 50 mV in 25 of 30 mismatch samples. Both paths now
+   drop trk in steps 1 to 3 of the first frame only, so the bootstraps
+   charge and the reset state holds again for at least 27 ns before each
+   path is armed. With rst_n low the count sits at step 0, where trk is
+   high.
 
 Too many transistors in the first cut
    The first sequencer decoded a binary step counter into registered phases.

@@ -85,16 +85,18 @@ module pg_sequencer (
 
   // PATH A
   // int 0 to 5, trk 9 to 6, dec 6 to 8, move 6.5 to 8, rst 7 to 9, lat 7.5 to 9
-  // Track phases follow the count from release on, armed or not. The track
-  // switches' bootstrap capacitors charge only while trk is low, so a path
-  // that tracked straight from reset into its first window would not track.
-  logic track_a;
+  // The track switches' bootstrap capacitors charge only while trk is low,
+  // so a path that tracked straight from reset into its first window would
+  // not track. Both paths drop trk in steps 1 to 3 of the first frame after
+  // release and are back in the reset state long before they are armed.
+  logic track_a, track_b, track_first;
 
-  assign track_a = !count[3] || count[0];
-  assign inta    = armed_a && !count[4];
-  assign trka    = track_a;
-  assign trk0a   = track_a && (!armed_a || !track_odd_a);
-  assign trk1a   = track_a && (!armed_a || track_odd_a);
+  assign track_a     = !count[3] || count[0];
+  assign track_first = track_b || armed_a;
+  assign inta        = armed_a && !count[4];
+  assign trka        = armed_a ? track_a : track_b;
+  assign trk0a       = armed_a ? track_a && !track_odd_a : track_b;
+  assign trk1a       = armed_a ? track_a && track_odd_a : track_b;
   assign deca    = armed_a && count[2] && !count[0];
   assign movea   = armed_a && count[2] && !count[0] && late[2] && !late[0];
   assign rsta    = !armed_a || (count[3] && !count[1]);
@@ -102,13 +104,12 @@ module pg_sequencer (
 
   // PATH B
   // the same phases five steps later
-  logic track_b;
 
   assign track_b = !count[0] || count[3];
   assign intb    = armed_b && count[4];
-  assign trkb    = track_b;
-  assign trk0b   = track_b && (!armed_b || !track_odd_b);
-  assign trk1b   = track_b && (!armed_b || track_odd_b);
+  assign trkb    = armed_b ? track_b : track_first;
+  assign trk0b   = armed_b ? track_b && !track_odd_b : track_first;
+  assign trk1b   = armed_b ? track_b && track_odd_b : track_first;
   assign decb    = armed_b && count[0] && !count[2];
   assign moveb   = armed_b && count[0] && !count[2] && late[0] && !late[2];
   assign rstb    = !armed_b || (count[1] && !count[3]);

@@ -34,83 +34,95 @@ sky130_fd_sc_hd transistors.
 ## Results
 
 Figures come from the schematics with junction areas and estimated wire
-loads. They are from the whole `signoff run` inside `bash .ci/run` on a
-fresh clone of commit 4883b67 on 2026-12-22 (ci), which took 13.4 minutes on
-8 cores and 100 CPU-minutes, and ended SIGNOFF OPEN. Where a row holds at
-several corners the range over them is given. The channel's residues and
-power at each corner are from `signoff sim signoff/pecgate.toml channel
---corner C` on the same day (sim).
+loads, except the drawn core's rows, which come from its layout extracted
+with capacitances. The channel configuration still simulates the schematic
+pg_integrator, because the extracted core misses the range gain ratio (see
+below). Runs named "sim" are `signoff sim signoff/pecgate.toml BENCH
+--corner C` on 2026-12-23; "drawn" is `signoff run signoff/pg_integrator.toml`
+on the same day; "ci" is the whole sign-off in `bash .ci/run` on a fresh
+clone (its closing note gives the commit).
 
-| Row | Limit | Figure | Corners | Run |
-|---|---|---|---|---|
-| function_typical, both ranges | 0 cases missed | 0 | tt | ci |
-| function_corners, both ranges | 0 cases missed | 0 | tt, ss_cold, ff_hot | ci |
-| power | at most 12 mW | 6.44 mW | tt | ci |
-| subtraction_ratio | 0.16 to 0.18 | 0.1644 to 0.1652 | all three | ci |
-| range_gain_ratio | 4.8 to 5.2 | 4.981 to 5.022 | all three | ci |
-| inl_low | at most 2 % | 0.016 to 0.060 % | all three | ci |
-| inl_high | at most 2 % | 0.107 to 0.290 % | all three | ci |
-| dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 5.9e-5 LSB, 0 | all three | ci |
-| s2d_dm_margin | at least 60 deg | 69.3 to 71.9 deg | all three | ci |
-| s2d_cm_margin | at least 45 deg | 52.7 to 59.8 deg | all three | ci |
-| integrator_dm_margin | at least 60 deg | 97.5 to 100.0 deg | all three | ci |
-| integrator_cm_margin | at least 45 deg | 107.0 to 110.3 deg | all three | ci |
-| bias_startup | at most 2000 ns | 0 ns | all three | ci |
-| noise (estimate) | at most 150 uV | 386 uV, not met | tt | ci |
-| offset_sigma | at most 3 mV | 337 mV over 30 samples, not met | tt, mismatch | ci |
-| sequencer_reset, sequencer_first_window, sequencer_handoff | 0 | 0, 0, 0 | logic | ci |
-| model_agreement, sequencer_bench, flow rows | | not built yet | | ci |
+| Row | Limit | Figure | Corners | View | Run |
+|---|---|---|---|---|---|
+| function_typical, function_corners, both ranges | 0 cases missed | 0 | tt, ss_cold, ff_hot | schematic | sim |
+| power | at most 12 mW at tt | 8.17 mW (5.49 at ss_cold, 12.2 at ff_hot) | tt | schematic | sim |
+| subtraction_ratio | 0.16 to 0.18 | 0.1643 to 0.1652 | all three and the crossings | schematic | sim |
+| subtraction_ratio_drawn | 0.16 to 0.18 | 0.1714 to 0.1755 | all three | extracted | drawn |
+| range_gain_ratio | 4.8 to 5.2 | 4.919 to 4.963 (4.801 at ss_lowrc) | all three and the crossings | schematic | sim |
+| range_gain_ratio, drawn core | 4.8 to 5.2 | 4.302 to 4.658, not met | all three | extracted | sim, layout key set by hand |
+| inl_low, inl_high, from the pad | at most 2 % | 0.034 to 0.114 %, 0.070 to 0.247 % | all three | schematic | sim |
+| dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | sim |
+| dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.048 LSB, 0 | tt, 30 samples | schematic | sim |
+| offset_sigma | at most 3 mV | OFFSET_FIG | tt, 30 samples | schematic | sim |
+| offset_path_difference | at most 5 mV at 3 sigma | PATH_FIG | tt, 30 samples | schematic | sim |
+| offset_gain | within 10 % | GAIN_FIG | tt, 30 samples | schematic | sim |
+| integrator_release | at most 50 mV | RELEASE_FIG | tt, 30 samples | schematic | sim |
+| noise (estimate) | at most 150 uV | 357 uV, not met | tt | schematic | sim |
+| reference_hold | at most 10 mV | 13.8 to 19.7 mV, not met | all three | schematic | sim |
+| s2d_settling | at most 1.5 ns | 2.99 to 4.90 ns, not met | all three | schematic | sim |
+| s2d_output_cm | at most 20 mV | 1.7 to 15.6 mV, 38.1 at ff_hot, not met | all three and the crossings | schematic | sim |
+| s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 66.9 and 47.9 deg | all three and the crossings | schematic | sim |
+| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 91.5 and 103.5 deg | all three and the crossings | schematic | sim |
+| vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.1 and 84.6 deg | all three and the crossings | schematic | sim |
+| integrator release rows (reset_state) | at most 50 mV | at most 23.2 mV, 18.1 mV over 30 samples | all three | schematic | sim |
+| bias_startup | at most 2000 ns | 72.5 ns (tt), 102.5 ns (ss_cold) | all three | schematic | sim |
+| injection_imbalance | at most 1 mV | 0.0006 mV on the schematic, 4.41 mV extracted at tt | all three | schematic | sim |
+| sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | sim |
+| model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
-At tt the channel bench measured a 50 mV tail residue of +0.70 mV
-equivalent and a pile-up residue of 10.5 mV, and centred the threshold at
-5.3 mV (code 40). At ss_cold the tail residue was +1.2 mV and at ff_hot
-+0.3 mV (sim). Power is 4.35 mW at ss_cold and 9.68 mW at ff_hot (sim). The
-input stage misses its noise and offset lines, as the design notes explain.
-Everything that is not met or not built yet is listed with its reason in
-`signoff/pending`, which `make signoff` prints first.
+At tt in the low range the channel trimmed path A to code 39 and path B to
+41 and set code 40. It measured a 50 mV tail residue of +0.45 mV equivalent
+and a pile-up residue of 10.46 mV (sim). Everything that is not met or not
+built yet is listed with its reason in `signoff/pending`, which `make
+signoff` prints first. The runs outside CI, at the crossings and on five
+mismatch samples of the channel, are recorded in `doc/crossings.rst`.
 
-The plots in `doc/plots` come from `make plots` (tt, schematic). The first
-shows the pad signal, both latch inputs and hit over eight windows at code 40
-(a 10 mV pulse in A, a 50 mV pulse in B, its tail in A, a quiet pair, then
-50 mV in B followed by 10 mV in A). The second shows the DAC transfer and its
-DNL. The datasheet is `doc/datasheet.rst`.
+The plots in `doc/plots` come from `make plots` (tt, schematic) and `make
+layout-plot`. The first shows the pad signal, both latch inputs and hit over
+eight windows. The second shows the DAC transfer and its DNL, and the third
+the drawn pg_integrator. The datasheet is `doc/datasheet.rst`.
 
 ## Sign-off
 
 The project needs the sign-off tool `signoff`, which judges every row of
-`signoff/pecgate.toml` against the specification's locked limits in
-`signoff/pecgate.limits.toml`. It is a required tool and is not part of this
-repository. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`signoff/pecgate.toml` (the channel, kind models) against the
+specification's locked limits in `signoff/pecgate.limits.toml`, and the
+drawn core in `signoff/pg_integrator.toml` (kind analog, DRC, LVS,
+extraction and its own locked row). It is a required tool and is not part of
+this repository. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 ## Running it
 
 On a fresh machine of the project's kind (Debian, with xschem, ngspice,
-yosys, Icarus Verilog, signoff and the sky130A PDK under `$PDK_ROOT`), the
-first command, run as root, installs the remaining packages, builds
-everything and runs `make test`, which is the tcltest suite and the whole
-sign-off. The second runs the tcltest suite and the sequencer's reset test
-alone.
+Magic, yosys, Icarus Verilog, signoff and the sky130A PDK under
+`$PDK_ROOT`), the first command runs the main job, the channel at tt in the
+low range, and prints its window table and decisions. The second runs every
+test: the tcltest suite and both sign-off configurations. `bash .ci/run`
+installs the remaining packages as root and then runs `make test`.
 
 ```
-bash .ci/run
-make tcltest reset-test
+make channel
+make test
 ```
 
-`make` alone netlists the xschem cells into `build/cells/` and maps the
-sequencer into `build/pg_sequencer.spice`. A missing tool or PDK stops it with
-a message. `make switch-table` regenerates `doc/switch_table.rst` at ss_cold
-and tt.
+`make` alone netlists the xschem cells into `build/cells/`, maps the
+sequencer into `build/pg_sequencer.spice` and draws the core into
+`build/layout/`. A missing tool or PDK stops it with a message. `make
+crossings` and `make channel-mismatch` run the records outside CI, and `make
+switch-table` regenerates `doc/switch_table.rst`.
 
 | Bench | What it runs | CPU time per run |
 |---|---|---|
-| channel | whole pecgate, 44 windows, trim and cases | 8.3 min at tt, 8.6 at ss_cold, 7.2 at ff_hot |
-| offset | whole pecgate to window 2, one mismatch sample | 1.3 min |
-| noise | .noise of the input stage, integrator and preamplifier | 25 s |
-| subtraction, range, linearity | pg_integrator alone | under 10 s each |
-| s2d_loop, integrator_loop, startup | loop gains by injection, supply ramp | under 10 s each |
+| channel | whole pecgate, 44 windows, trim on both paths and cases | about 10 min at tt, 10 at ss_cold, 12 at ff_hot |
+| offset | whole pecgate to window 6, one mismatch sample | about 3 min |
+| noise | .noise of the input stage, integrator and preamplifier | 40 s |
+| subtraction, range, linearity, injection, reset_state | pg_integrator alone, linearity from the pad | under 1 min each |
+| s2d_loop, integrator_loop, vref_loop, startup | loop gains by injection, bias start-up | under 1 min each |
 | dac | all 128 codes in .op | 10 s |
 | sequencer | reset test in Icarus, RTL and mapped cells | 2 s |
+| pg_integrator.toml | DRC, LVS, extraction and subtraction on the drawn core | about 3 min |
 
 ## Pins
 
@@ -138,8 +150,9 @@ decided a whole window.
 |---|---|
 | cells | xschem leaf cells and sub-blocks |
 | spice | pg_channel and pecgate above the leaves |
-| rtl, flow | sequencer SystemVerilog, its yosys script and SPICE writer, the switch table writer |
-| benches | ngspice decks, one per row, and the shared channel fixture |
-| signoff | sign-off configuration, locked limits, pending list |
+| layout | the Magic Tcl script that draws pg_integrator |
+| rtl, flow | sequencer SystemVerilog, its yosys script and SPICE writer, the switch table writer, the script that placed the pg_s2d_amp drawing |
+| benches | ngspice decks, one per row, the shared channel fixture and the crossing corners |
+| signoff | sign-off configurations of the channel and the drawn core, locked limits, pending list |
 | tests | tcltest suite, Icarus reset test, planted faults, test inputs in cases |
-| doc | datasheet, design notes, design review, layout requirements, switch table, plots |
+| doc | datasheet, design notes, design review, attempts on unmet rows, crossings, layout, switch table, plots |
