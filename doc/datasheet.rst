@@ -6,9 +6,10 @@ compensation. It integrates every 25 ns bunch crossing of a photomultiplier
 pulse, subtracts 1/6 of the previous crossing's held integral and gives one
 hit bit per crossing, with no dead time. All figures below are from the
 schematics with junction areas and estimated wire loads, simulated on
-2026-12-22 with ``signoff sim signoff/pecgate.toml BENCH --corner C``, except the
-offset, which is from the 30-sample run of the whole sign-off in CI. The
-core is not drawn yet.
+2026-12-23 with ``signoff sim signoff/pecgate.toml BENCH --corner C``, except
+the drawn core's rows, which come from its extracted layout. The channel is
+still simulated with the schematic core, since the extracted core misses the
+range gain ratio.
 
 Operating conditions
 --------------------
@@ -48,42 +49,42 @@ Characteristics
    * - Trimmed code, low range (channel)
      - 40
      - 39
-     - 39
+     - 41
      -
-   * - Threshold after trim, low range (channel)
+   * - Trim target, low range (channel)
+     - 5.2 mV
+     - 5.6 mV
      - 5.3 mV
-     - 5.3 mV
-     - 5.0 mV
      -
    * - 50 mV tail residue, low range (channel)
-     - +0.70 mV
-     - +1.21 mV
-     - +0.30 mV
+     - +0.45 mV
+     - +0.83 mV
+     - +0.28 mV
      -
    * - 10 mV after 50 mV residue, low range (channel)
      - 10.5 mV
-     - 10.6 mV
-     - 10.0 mV
+     - 11.2 mV
+     - 10.7 mV
      -
    * - Power per channel, with bias and reference (channel)
-     - 6.44 mW
-     - 4.35 mW
-     - 9.68 mW
+     - 8.17 mW
+     - 5.49 mW
+     - 12.2 mW
      - at most 12 mW at tt
    * - Subtraction ratio (subtraction)
+     - 0.1647
      - 0.1649
-     -
-     -
+     - 0.1643
      - 0.16 to 0.18
    * - High-to-low range gain ratio (range)
-     - 5.021
-     -
-     -
+     - 4.963
+     - 4.919
+     - 4.941
      - 4.8 to 5.2
    * - Held-integral nonlinearity, low and high range (linearity)
-     - 0.016 %, 0.129 %
-     -
-     -
+     - 0.034 %, 0.087 %
+     - 0.044 %, 0.070 %
+     - 0.114 %, 0.247 %
      - at most 2 %
    * - DAC step at the DAC output (dac)
      - 2.10 mV
@@ -91,12 +92,12 @@ Characteristics
      -
      -
    * - Noise, low range, estimate (noise)
-     - 386 uV
+     - 357 uV, not met
      -
      -
      - at most 150 uV
    * - Offset sigma before trim, 30 samples (offset)
-     - 337 mV, not met
+     - 20.1 mV, not met
      -
      -
      - at most 3 mV
@@ -104,8 +105,13 @@ Characteristics
 Residues and thresholds are equivalent pulse amplitudes: the amplitude of a
 lone pulse that leaves the same latch-input residue. In the high range they
 are five times larger at the same code. The corners of the short block rows
-are judged by the whole sign-off run. The noise and offset rows are not met by
-this first cut (design notes).
+are judged by the whole sign-off run. The noise, offset, input-stage settling
+and reference rows are not met (signoff/pending and the attempts in
+doc/attempts).
+
+The drawn pg_integrator (third figure) passes DRC, LVS and its own
+subtraction row extracted (0.1714 to 0.1755 over the three corners), but
+extracted its range gain ratio is 4.30 to 4.66 against 4.8 to 5.2.
 
 Timing
 ------
@@ -130,3 +136,7 @@ Curves
 .. figure:: plots/dac_transfer.png
 
    Threshold DAC output and DNL over the 128 codes at tt.
+
+.. figure:: plots/pg_integrator_layout.png
+
+   The drawn pg_integrator, about 265 um by 803 um.

@@ -53,10 +53,10 @@ clone (its closing note gives the commit).
 | inl_low, inl_high, from the pad | at most 2 % | 0.034 to 0.114 %, 0.070 to 0.247 % | all three | schematic | sim |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | sim |
 | dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.048 LSB, 0 | tt, 30 samples | schematic | sim |
-| offset_sigma | at most 3 mV | OFFSET_FIG | tt, 30 samples | schematic | sim |
-| offset_path_difference | at most 5 mV at 3 sigma | PATH_FIG | tt, 30 samples | schematic | sim |
-| offset_gain | within 10 % | GAIN_FIG | tt, 30 samples | schematic | sim |
-| integrator_release | at most 50 mV | RELEASE_FIG | tt, 30 samples | schematic | sim |
+| offset_sigma | at most 3 mV | 20.1 mV, not met | tt, 30 samples | schematic | sim |
+| offset_path_difference | at most 5 mV at 3 sigma | 12.6 mV, not met | tt, 30 samples | schematic | sim |
+| offset_gain | within 10 % | worst 33.3 %, 4 of 30 outside, not met | tt, 30 samples | schematic | sim |
+| integrator_release | at most 50 mV | worst 320 mV, 25 of 30 outside, not met | tt, 30 samples | schematic | sim |
 | noise (estimate) | at most 150 uV | 357 uV, not met | tt | schematic | sim |
 | reference_hold | at most 10 mV | 13.8 to 19.7 mV, not met | all three | schematic | sim |
 | s2d_settling | at most 1.5 ns | 2.99 to 4.90 ns, not met | all three | schematic | sim |
