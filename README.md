@@ -40,7 +40,8 @@ pg_integrator, because the extracted core misses the range gain ratio (see
 below). Runs named "sim" are `signoff sim signoff/pecgate.toml BENCH
 --corner C` on 2026-12-23; "drawn" is `signoff run signoff/pg_integrator.toml`
 on the same day; "ci" is the whole sign-off in `bash .ci/run` on a fresh
-clone (its closing note gives the commit).
+clone of commit 327ba1b, which took 20.8 minutes on 8 cores and ended
+SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core.
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
@@ -122,7 +123,7 @@ switch-table` regenerates `doc/switch_table.rst`.
 | s2d_loop, integrator_loop, vref_loop, startup | loop gains by injection, bias start-up | under 1 min each |
 | dac | all 128 codes in .op | 10 s |
 | sequencer | reset test in Icarus, RTL and mapped cells | 2 s |
-| pg_integrator.toml | DRC, LVS, extraction and subtraction on the drawn core | about 3 min |
+| pg_integrator.toml | DRC, LVS, extraction and subtraction on the drawn core | 71 s (39 s wall) |
 
 ## Pins
 
