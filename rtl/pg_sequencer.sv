@@ -89,6 +89,9 @@ module pg_sequencer (
   // so a path that tracked straight from reset into its first window would
   // not track. Both paths drop trk in steps 1 to 3 of the first frame after
   // release and are back in the reset state long before they are armed.
+  // The arming flags select between two track terms only at 9.5 (A) and 4.5
+  // (B), where both terms are high; the mapped select is not proven free of
+  // a glitch there, which the reset test does not check.
   logic track_a, track_b, track_first;
 
   assign track_a     = !count[3] || count[0];
