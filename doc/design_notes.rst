@@ -516,3 +516,49 @@ capacitance to vss and to each other 4.88, without the virtual-ground
 nets' to output-side nets 4.84. The output tracks cross the whole array
 width in about 20 channels, and every unit carries its 2.47 fF; routing
 alone will not reach 4.8 at ss_cold.
+
+More on the range ratio: offsets, C_eq and the OTA current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The range bench subtracts the output at 14.5 ns from the held output. On the
+extracted core the output is still settling there from the track start (the
+common mode dips when C_M joins the outputs and recovers in about 8 ns
+instead of 1.5), so each range carries an offset of about -3.3 mV (tt) and
++3.5 mV (ss_cold), alike in both ranges, which moves the ratio by about 0.2
+either way. Taken from two runs (0 and 40 mV), the gain ratio is 4.419
+(tt), 4.521 (ss_cold) and 4.197 (ff_hot): the low range loses 18 % of its
+gain against the schematic and the high range 7.5 %. The loss follows the
+output load through e = (1 + C_o/C_f)/(gm R). Seven attempts, among them
+C_eq up to 150 units a side (simulated), C_eq switched at the output, and 1.5
+and 2 times the OTA current, are in doc/attempts/range_gain_ratio.rst; none
+reaches 4.8 at every corner with what can be drawn.
+
+The channel on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With pg_integrator's layout key set by hand (``signoff sim`` on a copy of
+signoff/pecgate.toml with the channel's time-out raised to 90 minutes,
+23 December 2026), the channel at tt missed 4 cases in the low range and 1
+in the high range, against none on the schematic. One channel run took
+about 22 CPU minutes, against 10 on the schematic, so the six channel runs
+of function_typical and function_corners would take the CI run past its 30
+minutes. Low range: code 55 (A 56, B 53; the schematic trims to 40), tail
+residue 6.71 mV, pile-up residue 20.7 mV, reference deviation 22.9 mV;
+missed windows 2 (tail flagged at code 41), 22 and 25 (lone 10 mV under a
+threshold trimmed at 10.3 mV) and 40 (test charge). High range: code 48 (A
+42, B 53), window 2 missed.
+
+Cause, from an eight-window run of the same deck with the integrator
+outputs printed (schematic against extracted, tt): the integrator outputs
+open each window with their common mode at 0.74 to 0.76 V from the second
+frame on (0.88 V on the schematic, vcm 0.90 V), and the first window after
+release integrates 38 mV where the schematic integrates 68 mV. Each frame
+the track start joins C_M's plates, parked at vlo by the move, to the
+outputs, which pulls their common mode down by 150 to 250 mV; on the
+schematic the CMFB recovers in about 1.5 ns, on the extracted core in about
+8 ns, and the track switch closes 2 ns later because its bootstrapped gate
+and rstd carry their wiring. The window then opens with the OTA off its
+common mode. The trim measures the gain in the first window after release,
+reads it about half of the true one, and so sets the threshold at twice the
+intended amplitude. Removing every wiring capacitor to vss from the
+extracted netlist brings the recovery back to about 2.5 ns; no single net
+holds it. What is left to mend: the common-mode loop's speed against the
+drawn output load, or the track start's common-mode step itself.
