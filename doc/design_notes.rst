@@ -560,5 +560,12 @@ common mode. The trim measures the gain in the first window after release,
 reads it about half of the true one, and so sets the threshold at twice the
 intended amplitude. Removing every wiring capacitor to vss from the
 extracted netlist brings the recovery back to about 2.5 ns; no single net
-holds it. What is left to mend: the common-mode loop's speed against the
-drawn output load, or the track start's common-mode step itself.
+holds it. A what-if on the same extracted netlist, with the output branches
+carrying 3.2 times their current (fold sinks 1.5 times, the CMFB's control
+pfets, the output cascodes and the replica scaled to match), lifted the
+common mode at the window openings only from 0.74 to 0.79 V and left the
+held values within 3 % (first window 39 mV). So the control pfets' gm is
+not what limits; the first window after release also holds about 30 %
+less than later windows of the same amplitude on the extracted core. What
+is left to mend: the track start's common-mode step, the first window
+after release, and the output load that e sees.
