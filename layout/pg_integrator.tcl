@@ -1,20 +1,24 @@
 # pg_integrator, drawn: one path's integrator in Magic, from the kit's own device generators.
 # Run by `make layout` from build/layout; writes pg_integrator.mag, its device cells and pg_integrator.gds.
 #
-# Floorplan, top to bottom: the capacitor array (feedback, range, C_eq, C_M, C_S0, C_S1 and the CMFB
-# units in common centroid, in a ring of dummies), the bootstrap capacitors, the bootstrap and driver
-# pfets, their nfets, the integrator switches and input resistors, then the OTA (pfets, nfets).
+# Floorplan, top to bottom: the upper half of the capacitor array (feedback, range, C_eq, C_M, C_S0,
+# C_S1 and the CMFB units in common centroid, in a ring of dummies), a band with the switch row, three
+# rows of bootstraps and the OTA (pfets, nfets), the lower half of the array, the switch drivers and
+# reset logic (pfets, nfets), then the input resistors.
 # Every row has a gate channel above it and a source/drain channel below it: one horizontal metal2
 # track a net, reached by a metal1 stub from each pin (metal3 from each capacitor plate). A net in more
-# than one channel is joined by one vertical metal3 bus: ports and array nets at the left edge, the
-# others beside their pins. In every channel the differential pairs take the outermost tracks, p beside
-# n between grounded metal2 shields, so no control stub crosses a pair and each side of a pair sees
-# the same neighbours: vss, its own partner, vss.
+# than one channel is joined by one vertical metal3 bus: ports at the left edge, the others beside
+# their pins. In every channel the differential pairs take the outermost tracks, p beside n between
+# grounded metal2 shields, so no control stub crosses a pair and each side of a pair sees the same
+# neighbours: vss, its own partner, vss. The buses of a pair do the same in metal3: one unit of
+# shield, p, shield, n, shield, so that no control bus runs beside one side of a pair only.
 
 set um_per_unit 0.005            ;# magscale 1 2
 set pitch_track 0.7              ;# metal2 track pitch in a channel: 0.28 wide, 0.42 apart
 set pitch_bus 2.0                ;# metal3 port bus pitch: 0.4 wide, 1.6 apart
 set bus_clear 3.0                ;# one bus from another, for little coupling
+set pitch_pair 2.0               ;# lines of a pair's bus unit: 0.4 wide, 1.6 apart
+set shield_clear 1.0             ;# a grounded shield line from any other bus
 set cap_w 4.85                   ;# the one capacitor unit of the core
 set cap_px 8.0                   ;# capacitor column pitch: 6.71 um bottom plate, 1.29 um apart
 
@@ -603,7 +607,7 @@ foreach ri $rowinfo {
             if {$dir eq "up"} {set s0 $yp; set s1 [expr {$ty + 0.19}]} {set s0 [expr {$ty - 0.19}]; set s1 $yp}
             rect metal3 $px0 $s0 $px1 $s1
             rect via2 [expr {$xc - 0.14}] [expr {$ty - 0.14}] [expr {$xc + 0.14}] [expr {$ty + 0.14}]
-            lappend m3used [list $px0 $s0 $px1 $s1]
+            lappend m3used [list $px0 $s0 $px1 $s1 $net]
         } else {
             if {$dir eq "up"} {
                 rect metal1 [expr {$xc - 0.13}] [expr {$yp - 0.05}] [expr {$xc + 0.13}] [expr {$ty + 0.18}]
@@ -646,15 +650,22 @@ foreach ri $rowinfo {
 set globals {sp vlo sn vcm mp vss mn vdd outp ib outn}
 foreach n $ports {if {$n ni $globals} {lappend globals $n}}
 
-proc bus_free {x y0 y1} {
-    global m3used m3bus bus_clear
+# m3bus holds {x0 y0 x1 y1 kind}: a bus, a vss shield, or a pair's inner line. Shields stand between
+# an inner line and the other buses, so shields and inner lines keep only shield_clear from them.
+# The stubs of the plates whose charge reaches a sum node (the sum nodes and C_S's bottom plates)
+# keep every other net's bus bus_clear away, as a bus keeps it from another bus.
+set sumside {sp sn mp mn bottom0p bottom0n bottom1p bottom1n}
+proc bus_free {x y0 y1 {quiet 0} {nets {}}} {
+    global m3used m3bus bus_clear shield_clear sumside
     foreach r $m3used {
-        lassign $r a0 b0 a1 b1
-        if {$x + 0.2 + 0.6 > $a0 && $x - 0.2 - 0.6 < $a1 && $y1 + 0.6 > $b0 && $y0 - 0.6 < $b1} {return 0}
+        lassign $r a0 b0 a1 b1 net
+        set c [expr {$net in $sumside && $net ni $nets ? $bus_clear : 0.6}]
+        if {$x + 0.2 + $c > $a0 && $x - 0.2 - $c < $a1 && $y1 + 0.6 > $b0 && $y0 - 0.6 < $b1} {return 0}
     }
     foreach r $m3bus {
-        lassign $r a0 b0 a1 b1
-        if {$x + 0.2 + $bus_clear > $a0 && $x - 0.2 - $bus_clear < $a1 && $y1 > $b0 && $y0 < $b1} {return 0}
+        lassign $r a0 b0 a1 b1 kind
+        set c [expr {$quiet || $kind ne "bus" ? $shield_clear : $bus_clear}]
+        if {$x + 0.2 + $c > $a0 && $x - 0.2 - $c < $a1 && $y1 > $b0 && $y0 < $b1} {return 0}
     }
     return 1
 }
@@ -674,38 +685,168 @@ foreach n $globals {
     set bx [g [expr {-2.0 - $i * $pitch_bus}]]
     dict set busx $n $bx
     lassign [bus_span $n] y0 y1
-    lappend m3bus [list [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1]
+    lappend m3bus [list [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1 bus]
     incr i
 }
 set xleft [expr {-2.0 - $i * $pitch_bus}]
-dict for {n cks} $netchans {
-    if {[dict exists $busx $n] || [llength $cks] < 2} continue
-    lassign [bus_span $n] y0 y1
+# The two buses of a pair are one unit of five lines: vss shield, p, vss shield, n, vss shield, so
+# that p and n each run between grounded neighbours and no other net's bus lies beside one side only.
+# The bootstrapped gates are the exception: a shield's capacitance on them costs the track switches
+# their gate drive at ss_cold, so each keeps a single bus placed first, beside its bootstrap.
+proc bus_xs {nets} {
+    global netchans spans
     set xs {}
-    foreach ck $cks {lassign [dict get $spans $ck] - a b; lappend xs $a $b}
+    foreach n $nets {foreach ck [dict get $netchans $n] {lassign [dict get $spans $ck] - a b; lappend xs $a $b}}
     set xs [lsort -real $xs]
-    set x0 [g [lindex $xs [expr {[llength $xs] / 2}]]]
+    return [g [lindex $xs [expr {[llength $xs] / 2}]]]
+}
+set shields {}    ;# {x y0 y1} of each shield line
+# Placing order: the bootstraps' own nets and the gates they drive first, so that they stay beside
+# their pins (their capacitance costs gate drive), then the virtual-ground pair (its capacitance
+# costs loop gain), then the others in the order of their pins.
+proc bus_rank {n} {
+    if {[regexp {^(gate.*|(gatepass|off|top|bottom|pulldown)[0-9]+)$} $n]} {return 0}
+    if {$n in {virtualp virtualn}} {return 1}
+    return 2
+}
+set local {}
+foreach rank {0 1 2} {
+    dict for {n cks} $netchans {
+        if {[dict exists $busx $n] || [llength $cks] < 2} continue
+        if {[bus_rank $n] == $rank} {lappend local $n}
+    }
+}
+foreach n $local {
+    if {[dict exists $busx $n]} continue
+    set cks [dict get $netchans $n]
+    set pr [pair_of $n]
+    set unit [expr {$pr ne "" && ![string match gate* $n]}]
+    if {$unit} {
+        foreach m $pr {
+            if {![dict exists $netchans $m] || [llength [dict get $netchans $m]] < 2 || [dict exists $busx $m]} {
+                set unit 0
+            }
+        }
+    }
+    if {$unit} {
+        lassign [bus_span [lindex $pr 0]] y0 y1
+        lassign [bus_span [lindex $pr 1]] z0 z1
+        set u0 [expr {min($y0, $z0)}]; set u1 [expr {max($y1, $z1)}]
+        set x0 [bus_xs $pr]
+        set found ""
+        for {set s 0} {$s < 4000} {incr s} {
+            set x [g [expr {$x0 + ($s % 2 ? 1 : -1) * (($s + 1) / 2) * 0.4}]]
+            if {$x - 2 * $pitch_pair < $xleft + 1.0} continue
+            set ok 1
+            foreach k {-2 -1 0 1 2} {
+                if {![bus_free [expr {$x + $k * $pitch_pair}] $u0 $u1 1 $pr]} {set ok 0; break}
+            }
+            if {$ok} {set found $x; break}
+        }
+        if {$found eq ""} {error "no room for the buses of $pr"}
+        foreach k {-2 0 2} {
+            set sx [g [expr {$found + $k * $pitch_pair}]]
+            lappend shields [list $sx $u0 $u1]
+            lappend m3bus [list [expr {$sx - 0.2}] $u0 [expr {$sx + 0.2}] $u1 shield]
+        }
+        foreach m $pr k {-1 1} {
+            set bx [g [expr {$found + $k * $pitch_pair}]]
+            dict set busx $m $bx
+            lassign [bus_span $m] y0 y1
+            lappend m3bus [list [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1 inner]
+        }
+        continue
+    }
+    lassign [bus_span $n] y0 y1
+    set x0 [bus_xs [list $n]]
     set found ""
     for {set s 0} {$s < 2000} {incr s} {
         set x [g [expr {$x0 + ($s % 2 ? 1 : -1) * (($s + 1) / 2) * 0.4}]]
-        if {$x > $xleft + 1.0 && [bus_free $x $y0 $y1]} {set found $x; break}
+        if {$x > $xleft + 1.0 && [bus_free $x $y0 $y1 0 [list $n]]} {set found $x; break}
     }
     if {$found eq ""} {error "no room for the bus of $n"}
     dict set busx $n $found
-    lappend m3bus [list [expr {$found - 0.2}] $y0 [expr {$found + 0.2}] $y1]
+    lappend m3bus [list [expr {$found - 0.2}] $y0 [expr {$found + 0.2}] $y1 bus]
+}
+# each shield meets the vss track nearest to it in x among those it crosses
+set shieldvias {}  ;# channel/index -> shield x's
+foreach sh $shields {
+    lassign $sh sx u0 u1
+    set best ""; set bd 1e9
+    foreach ck [dict get $netchans vss] {
+        set ty [track_y {*}[split $ck /]]
+        if {$ty < $u0 + 0.2 || $ty > $u1 - 0.2} continue
+        lassign [dict get $spans $ck] - a b
+        set d [expr {$sx < $a ? $a - $sx : ($sx > $b ? $sx - $b : 0)}]
+        if {$d < $bd} {set bd $d; set best $ck}
+    }
+    if {$best eq ""} {error "shield at $sx crosses no vss track"}
+    dict lappend shieldvias $best $sx
 }
 
-# tracks, buses and the vias between them
+# tracks, buses and the vias between them. Each track runs from its pins to its bus. For the sum
+# nodes and both plates of C_S, the two sides of a pair in one channel run over the union of their
+# two extents, so that every stub crossing one side crosses the other (the n units sit in the other
+# half of the array, so a single extent would cross the p half's stubs on one side only); other pairs
+# keep their own extents, which saves load on the outputs. A shield runs over the tracks beside it.
+set ext {}
 dict for {ck sp} $spans {
     lassign $sp net a b
+    if {$net eq "vss"} continue
+    if {[dict exists $busx $net]} {
+        set a [expr {min($a, [dict get $busx $net])}]; set b [expr {max($b, [dict get $busx $net])}]
+    }
+    dict set ext $ck [list $a $b]
+}
+dict for {ck sp} $spans {
+    set net [lindex $sp 0]
+    set pr [pair_of $net]
+    if {$net ni [concat $sumside {held0p held0n held1p held1n}]} continue
+    lassign [split $ck /] name dir k
+    set tracks [dict get $chans $name/$dir]
+    set m [lindex $pr [expr {1 - [lsearch -exact $pr $net]}]]
+    set j [lsearch -exact $tracks $m]
+    if {$j < 0} continue
+    lassign [dict get $ext $ck] a b
+    lassign [dict get $ext $name/$dir/$j] c d
+    dict set ext $ck [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
+}
+dict for {ck sp} $spans {
+    lassign $sp net a b
+    if {$net ne "vss"} continue
+    lassign [split $ck /] name dir k
+    set tracks [dict get $chans $name/$dir]
+    if {[lindex $tracks $k] eq "shield"} {
+        set a 1e9; set b -1e9
+        foreach j [list [expr {$k-1}] [expr {$k+1}]] {
+            if {[lindex $tracks $j] eq "gap"} {set j [expr {2 * $j - $k}]}
+            if {[dict exists $ext $name/$dir/$j]} {
+                lassign [dict get $ext $name/$dir/$j] a1 b1
+                set a [expr {min($a, $a1 - 0.5)}]; set b [expr {max($b, $b1 + 0.5)}]
+            }
+        }
+    }
+    set bx [dict get $busx vss]
+    set a [expr {min($a, $bx)}]; set b [expr {max($b, $bx)}]
+    if {[dict exists $shieldvias $ck]} {
+        foreach sx [dict get $shieldvias $ck] {set a [expr {min($a, $sx)}]; set b [expr {max($b, $sx)}]}
+    }
+    dict set ext $ck [list $a $b]
+}
+dict for {ck sp} $spans {
+    set net [lindex $sp 0]
     lassign [split $ck /] name dir k
     set ty [track_y $name $dir $k]
-    if {[dict exists $busx $net]} {
-        set bx [dict get $busx $net]
-        set a [expr {min($a, $bx)}]; set b [expr {max($b, $bx)}]
-        rect via2 [expr {$bx - 0.14}] [expr {$ty - 0.14}] [expr {$bx + 0.14}] [expr {$ty + 0.14}]
-    }
+    lassign [dict get $ext $ck] a b
+    set vx {}
+    if {[dict exists $busx $net]} {lappend vx [dict get $busx $net]}
+    if {[dict exists $shieldvias $ck]} {lappend vx {*}[dict get $shieldvias $ck]}
+    foreach x $vx {rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]}
     rect metal2 [expr {$a - 0.2}] [expr {$ty - 0.14}] [expr {$b + 0.2}] [expr {$ty + 0.14}]
+}
+foreach sh $shields {
+    lassign $sh sx u0 u1
+    rect metal3 [expr {$sx - 0.2}] $u0 [expr {$sx + 0.2}] $u1
 }
 dict for {n bx} $busx {
     lassign [bus_span $n] y0 y1
@@ -725,6 +866,18 @@ foreach n {control reference} {
     box values [u $a] [u [expr {$ty - 0.14}]] [u [expr {$a + 0.2}]] [u [expr {$ty + 0.14}]]
     label $n c metal2
 }
+
+# route report beside the GDS: every track and bus, for reading the neighbours of each net
+set f [open pg_integrator.routes w]
+dict for {ck sp} $spans {
+    lassign $sp net a b
+    lassign [split $ck /] name dir k
+    lassign [dict get $ext $ck] a b
+    puts $f "track $net $name $dir $k [g [track_y $name $dir $k]] [g $a] [g $b]"
+}
+dict for {n bx} $busx {puts $f "bus $n $bx [bus_span $n]"}
+foreach sh $shields {puts $f "bus shield [lindex $sh 0] [lrange $sh 1 2]"}
+close $f
 
 select top cell
 puts "pg_integrator: [format %.1f [expr {$maxx - $xleft}]] um by [format %.1f [expr {-$ybottom}]] um"
