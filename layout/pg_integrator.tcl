@@ -880,6 +880,9 @@ foreach sh $shields {puts $f "bus shield [lindex $sh 0] [lrange $sh 1 2]"}
 close $f
 
 select top cell
+# the buses at the right may reach beyond the rows
+dict for {n bx} $busx {set maxx [expr {max($maxx, $bx + 0.2)}]}
+foreach sh $shields {set maxx [expr {max($maxx, [lindex $sh 0] + 0.2)}]}
 puts "pg_integrator: [format %.1f [expr {$maxx - $xleft}]] um by [format %.1f [expr {-$ybottom}]] um"
 writeall force
 gds write pg_integrator.gds
