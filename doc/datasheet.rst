@@ -7,9 +7,10 @@ pulse, subtracts 1/6 of the previous crossing's held integral and gives one
 hit bit per crossing, with no dead time. All figures below are from the
 schematics with junction areas and estimated wire loads, simulated on
 2026-12-23 with ``signoff sim signoff/pecgate.toml BENCH --corner C``, except
-the drawn core's rows, which come from its extracted layout. The channel is
-still simulated with the schematic core, since the extracted core misses the
-range gain ratio.
+the drawn core's rows, which come from its extracted layout. The sign-off
+configuration now simulates the extracted core wherever pg_integrator is
+used; the channel figures below were made on the schematic core before that
+and have not been rerun on the extracted one at every corner.
 
 Operating conditions
 --------------------
@@ -110,8 +111,9 @@ and reference rows are not met (signoff/pending and the attempts in
 doc/attempts).
 
 The drawn pg_integrator (third figure) passes DRC, LVS and its own
-subtraction row extracted (0.1714 to 0.1755 over the three corners), but
-extracted its range gain ratio is 4.30 to 4.66 against 4.8 to 5.2.
+subtraction row extracted (0.1646 to 0.1656 over the three corners), and
+its injection imbalance is 0.21 to 0.30 mV against 1 mV; extracted, its
+range gain ratio is 4.21 to 4.44 against 4.8 to 5.2.
 
 Timing
 ------
@@ -139,4 +141,4 @@ Curves
 
 .. figure:: plots/pg_integrator_layout.png
 
-   The drawn pg_integrator, about 265 um by 803 um.
+   The drawn pg_integrator, about 304 um by 803 um.

@@ -470,12 +470,47 @@ coupled 6.9 fF to resistorn and under 0.3 fF to resistorp, rd1late and trk1d
 no longer fit went round the array: 303,000 um2, 10.3 pF of wiring, and
 subtraction_ratio_drawn 0.048 (ss_cold) and 0.190 (ff_hot). Keeping the buses
 of a pair 10 um from others gave 13.9 mV at tt, since the greedy placement
-then put p and n in different surroundings. The committed layout is the one
-with buses 3 um apart, which passes the drawn core's sign-off and reads
-4.53 mV at tt (read of C_S1) and 0.90 mV at ss_cold (`signoff sim
-signoff/pecgate.toml injection`), so injection_imbalance is unmet; the symmetry
-of the buses of a pair is not enforced by the script, only their distance,
-and that is what is left to mend.
+then put p and n in different surroundings. The layout with buses 3 um apart
+passed the drawn core's sign-off and read 4.41 mV (tt), 0.76 mV (ss_cold) and
+5.35 mV (ff_hot): extracted, bottom1n ran between the buses of trk1d and
+rd1late (5.8 fF each, under 0.2 fF to bottom1p) and bottom1p beside rd1d,
+and trk1d falls after C_S1's bottom plates float, so its share lands on sn
+alone at the read. Cause: the script kept buses apart but did not give the
+two sides of a pair the same neighbours. Fix: the buses of a pair are one
+unit of five metal3 lines (vss shield, p, shield, n, shield, 2 um apart);
+for the sum nodes and both plates of C_S, the two tracks of a pair in a
+channel run over one extent, since the n units sit in the other half of the
+array and a track reaching only one half crossed the other half's stubs on
+one side (held1p's stub gave bottom1n 1.9 fF, held1n's gave bottom1p 0.1 fF); no
+other bus passes within 3 um of a stub of the sum nodes or of C_S's bottom
+plates. Injection now reads 0.214 (tt), 0.297 (ss_cold) and 0.214 mV
+(ff_hot), met; subtraction_ratio_drawn 0.1646 to 0.1656; 243,870 um2 (runs
+and attempts in the attempts record of this row, 23 December 2026).
+
+Shields on the bootstrapped gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With every pair shielded, the bootstrapped gates of the track switches
+carried 65 to 104 fF against the 100 fF bootstrap capacitor, and
+subtraction_ratio_drawn read 0.2048 at ss_cold; with the gates shielded on a
+second layout, C_S0's transfer at ss_cold halved and injection read 3.8 mV.
+Cause: the gate drive of a bootstrapped switch falls with the capacitance on
+its gate (see Bootstrapped gates above), and a shield adds it. Fix: the gates
+keep single buses; their pair sides are not mirror images anyway, since each
+gate runs from its own bootstrap to its own switch.
+
+Buses pushed away from their pins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The wider pair units left less room in the band, and the greedy placement
+pushed the bus of gatepass22 (inside the bootstrap of C_S0's p-side track
+switch) 110 um from its pins: 41 fF against 33 fF on its partner. On
+another placement gatetrack1p carried 80.0 fF against 68.3 fF on
+gatetrack1n, and injection read 1.34 mV at ss_cold, where the two track
+switches of C_S1 then leave their held nodes at different distances from
+the outputs. Cause: buses were placed in the order of their nets' first
+pins, so the array's long buses took the band first. Fix: the bootstraps'
+own nets and their gates are placed first, then the virtual-ground pair,
+then the rest; the six track gates now carry 38.7 to 59.9 fF, each within
+1.9 fF of its partner.
 
 Range ratio on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -516,3 +551,11 @@ capacitance to vss and to each other 4.88, without the virtual-ground
 nets' to output-side nets 4.84. The output tracks cross the whole array
 width in about 20 channels, and every unit carries its 2.47 fF; routing
 alone will not reach 4.8 at ss_cold.
+
+With the pair buses shielded (section Injection onto the sum nodes)
+range_gain_ratio reads 4.436 (tt), 4.442 (ss_cold) and 4.214 (ff_hot)
+(`signoff sim signoff/pecgate.toml subtraction range --corner
+tt,ss_cold,ff_hot`, 23 December 2026). A layout that differed only in the
+order in which the buses were placed read 4.816, 4.211 and 4.426, so the
+extracted figure moves by up to 0.4 with the placement alone, at
+different corners in different directions; its cause is not found yet.

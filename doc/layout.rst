@@ -25,7 +25,7 @@ Floorplan
   common-mode amplifier).
 - Below the array: the switch drivers and reset logic (pfets, nfets), and
   the input resistors.
-- 229,570 um2 as signoff reports it (about 265 um by 803 um).
+- 243,870 um2 as signoff reports it (about 304 um by 803 um).
 
 Centroid pattern
 ----------------
@@ -59,15 +59,31 @@ Routing
   between quiet neighbours (vlo, vcm, vss, vdd, ib); every other net beside
   its pins, 3 um from any other bus, or at the array's edge where the plates
   are in the way.
+- The two buses of every other pair are one unit of five metal3 lines, vss
+  shield, p, shield, n, shield, 2 um apart, each shield tied to the nearest
+  vss track it crosses; another bus keeps 1 um from the unit. So no control
+  bus runs beside one side of a pair only. The bootstrapped gates are the
+  exception: a shield's capacitance would cost their switches gate drive, so
+  each keeps a single bus beside its bootstrap.
+- For the sum nodes (sp, sn, mp, mn) and both plates of C_S, the two tracks
+  of a pair in one channel run over one extent, the union of the two, so
+  that every stub that crosses one side crosses the other (the n units sit
+  in the other half of the array). No other bus passes within 3 um of a
+  stub of the sum nodes or of C_S's bottom plates.
+- Buses are placed in order: the bootstraps' own nets and their gates
+  first, so that they stay beside their pins, then the virtual-ground pair,
+  then the rest in the order of their pins. ``make layout`` writes
+  ``build/layout/pg_integrator.routes``, every track and bus with its
+  place, for reading the neighbours of a net.
 - Each switch pair is one generator cell or a row of single-finger cells,
   mirror-symmetric about its middle strip (for example sp, bottom0p, vlo,
   bottom0n, sn with gates rd0d, trk0d, trk0d, rd0d), and the OTA's pairs are
   interleaved finger by finger (A B B A).
 
-What is not enforced: the script keeps buses apart but does not mirror the
-bus of a p net against its n partner, so the coupling of a control line to
-the two sides of a pair is equal only as far as the distances make it small.
-The injection bench measures what is left.
+What is not enforced: the metal1 stubs and device cells are mirrored only
+where a pair's cell is, so a few capacitances from one net to the two sides
+of a pair still differ, by at most 0.65 fF for sp, sn and C_S's bottom
+plates. The injection bench measures what is left.
 
 Why the injection row
 ---------------------
@@ -88,12 +104,24 @@ Runs on the extracted core
 
 ``signoff run signoff/pg_integrator.toml`` passes: zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only
-extraction, and subtraction_ratio_drawn 0.1740 (tt), 0.1714 (ss_cold),
-0.1755 (ff_hot). In ``signoff/pecgate.toml`` pg_integrator has its layout
-key, so every bench that holds it simulates the extracted core (``signoff
-sim signoff/pecgate.toml BENCH --corner C``): subtraction_ratio 0.1740 (tt,
-run sub6_tt); range_gain_ratio 4.658 (tt), 4.302 (ss_cold), 4.347
-(ff_hot), unmet (runs rng6_tt, rng6_ss, rng6_ff); injection_imbalance
-4.41 mV (tt, unmet) and 0.76 mV (ss_cold) (runs inj6_tt, inj6_ss). The
-design notes (section Layout) give the causes. The channel cases on the
-extracted core in both ranges at every corner have not been run yet.
+extraction, and subtraction_ratio_drawn 0.1656 (tt), 0.1646 (ss_cold),
+0.1656 (ff_hot), 243,870 um2 (23 December 2026). In ``signoff/pecgate.toml``
+pg_integrator has its layout key (a ``[[cell]]`` entry), so every bench that
+holds it simulates the extracted core (``signoff sim signoff/pecgate.toml
+BENCH --corner tt,ss_cold,ff_hot --samples 0``, 23 December 2026):
+
+- injection_imbalance 0.214 mV (tt), 0.297 mV (ss_cold), 0.214 mV (ff_hot),
+  met (4.41, 0.76 and 5.35 mV before the pair buses were shielded);
+- subtraction_ratio 0.1656, 0.1646, 0.1656, met;
+- range_gain_ratio 4.436, 4.442, 4.214, unmet (4.8 to 5.2);
+- integrator_dm_margin, integrator_cm_margin, the reset_state rows and
+  inl_low, inl_high, met.
+
+The design notes (section Layout) give the causes, and the attempts record
+of injection_imbalance its steps. The channel bench on the extracted core
+was run at tt in the low range only (see below); the noise and offset
+benches and the mismatch rows have not been run on the extracted core.
+
+The planted fault ``unshielded_bottom_plates`` drops the two outer shields
+of C_S's bottom-plate units; it passes DRC and LVS, and the injection row
+reads 20.5 mV (tt), 19.6 mV (ss_cold) and 22.0 mV (ff_hot) on it.

@@ -34,12 +34,14 @@ sky130_fd_sc_hd transistors.
 ## Results
 
 Figures come from the schematics with junction areas and estimated wire
-loads, except the drawn core's rows, which come from its layout extracted
-with capacitances. The channel configuration still simulates the schematic
-pg_integrator, because the extracted core misses the range gain ratio (see
-below). Runs named "sim" are `signoff sim signoff/pecgate.toml BENCH
---corner C` on 2026-12-23; "drawn" is `signoff run signoff/pg_integrator.toml`
-on the same day; "ci" is the whole sign-off in `bash .ci/run` on a fresh
+loads, except the rows marked extracted, which come from the drawn
+pg_integrator extracted with capacitances. `signoff/pecgate.toml` now
+holds pg_integrator's layout key, so every bench that holds pg_integrator
+simulates the extracted core; the rows marked schematic that involve it
+were run before the key was set and have not all been rerun (see Layout
+of the core, section Runs on the extracted core). Runs named "sim" are
+`signoff sim signoff/pecgate.toml BENCH --corner C` on 2026-12-23;
+"drawn" is `signoff run signoff/pg_integrator.toml` on the same day; "ci" is the whole sign-off in `bash .ci/run` on a fresh
 clone of commit 327ba1b, which took 20.8 minutes on 8 cores and ended
 SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core.
 
@@ -47,10 +49,9 @@ SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core.
 |---|---|---|---|---|---|
 | function_typical, function_corners, both ranges | 0 cases missed | 0 | tt, ss_cold, ff_hot | schematic | sim |
 | power | at most 12 mW at tt | 8.17 mW (5.49 at ss_cold, 12.2 at ff_hot) | tt | schematic | sim |
-| subtraction_ratio | 0.16 to 0.18 | 0.1643 to 0.1652 | all three and the crossings | schematic | sim |
-| subtraction_ratio_drawn | 0.16 to 0.18 | 0.1714 to 0.1755 | all three | extracted | drawn |
-| range_gain_ratio | 4.8 to 5.2 | 4.919 to 4.963 (4.801 at ss_lowrc) | all three and the crossings | schematic | sim |
-| range_gain_ratio, drawn core | 4.8 to 5.2 | 4.302 to 4.658, not met | all three | extracted | sim, layout key set by hand |
+| subtraction_ratio | 0.16 to 0.18 | 0.1646 to 0.1656 (schematic 0.1643 to 0.1652, also at the crossings) | all three | extracted | sim |
+| subtraction_ratio_drawn | 0.16 to 0.18 | 0.1646 to 0.1656 | all three | extracted | drawn |
+| range_gain_ratio | 4.8 to 5.2 | 4.214 to 4.442, not met (schematic 4.919 to 4.963, 4.801 at ss_lowrc) | all three | extracted | sim |
 | inl_low, inl_high, from the pad | at most 2 % | 0.034 to 0.114 %, 0.070 to 0.247 % | all three | schematic | sim |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | sim |
 | dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.048 LSB, 0 | tt, 30 samples | schematic | sim |
@@ -67,7 +68,7 @@ SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core.
 | vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.1 and 84.6 deg | all three and the crossings | schematic | sim |
 | integrator release rows (reset_state) | at most 50 mV | at most 23.2 mV, 18.1 mV over 30 samples | all three | schematic | sim |
 | bias_startup | at most 2000 ns | 72.5 ns (tt), 102.5 ns (ss_cold) | all three | schematic | sim |
-| injection_imbalance | at most 1 mV | 0.0006 mV on the schematic, 4.41 mV extracted at tt | all three | schematic | sim |
+| injection_imbalance | at most 1 mV | 0.214 to 0.297 mV (0.0006 mV on the schematic) | all three | extracted | sim |
 | sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | sim |
 | model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
