@@ -116,7 +116,9 @@ not built yet is on the pending list, signoff/pending.
      - blocks function after layout
      - The layout description requires the extracted pg_integrator in the
        channel cases, both ranges, every corner, within the CPU budget.
-     - not built yet, listed as pending (extracted_channel)
+     - the layout key is set, so every bench simulates the extracted core;
+       injection reads 0.21 to 0.30 mV; the channel cases on it are not all
+       run yet, listed as pending (extracted_channel)
 
 Review of the first channel
 ---------------------------

@@ -117,10 +117,15 @@ BENCH --corner tt,ss_cold,ff_hot --samples 0``, 23 December 2026):
 - integrator_dm_margin, integrator_cm_margin, the reset_state rows and
   inl_low, inl_high, met.
 
-The design notes (section Layout) give the causes, and the attempts record
-of injection_imbalance its steps. The channel bench on the extracted core
-was run at tt in the low range only (see below); the noise and offset
-benches and the mismatch rows have not been run on the extracted core.
+The channel at tt in the low range on the extracted core (``signoff sim
+signoff/pecgate.toml channel --corner tt --at rng=0 --samples 0``) missed no
+case, trimmed path A to code 38 and path B to 40 and set 39, with a 50 mV
+tail residue of 0.71 mV, a pile-up residue of 10.83 mV and 8.56 mW;
+reference_hold read 22.5 mV (17.9 mV with the schematic core), which is on
+the pending list. The channel at ss_cold and ff_hot and in the high range,
+the noise and offset benches and the mismatch rows have not been run on the
+extracted core. The design notes (section Layout) give the causes, and the
+attempts record of injection_imbalance its steps.
 
 The planted fault ``unshielded_bottom_plates`` drops the two outer shields
 of C_S's bottom-plate units; it passes DRC and LVS, and the injection row
