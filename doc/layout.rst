@@ -129,4 +129,8 @@ attempts record of injection_imbalance its steps.
 
 The planted fault ``unshielded_bottom_plates`` drops the two outer shields
 of C_S's bottom-plate units; it passes DRC and LVS, and the injection row
-reads 20.5 mV (tt), 19.6 mV (ss_cold) and 22.0 mV (ff_hot) on it.
+reads 20.5 mV (tt), 19.6 mV (ss_cold) and 22.0 mV (ff_hot) on it (0.21 to
+0.30 mV without it). Since the benches simulate the drawn core, the planted
+fault ``short_hold_array`` draws its short C_M array in the layout script as
+well as in the schematic, so that LVS still matches; subtraction_ratio reads
+0.1847 (tt), 0.1833 (ss_cold) and 0.1850 (ff_hot) on it.
