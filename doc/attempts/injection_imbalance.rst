@@ -10,7 +10,9 @@ row is met on the drawn core since attempt 6 below.
 Every figure below is from ``signoff sim CONFIG injection --corner
 tt,ss_cold,ff_hot --samples 0 -j 2`` (and the same with ``subtraction`` and
 ``range``) on 23 December 2026, where CONFIG is ``signoff/pecgate.toml``
-with pg_integrator's layout key, so that the extracted core is simulated.
+with pg_integrator's layout key, so that the extracted core is simulated;
+subtraction_ratio_drawn is from ``signoff run signoff/pg_integrator.toml``
+or ``signoff sim signoff/pg_integrator.toml subtraction`` the same day.
 Capacitances come from ``signoff extract`` of the same layout; the run
 folders are not kept. "Injection" gives tt, ss_cold and ff_hot in that
 order.
@@ -82,7 +84,7 @@ other local bus, so that each stays beside its pins: the six track gates
 carry 38.7 to 59.9 fF, each within 1.9 fF of its partner, and no
 bootstrap's gatepass or off node carries more than 12 fF (up to 47 fF
 before). Injection 0.233, 0.301, 0.229 mV;
-subtraction_ratio 0.1657, 0.1647, 0.1658; range_gain_ratio 4.435, 4.449,
+subtraction_ratio_drawn 0.1657, 0.1647, 0.1658; range_gain_ratio 4.435, 4.449,
 4.216. The virtual-ground pair lost its place in the band and went to the
 left edge, 263 fF against 233 fF.
 
