@@ -5,7 +5,7 @@ vref_loop: loop gain of the vcm and vlo buffers with their decoupling
 
 * SUPPLY AND LADDER TAPS
 vdd vdd 0 {vdd}
-* ideal taps: the ladder with the DAC string sits 0.1 % (vcm) and 0.3 % (vlo) of vdd lower
+* the taps of pg_vref's reference divider, which carries no other load
 vcmref cmref 0 {vdd/2}
 vloref loref 0 {0.28*vdd}
 
@@ -16,9 +16,15 @@ xlo vdd 0 loref lofb vlo pg_vref_buffer_p
 vprobecm cmfb vcm dc 0 ac 1
 vprobelo lofb vlo dc 0 ac 1
 
-* LOADS: the decoupling of pg_vref, and the C_M charge that the channel returns to vlo
+* LOADS: the decoupling of pg_vref (MIM to vss, nfet gates to vss on vcm and
+* pfet gates to vdd on vlo), and the C_M charge that the channel returns to vlo
 xccm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=8 m=8
 xclo vlo 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=8 m=8
+xdcm1 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt W=800 L=2 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0.0003625 nrs=0.0003625 sa=0 sb=0 sd=0
+xdcm2 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt W=800 L=2 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0.0003625 nrs=0.0003625 sa=0 sb=0 sd=0
+xdlo1 vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 W=1200 L=2 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 nrd=0.000242 nrs=0.000242 sa=0 sb=0 sd=0
+xdlo2 vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 W=1200 L=2 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 nrd=0.000242 nrs=0.000242 sa=0 sb=0 sd=0
+xdlo3 vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 W=1200 L=2 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 nrd=0.000242 nrs=0.000242 sa=0 sb=0 sd=0
 iload 0 vlo 12u
 
 .control

@@ -251,7 +251,6 @@ N 380 90 380 70 {}
 N 380 10 380 -10 {}
 N 380 -10 540 -10 {}
 N 540 -10 540 10 {}
-C {devices/lab_pin.sym} 380 -10 0 1 {name=l9 sig_type=std_logic lab=vloref}
 N 540 70 540 90 {}
 N 540 150 540 170 {}
 N 540 230 540 250 {}
@@ -294,7 +293,6 @@ N 700 -10 860 -10 {}
 N 860 -10 860 10 {}
 N 860 70 860 90 {}
 N 860 150 860 170 {}
-C {devices/lab_pin.sym} 860 150 0 1 {name=l10 sig_type=std_logic lab=vcmref}
 N 860 230 860 250 {}
 N 860 310 860 330 {}
 N 860 390 860 410 {}
@@ -570,8 +568,8 @@ N 1480 1000 1480 1080 {}
 N 1480 1080 1480 1160 {}
 N 1480 1160 1480 1240 {}
 C {devices/lab_pin.sym} 1480 1240 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {the DAC string shunts dac_bot to dac_top, so vloref at 54 units is 0.277 vdd} 0 -260 0 0 0.2 0.2 {}
-T {and vcmref at 92 is 0.499 vdd} 0 -230 0 0 0.2 0.2 {}
+T {feeds the DAC string only: its switching load moves every tap by a few mV,} 0 -260 0 0 0.2 0.2 {}
+T {so the buffers take their inputs from the reference divider below} 0 -230 0 0 0.2 0.2 {}
 T {BUFFERS} 1900 -300 0 0 0.3 0.3 {}
 C {pg_vref_buffer_n.sym} 1900 100 0 0 {name=x1}
 C {devices/lab_pin.sym} 1840 60 0 0 {name=l23 sig_type=std_logic lab=vdd}
@@ -593,7 +591,7 @@ N 1820 580 2000 580 {}
 N 2000 580 2000 460 {}
 N 1960 460 2000 460 {}
 N 2000 460 2060 460 {}
-T {unity-gain, nmos lvt input, 107 uA} 2020 20 0 0 0.2 0.2 {}
+T {unity-gain, nmos lvt input, 330 uA against the frame load} 2020 20 0 0 0.2 0.2 {}
 T {unity-gain, pmos lvt input, sinks up to 490 uA} 2020 420 0 0 0.2 0.2 {}
 T {DECOUPLING} 2300 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 60 0 0 {name=CVCM1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
@@ -669,3 +667,176 @@ N 2700 890 2800 890 {}
 C {devices/lab_pin.sym} 2800 890 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {2 pF string end} 2700 910 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2700 830 0 0 {name=l38 sig_type=std_logic lab=dac_bot}
+T {REFERENCE DIVIDER, 50 units of about 2.4 kohm from vss to vdd, about 15 uA at tt} 0 1600 0 0 0.3 0.3 {}
+T {no DAC load: vloref at 14 units is 0.28 vdd and vcmref at 25 is 0.5 vdd, both set by unit counts} 0 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 60 2480 0 0 {name=RD1 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 2400 0 0 {name=RD2 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 2320 0 0 {name=RD3 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 2240 0 0 {name=RD4 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 2160 0 0 {name=RD5 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 2080 0 0 {name=RD6 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 2000 0 0 {name=RD7 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 1920 0 0 {name=RD8 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 1840 0 0 {name=RD9 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 1760 0 0 {name=RD10 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+N 60 2450 60 2430 {}
+N 60 2370 60 2350 {}
+N 60 2290 60 2270 {}
+N 60 2210 60 2190 {}
+N 60 2130 60 2110 {}
+N 60 2050 60 2030 {}
+N 60 1970 60 1950 {}
+N 60 1890 60 1870 {}
+N 60 1810 60 1790 {}
+N 40 1760 40 2480 {}
+C {devices/lab_pin.sym} 40 2480 0 0 {name=l101 sig_type=std_logic lab=vss}
+N 60 1730 60 1710 {}
+N 60 1710 220 1710 {}
+N 220 1710 220 1730 {}
+C {sky130_fd_pr/res_high_po.sym} 220 1760 0 0 {name=RD11 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 1840 0 0 {name=RD12 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 1920 0 0 {name=RD13 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 2000 0 0 {name=RD14 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 2080 0 0 {name=RD15 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 2160 0 0 {name=RD16 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 2240 0 0 {name=RD17 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 2320 0 0 {name=RD18 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 2400 0 0 {name=RD19 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 2480 0 0 {name=RD20 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+N 220 1790 220 1810 {}
+N 220 1870 220 1890 {}
+N 220 1950 220 1970 {}
+N 220 2030 220 2040 {}
+N 220 2040 220 2050 {}
+N 220 2040 300 2040 {}
+C {devices/lab_pin.sym} 300 2040 0 1 {name=l102 sig_type=std_logic lab=vloref}
+N 220 2110 220 2130 {}
+N 220 2190 220 2210 {}
+N 220 2270 220 2290 {}
+N 220 2350 220 2370 {}
+N 220 2430 220 2450 {}
+N 200 1760 200 2480 {}
+C {devices/lab_pin.sym} 200 2480 0 0 {name=l103 sig_type=std_logic lab=vss}
+N 220 2510 220 2530 {}
+N 220 2530 380 2530 {}
+N 380 2530 380 2510 {}
+C {sky130_fd_pr/res_high_po.sym} 380 2480 0 0 {name=RD21 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 2400 0 0 {name=RD22 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 2320 0 0 {name=RD23 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 2240 0 0 {name=RD24 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 2160 0 0 {name=RD25 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 2080 0 0 {name=RD26 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 2000 0 0 {name=RD27 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 1920 0 0 {name=RD28 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 1840 0 0 {name=RD29 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 1760 0 0 {name=RD30 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+N 380 2450 380 2430 {}
+N 380 2370 380 2350 {}
+N 380 2290 380 2270 {}
+N 380 2210 380 2190 {}
+N 380 2130 380 2120 {}
+N 380 2120 380 2110 {}
+N 380 2120 460 2120 {}
+C {devices/lab_pin.sym} 460 2120 0 1 {name=l104 sig_type=std_logic lab=vcmref}
+N 380 2050 380 2030 {}
+N 380 1970 380 1950 {}
+N 380 1890 380 1870 {}
+N 380 1810 380 1790 {}
+N 360 1760 360 2480 {}
+C {devices/lab_pin.sym} 360 2480 0 0 {name=l105 sig_type=std_logic lab=vss}
+N 380 1730 380 1710 {}
+N 380 1710 540 1710 {}
+N 540 1710 540 1730 {}
+C {sky130_fd_pr/res_high_po.sym} 540 1760 0 0 {name=RD31 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 1840 0 0 {name=RD32 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 1920 0 0 {name=RD33 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 2000 0 0 {name=RD34 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 2080 0 0 {name=RD35 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 2160 0 0 {name=RD36 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 2240 0 0 {name=RD37 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 2320 0 0 {name=RD38 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 2400 0 0 {name=RD39 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 2480 0 0 {name=RD40 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+N 540 1790 540 1810 {}
+N 540 1870 540 1890 {}
+N 540 1950 540 1970 {}
+N 540 2030 540 2050 {}
+N 540 2110 540 2130 {}
+N 540 2190 540 2210 {}
+N 540 2270 540 2290 {}
+N 540 2350 540 2370 {}
+N 540 2430 540 2450 {}
+N 520 1760 520 2480 {}
+C {devices/lab_pin.sym} 520 2480 0 0 {name=l106 sig_type=std_logic lab=vss}
+N 540 2510 540 2530 {}
+N 540 2530 700 2530 {}
+N 700 2530 700 2510 {}
+C {sky130_fd_pr/res_high_po.sym} 700 2480 0 0 {name=RD41 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 2400 0 0 {name=RD42 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 2320 0 0 {name=RD43 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 2240 0 0 {name=RD44 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 2160 0 0 {name=RD45 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 2080 0 0 {name=RD46 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 2000 0 0 {name=RD47 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1920 0 0 {name=RD48 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1840 0 0 {name=RD49 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1760 0 0 {name=RD50 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+N 700 2450 700 2430 {}
+N 700 2370 700 2350 {}
+N 700 2290 700 2270 {}
+N 700 2210 700 2190 {}
+N 700 2130 700 2110 {}
+N 700 2050 700 2030 {}
+N 700 1970 700 1950 {}
+N 700 1890 700 1870 {}
+N 700 1810 700 1790 {}
+N 680 1760 680 2480 {}
+C {devices/lab_pin.sym} 680 2480 0 0 {name=l107 sig_type=std_logic lab=vss}
+N 60 2510 60 2540 {}
+C {devices/lab_pin.sym} 60 2540 0 0 {name=l108 sig_type=std_logic lab=vss}
+N 700 1730 700 1700 {}
+C {devices/lab_pin.sym} 700 1700 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1800 0 0 {name=CFLO model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1770 0 0 {name=l110 sig_type=std_logic lab=vloref}
+C {devices/lab_pin.sym} 900 1830 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1800 0 0 {name=CFCM model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1770 0 0 {name=l112 sig_type=std_logic lab=vcmref}
+C {devices/lab_pin.sym} 1060 1830 0 0 {name=l113 sig_type=std_logic lab=vss}
+T {0.8 pF on each tap: with the divider} 900 1860 0 0 0.2 0.2 {}
+T {(23 and 29 kohm) a 20 ns filter} 900 1880 0 0 0.2 0.2 {}
+T {against the buffers input kicks} 900 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 220 0 0 {name=MDCM1 W=800 L=2 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2320 220 0 0 {name=l114 sig_type=std_logic lab=vcm}
+N 2360 190 2360 220 {}
+N 2360 220 2360 250 {}
+N 2360 220 2400 220 {}
+C {devices/lab_pin.sym} 2400 220 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 220 0 0 {name=MDCM2 W=800 L=2 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 220 0 0 {name=l116 sig_type=std_logic lab=vcm}
+N 2560 190 2560 220 {}
+N 2560 220 2560 250 {}
+N 2560 220 2600 220 {}
+C {devices/lab_pin.sym} 2600 220 0 1 {name=l117 sig_type=std_logic lab=vss}
+T {2 x 800 um nfet_01v8_lvt gates, L = 2: 24 pF more on vcm} 2300 280 0 0 0.2 0.2 {}
+T {to vss, inverted at vcm at every corner (1.5 pF a 100 um), about 40 ps channel time} 2300 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 620 0 0 {name=MDLO1 W=1200 L=2 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 620 0 0 {name=l118 sig_type=std_logic lab=vlo}
+N 2360 590 2360 620 {}
+N 2360 620 2360 650 {}
+N 2360 620 2400 620 {}
+C {devices/lab_pin.sym} 2400 620 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 620 0 0 {name=MDLO2 W=1200 L=2 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 620 0 0 {name=l120 sig_type=std_logic lab=vlo}
+N 2560 590 2560 620 {}
+N 2560 620 2560 650 {}
+N 2560 620 2600 620 {}
+C {devices/lab_pin.sym} 2600 620 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 620 0 0 {name=MDLO3 W=1200 L=2 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 620 0 0 {name=l122 sig_type=std_logic lab=vlo}
+N 2760 590 2760 620 {}
+N 2760 620 2760 650 {}
+N 2760 620 2800 620 {}
+C {devices/lab_pin.sym} 2800 620 0 1 {name=l123 sig_type=std_logic lab=vdd}
+T {3 x 1200 um pfet_01v8 gates, L = 2: about 50 pF more on vlo,} 2300 680 0 0 0.2 0.2 {}
+T {to vdd, since an nfet gate at vlo sits near threshold;} 2300 700 0 0 0.2 0.2 {}
+T {sized so that one frame charge (150 to 300 fC) moves vlo by 2.5 to 5 mV} 2300 720 0 0 0.2 0.2 {}
