@@ -67,10 +67,15 @@ Characteristics
      - 10.7 mV
      -
    * - Power per channel, with bias and reference (channel)
-     - 8.17 mW
-     - 5.49 mW
-     - 12.2 mW
+     - 8.58 mW
+     - 5.77 mW
+     - 12.8 mW
      - at most 12 mW at tt
+   * - vcm and vlo at their sampling instants, worst of both ranges (channel)
+     - 4.34 mV
+     - 5.73 mV
+     - 4.61 mV
+     - at most 10 mV
    * - Subtraction ratio (subtraction)
      - 0.1647
      - 0.1649
@@ -82,9 +87,9 @@ Characteristics
      - 4.941
      - 4.8 to 5.2
    * - Held-integral nonlinearity, low and high range (linearity)
-     - 0.034 %, 0.087 %
-     - 0.044 %, 0.070 %
-     - 0.114 %, 0.247 %
+     - 0.054 %, 0.64 %
+     - 0.055 %, 0.89 %
+     - 0.072 %, 0.29 %
      - at most 2 %
    * - DAC step at the DAC output (dac)
      - 2.10 mV

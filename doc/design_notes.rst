@@ -182,15 +182,19 @@ References
 Buffered vcm and vlo
    The unbuffered divider sat up to 155 mV low in reset and recovered
    slowly, and every frame C_M's plates return charge into vlo. vcm and vlo
-   now come from unity-gain buffers on ladder taps 92 and 54 of the 178
-   units, with the 10 pF decoupling kept on each output. The DAC string
-   lies across units 18 to 49, so these taps sit at 0.499 and 0.277 of vdd
-   in an .op of pg_vref with pg_dac at tt. Each buffer biases itself from a 46 kohm res_high_po into an
-   nfet diode, which has no zero-current state, about 22 uA at tt and
-   17 uA at ss_cold. The vlo buffer is a 400 um pmos lvt pair on a 490 uA
-   tail (350 uA at ss_cold) with an nmos lvt mirror, which sinks the load
-   current. The vcm buffer is a 20 um nmos lvt pair on 107 uA with a pmos
-   lvt mirror. Together they draw about 0.67 mA at tt.
+   now come from unity-gain buffers. Their inputs are taps 25 and 14 of a
+   reference divider of 50 res_high_po units (W=0.69 L=5, about 15 uA at
+   tt) that carries no other load, so they sit at 0.5 and 0.28 of vdd by
+   unit count, each with 0.8 pF against the buffer's input kicks. Each
+   buffer biases itself from a 46 kohm res_high_po into an nfet diode,
+   which has no zero-current state, about 22 uA at tt and 17 uA at
+   ss_cold. The vlo buffer is a 400 um pmos lvt pair on a 490 uA tail
+   (350 uA at ss_cold) with an nmos lvt mirror, which sinks the load
+   current. The vcm buffer is a 120 um nmos lvt pair on 330 uA with a
+   60 um pmos lvt mirror. vcm carries 10 pF of MIM and 24 pF of nfet_01v8_lvt
+   gates to vss; vlo carries 10 pF of MIM and about 50 pF of pfet_01v8 gates
+   to vdd (an nfet gate at vlo sits near its threshold). The 178-unit ladder
+   now feeds the DAC string alone.
 
 Ladder taps and the DAC string
    The first buffered cut moved the taps to 89 and 50 units, the unloaded
@@ -223,16 +227,68 @@ pfet_01v8 mirror in the vcm buffer
    loop gain and sat 26 mV high with a 12 uA load. Longer devices and the
    wide pair bring it to 32 dB.
 
+DAC load on the buffer taps
+   With the buffers on ladder taps 92 and 54, the channel at tt
+   (``signoff sim signoff/pecgate.toml channel --corner tt``, low range,
+   2026-12-23, with the references printed at every sampling instant) read
+   vcm up to 10 mV low in the calibration windows 9 to 11 and 20, with the
+   frame load on vcm unchanged there. The C_T plates of pg_subtractor move
+   between vthp and vthn every frame, so the DAC taps draw a charge that
+   follows the code; the trim's trial codes (64 and up) changed that
+   current through the DAC string, which moved every ladder tap by a few
+   mV, and the buffers followed their taps. The same string left the taps
+   at 0.499 and 0.277 of vdd (-2.1 and -4.7 mV at 1.8 V). The buffers now
+   take their inputs from their own divider, and the calibration windows
+   read like the others.
+
+vlo at the sum-node reset
+   The worst reference reading at every corner was vlo just before each
+   integrator reset opens (step 9 of A, step 4 of B), 8 mV low in quiet
+   frames at tt and 14 to 16 mV low in the calibration windows. The
+   sum-node reset closes again at step 8 and pulls the sum nodes from about
+   0.3 V up to vlo, which draws about 150 fC from vlo (up to 300 fC with
+   the large calibration residues) 0.9 ns before that instant. On 10 pF
+   that is 15 to 30 mV, and the buffer's 40 MHz loop (a time constant of
+   4 ns) gives back little of it in 0.9 ns. More buffer current does not
+   help at that distance: the channel's recorded vlo and vcm currents at tt,
+   replayed into pg_vref alone (a design aid, not kept), gave a worst vlo
+   of -11.1 mV with 10 pF, -5.3 mV with 40 pF and -3.4 mV with 100 pF, and
+   twice the vlo buffer's current at 50 pF changed it by 0.1 mV. The fix is charge storage: about 50 pF of
+   pfet_01v8 gates (three 1200 um, L=2) beside the 10 pF of MIM keep the
+   step to 2.5 to 5 mV.
+
+vcm buffer transconductance
+   In quiet frames vcm sat 4 to 6 mV low at tt and ss_cold: 2.1 mV from the
+   tap, the rest from the frame's average load (1.5 to 3 uA sourced, mostly
+   the reset steps at 7 and 2) on a 20 um pair at 107 uA, whose loop
+   crossed at 10.6 MHz. The vcm buffer now runs three times the tail
+   current with six times the pair width, and carries 24 pF more.
+
 Figures
-   ``signoff sim signoff/pecgate.toml vref_loop`` (2026-12-23), with the
-   decoupling and 12 uA pushed into vlo: vcm margin 87.7, 88.4 and 87.1 deg
-   and vlo margin 85.4, 86.0 and 85.1 deg at tt, ss_cold and ff_hot, with
-   static errors of -0.2, -2.2 and +1.8 mV on vcm and +6.6, +8.5 and
-   +5.1 mV on vlo against ideal taps. The tap at 54 units adds -4.2 mV on
-   vlo at 1.62 V and the tap at 92 -1.9 mV on vcm. The vlo error grows
-   with the load by about 0.5 mV a uA. A hand transient at tt (not kept)
-   with a 230 fC step into vlo peaked at 22 mV and left 5.7 mV after 5 ns
-   and 1.1 mV after 10 ns.
+   ``signoff sim signoff/pecgate.toml vref_loop --corner
+   tt,ss_cold,ff_hot`` (2026-12-23), with pg_vref's decoupling and 12 uA
+   pushed into vlo: vcm margin 87.4, 87.9 and 87.0 deg (crossing 11.9, 10.1
+   and 13.4 MHz) and vlo margin 90.3, 90.1 and 90.6 deg (crossing 7.2 to
+   7.5 MHz) at tt, ss_cold and ff_hot, with static errors of -0.2, -2.3 and
+   +1.7 mV on vcm and +6.6, +8.5 and +5.1 mV on vlo against the taps. The
+   vlo error grows with the load by about 0.5 mV a uA; in the channel vlo
+   sinks 4.5 to 11 uA averaged over a frame. ``signoff sim
+   signoff/pecgate.toml channel --corner tt,ss_cold,ff_hot --at rng=0,1
+   --samples 0 -j 2`` (2026-12-23) reads the references at their sampling
+   instants within 4.29 and 4.34 mV at tt, 5.73 and 5.51 mV at ss_cold and
+   3.33 and 4.61 mV at ff_hot (low and high range), with no case missed
+   and 8.58 mW at tt (8.17 mW before, the vcm buffer's tail and the
+   divider). vcm reads -3.1 to +1.9 mV and vlo +0.7 to +5.7 mV from their
+   fractions over the six runs, so the largest term left is the vlo
+   buffer's static error under the frame load. ``signoff sim
+   benches/crossings.toml vref_loop`` gives vcm and vlo margins of 87.6 and
+   90.0 deg at ss_lowrc, 87.3 and 90.7 at ff_hot_low and 87.6 and 90.8 at
+   ff_highrc. vlo now sits 4 to 5 mV higher than with the ladder taps, so
+   ``signoff sim signoff/pecgate.toml s2d_loop`` reads pg_s2d's output
+   common mode 42.1 mV from vlo at ff_hot (38.1 mV before) and 15.7 mV at
+   ss_cold; linearity, from the pad with pg_vref, reads 0.054 to 0.072 %
+   (low range) and 0.29 to 0.89 % (high range), 0.86 % at ss_cold before
+   the change.
 
 Input stage
 -----------

@@ -206,9 +206,12 @@ in its bench, and each has its own row or run.
        up to 155 mV low in reset and 50 mV low at window 5 (ss_cold).
      - blocks references
      - vcm and vlo are driven by buffers inside pg_vref, self-biased from a
-       res_high_po, with the vlo buffer sinking up to 490 uA. The worst
+       res_high_po, with the vlo buffer sinking up to 490 uA, on taps of a
+       divider that the DAC string does not load, with 24 pF of nfet gates
+       more on vcm and about 50 pF of pfet gates more on vlo. The worst
        deviation at the sampling instants fell from 155 mV to 18 mV (tt)
-       and 14 mV (ss_cold); the 10 mV row stays open.
+       with the first buffers, and now to 4.3 mV at tt, 5.7 mV at ss_cold
+       and 4.6 mV at ff_hot over both ranges.
      - reference_hold row on the channel (every corner, both ranges,
        release at ss_cold included)
    * - V10
