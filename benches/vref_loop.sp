@@ -22,9 +22,10 @@ xccm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=8 m=8
 xclo vlo 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=8 m=8
 xdcm1 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt W=800 L=2 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0.0003625 nrs=0.0003625 sa=0 sb=0 sd=0
 xdcm2 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt W=800 L=2 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0.0003625 nrs=0.0003625 sa=0 sb=0 sd=0
-xdlo1 vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 W=1200 L=2 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 nrd=0.000242 nrs=0.000242 sa=0 sb=0 sd=0
-xdlo2 vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 W=1200 L=2 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 nrd=0.000242 nrs=0.000242 sa=0 sb=0 sd=0
-xdlo3 vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 W=1200 L=2 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 nrd=0.000242 nrs=0.000242 sa=0 sb=0 sd=0
+xdlo1 vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 W=900 L=2 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.68 nrd=0.000322 nrs=0.000322 sa=0 sb=0 sd=0
+xdlo2 vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 W=900 L=2 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.68 nrd=0.000322 nrs=0.000322 sa=0 sb=0 sd=0
+xdlo3 vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 W=900 L=2 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.68 nrd=0.000322 nrs=0.000322 sa=0 sb=0 sd=0
+xdlo4 vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 W=900 L=2 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.68 nrd=0.000322 nrs=0.000322 sa=0 sb=0 sd=0
 iload 0 vlo 12u
 
 .control

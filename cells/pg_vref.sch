@@ -819,24 +819,30 @@ N 2560 220 2600 220 {}
 C {devices/lab_pin.sym} 2600 220 0 1 {name=l117 sig_type=std_logic lab=vss}
 T {2 x 800 um nfet_01v8_lvt gates, L = 2: 24 pF more on vcm} 2300 280 0 0 0.2 0.2 {}
 T {to vss, inverted at vcm at every corner (1.5 pF a 100 um), about 40 ps channel time} 2300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 620 0 0 {name=MDLO1 W=1200 L=2 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 620 0 0 {name=MDLO1 W=900 L=2 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 620 0 0 {name=l118 sig_type=std_logic lab=vlo}
 N 2360 590 2360 620 {}
 N 2360 620 2360 650 {}
 N 2360 620 2400 620 {}
 C {devices/lab_pin.sym} 2400 620 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2540 620 0 0 {name=MDLO2 W=1200 L=2 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 620 0 0 {name=MDLO2 W=900 L=2 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 620 0 0 {name=l120 sig_type=std_logic lab=vlo}
 N 2560 590 2560 620 {}
 N 2560 620 2560 650 {}
 N 2560 620 2600 620 {}
 C {devices/lab_pin.sym} 2600 620 0 1 {name=l121 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2740 620 0 0 {name=MDLO3 W=1200 L=2 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 620 0 0 {name=MDLO3 W=900 L=2 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 620 0 0 {name=l122 sig_type=std_logic lab=vlo}
 N 2760 590 2760 620 {}
 N 2760 620 2760 650 {}
 N 2760 620 2800 620 {}
 C {devices/lab_pin.sym} 2800 620 0 1 {name=l123 sig_type=std_logic lab=vdd}
-T {3 x 1200 um pfet_01v8 gates, L = 2: about 50 pF more on vlo,} 2300 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 620 0 0 {name=MDLO4 W=900 L=2 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 620 0 0 {name=l140 sig_type=std_logic lab=vlo}
+N 2960 590 2960 620 {}
+N 2960 620 2960 650 {}
+N 2960 620 3000 620 {}
+C {devices/lab_pin.sym} 3000 620 0 1 {name=l141 sig_type=std_logic lab=vdd}
+T {4 x 900 um pfet_01v8 gates (within one model bin), L = 2: about 50 pF more on vlo,} 2300 680 0 0 0.2 0.2 {}
 T {to vdd, since an nfet gate at vlo sits near threshold;} 2300 700 0 0 0.2 0.2 {}
 T {sized so that one frame charge (150 to 300 fC) moves vlo by 2.5 to 5 mV} 2300 720 0 0 0.2 0.2 {}

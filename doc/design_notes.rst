@@ -228,9 +228,9 @@ pfet_01v8 mirror in the vcm buffer
    wide pair bring it to 32 dB.
 
 DAC load on the buffer taps
-   With the buffers on ladder taps 92 and 54, the channel at tt
-   (``signoff sim signoff/pecgate.toml channel --corner tt``, low range,
-   2026-12-23, with the references printed at every sampling instant) read
+   With the buffers on ladder taps 92 and 54, the channel at tt (a copy of
+   the channel deck that prints both references at every sampling instant,
+   run by ``signoff sim`` at tt in the low range, 2026-12-23) read
    vcm up to 10 mV low in the calibration windows 9 to 11 and 20, with the
    frame load on vcm unchanged there. The C_T plates of pg_subtractor move
    between vthp and vthn every frame, so the DAC taps draw a charge that
@@ -254,8 +254,17 @@ vlo at the sum-node reset
    replayed into pg_vref alone (a design aid, not kept), gave a worst vlo
    of -11.1 mV with 10 pF, -5.3 mV with 40 pF and -3.4 mV with 100 pF, and
    twice the vlo buffer's current at 50 pF changed it by 0.1 mV. The fix is charge storage: about 50 pF of
-   pfet_01v8 gates (three 1200 um, L=2) beside the 10 pF of MIM keep the
+   pfet_01v8 gates (four 900 um, L=2) beside the 10 pF of MIM keep the
    step to 2.5 to 5 mV.
+
+Decoupling gates past the widest model bin
+   The first vlo decoupling was three pfet_01v8 of W=1200 um (nf=120).
+   Under ``signoff sim`` (ngspice with ngbehavior=hsa) it simulated, but
+   ``make switch-table`` runs plain ngspice, which found no model bin for a
+   1200 um device and stopped with "could not find a valid modelname": the
+   kit's widest pfet_01v8 bin ends at 1010 um. The gates are now four of
+   W=900 um, with the same total width and finger width; vref_loop and dac
+   give the same figures as with the wide gates.
 
 vcm buffer transconductance
    In quiet frames vcm sat 4 to 6 mV low at tt and ss_cold: 2.1 mV from the
