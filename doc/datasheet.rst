@@ -72,7 +72,7 @@ Characteristics
      - 12.8 mW
      - at most 12 mW at tt
    * - vcm and vlo at their sampling instants, worst of both ranges (channel)
-     - 4.34 mV
+     - 4.33 mV
      - 5.73 mV
      - 4.61 mV
      - at most 10 mV

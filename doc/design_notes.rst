@@ -284,8 +284,9 @@ Figures
    sinks 4.5 to 11 uA averaged over a frame. ``signoff sim
    signoff/pecgate.toml channel --corner tt,ss_cold,ff_hot --at rng=0,1
    --samples 0 -j 2`` (2026-12-23) reads the references at their sampling
-   instants within 4.29 and 4.34 mV at tt, 5.73 and 5.51 mV at ss_cold and
-   3.33 and 4.61 mV at ff_hot (low and high range), with no case missed
+   instants within 4.29 and 4.33 mV at tt, 5.73 and 5.51 mV at ss_cold and
+   3.33 and 4.61 mV at ff_hot (low and high range, with the four 900 um
+   gates), with no case missed
    and 8.58 mW at tt (8.17 mW before, the vcm buffer's tail and the
    divider). vcm reads -3.1 to +1.9 mV and vlo +0.7 to +5.7 mV from their
    fractions over the six runs, so the largest term left is the vlo
@@ -297,7 +298,7 @@ Figures
    common mode 42.1 mV from vlo at ff_hot (38.1 mV before) and 15.7 mV at
    ss_cold; linearity, from the pad with pg_vref, reads 0.054 to 0.072 %
    (low range) and 0.29 to 0.89 % (high range), 0.86 % at ss_cold before
-   the change.
+   the change (these two runs had the three 1200 um gates).
 
 Input stage
 -----------
