@@ -36,7 +36,11 @@ set num_threads=1
 save v(xdut.xchannel.xcmpa.prep) v(xdut.xchannel.xcmpa.pren)
 + v(xdut.xchannel.xcmpb.prep) v(xdut.xchannel.xcmpb.pren)
 + v(xdut.xchannel.outpa) v(xdut.xchannel.outna) v(xdut.xchannel.outpb) v(xdut.xchannel.outnb)
-+ v(xdut.vcm) v(scalex)
++ v(xdut.vcm) v(scalex) v(xdut.ib_inta) v(xdut.ib_intb)
++ v(xdut.xchannel.rsta) v(xdut.xchannel.trka) v(xdut.xchannel.inta)
++ v(xdut.xchannel.rstb) v(xdut.xchannel.trkb) v(xdut.xchannel.intb)
++ v(xdut.xchannel.xinta.init) v(xdut.xchannel.xinta.control)
++ v(xdut.xchannel.xintb.init) v(xdut.xchannel.xintb.control)
 tran 100p 248n 0 500p
 
 * PREAMPLIFIER OUTPUTS JUST BEFORE EACH STROBE
@@ -68,15 +72,28 @@ if error_b gt error_a
   let gain_error = error_b
 end
 
-* INTEGRATOR OUTPUTS AT RELEASE
-* just before rst_n rises, and just before each path's reset opens at its arming
-* (9.5 of the first frame for A, 4.5 of the second for B)
+* INTEGRATOR OUTPUTS IN THE RESET STATE AND AT RELEASE
+* Each path is read in the reset state just before rst_n rises and just
+* before its reset opens (9 of the first frame for A, 4 of the second for B),
+* and half a nanosecond before its int closes. B is read at A's opening as
+* well. A is not read at B's, since it integrates its first window from 60 ns.
 let release = 0
-foreach instant 11.9e-9 57.4e-9 82.4e-9
-  meas tran common find v(xdut.vcm) at=$instant
-  foreach path a b
+let opening_a = 54.9e-9
+let opening_b = 79.9e-9
+foreach path a b
+  let opening = opening_$path
+  let closing = opening + 4.6e-9
+  foreach instant 11.9e-9 54.9e-9 $&opening $&closing
+    meas tran common find v(xdut.vcm) at=$instant
     meas tran plus find v(xdut.xchannel.outp$path) at=$instant
     meas tran minus find v(xdut.xchannel.outn$path) at=$instant
+    meas tran reset find v(xdut.xchannel.rst$path) at=$instant
+    meas tran track find v(xdut.xchannel.trk$path) at=$instant
+    meas tran integrate find v(xdut.xchannel.int$path) at=$instant
+    meas tran init find v(xdut.xchannel.xint{$path}.init) at=$instant
+    meas tran control find v(xdut.xchannel.xint{$path}.control) at=$instant
+    meas tran bias find v(xdut.ib_int$path) at=$instant
+    echo "path $path at $instant s: outp $&plus outn $&minus vcm $&common, rst $&reset trk $&track int $&integrate init $&init, control $&control, bias diode $&bias V"
     foreach deviation plus-common minus-common plus-minus
       let size = abs($deviation)
       if size gt release

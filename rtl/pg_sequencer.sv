@@ -92,6 +92,10 @@ module pg_sequencer (
   // The arming flags select between two track terms only at 9.5 (A) and 4.5
   // (B), where both terms are high; the mapped select is not proven free of
   // a glitch there, which the reset test does not check.
+  // Each path's reset opens at its own step (9 for A, 4 for B) half a step
+  // before it is armed, so its first window gets the same 5 ns between
+  // release and int as every later one. Released 2.5 ns before int, the
+  // outputs still carried the CMFB's release kick when the window opened.
   logic track_a, track_b, track_first;
 
   assign track_a     = !count[3] || count[0];
@@ -102,7 +106,7 @@ module pg_sequencer (
   assign trk1a       = armed_a ? track_a && track_odd_a : track_b;
   assign deca    = armed_a && count[2] && !count[0];
   assign movea   = armed_a && count[2] && !count[0] && late[2] && !late[0];
-  assign rsta    = !armed_a || (count[3] && !count[1]);
+  assign rsta    = (count[3] && !count[1]) || (!armed_a && !step9);
   assign lata    = armed_a && count[3] && !count[1] && late[3] && !late[1];
 
   // PATH B
@@ -115,7 +119,7 @@ module pg_sequencer (
   assign trk1b   = armed_b ? track_b && track_odd_b : track_first;
   assign decb    = armed_b && count[0] && !count[2];
   assign moveb   = armed_b && count[0] && !count[2] && late[0] && !late[2];
-  assign rstb    = !armed_b || (count[1] && !count[3]);
+  assign rstb    = (count[1] && !count[3]) || (!armed_b && !(armed_a && step4));
   assign latb    = armed_b && count[1] && !count[3] && late[1] && !late[3];
 
   // STORED WINDOW READS
