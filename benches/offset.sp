@@ -18,7 +18,7 @@ pecgate offset: untrimmed threshold shift of both paths at the preamplifier outp
 * preamplifier-output gain of a healthy path at tt without mismatch, in mV per mV
 * of pulse, the mean of both paths in `signoff sim signoff/pecgate.toml offset
 * --corner tt --samples 0`
-.param typical_gain=8.63
+.param typical_gain=8.83
 .csparam typical_gain={typical_gain}
 
 .include benches/pecgate_fixture.spice
@@ -36,6 +36,7 @@ set num_threads=1
 save v(xdut.xchannel.xcmpa.prep) v(xdut.xchannel.xcmpa.pren)
 + v(xdut.xchannel.xcmpb.prep) v(xdut.xchannel.xcmpb.pren)
 + v(xdut.xchannel.outpa) v(xdut.xchannel.outna) v(xdut.xchannel.outpb) v(xdut.xchannel.outnb)
++ v(xdut.xchannel.sumpa) v(xdut.xchannel.sumna) v(xdut.xchannel.sumpb) v(xdut.xchannel.sumnb)
 + v(xdut.vcm) v(scalex) v(xdut.ib_inta) v(xdut.ib_intb)
 + v(xdut.xchannel.rsta) v(xdut.xchannel.trka) v(xdut.xchannel.inta)
 + v(xdut.xchannel.rstb) v(xdut.xchannel.trkb) v(xdut.xchannel.intb)
@@ -70,6 +71,27 @@ let error_b = 100*abs(gain_b/typical_gain - 1)
 let gain_error = error_a
 if error_b gt error_a
   let gain_error = error_b
+end
+
+* WORKING STATE OF EACH READ
+* integrator outputs at the end of the window, before trk falls, and the sum
+* nodes and preamplifier outputs at the read
+let window_quieta = 2
+let window_pulsea = 6
+let window_quietb = 5
+let window_pulseb = 3
+foreach path a b
+  foreach kind quiet pulse
+    let held = tw0 + window_$kind$path*tw + 29.9e-9
+    let read = tw0 + window_$kind$path*tw + 37.4e-9
+    meas tran heldp find v(xdut.xchannel.outp$path) at=$&held
+    meas tran heldn find v(xdut.xchannel.outn$path) at=$&held
+    meas tran sump find v(xdut.xchannel.sump$path) at=$&read
+    meas tran sumn find v(xdut.xchannel.sumn$path) at=$&read
+    meas tran prep find v(xdut.xchannel.xcmp{$path}.prep) at=$&read
+    meas tran pren find v(xdut.xchannel.xcmp{$path}.pren) at=$&read
+    echo "path $path $kind window: outp $&heldp outn $&heldn at its end, sump $&sump sumn $&sumn prep $&prep pren $&pren at the read"
+  end
 end
 
 * INTEGRATOR OUTPUTS IN THE RESET STATE AND AT RELEASE
