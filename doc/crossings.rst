@@ -192,3 +192,44 @@ equivalent below zero at tt), so its offset lies beyond the span and every
 follow from the offset rows, which stay open in signoff/pending; a channel
 that meets offset_sigma and offset_path_difference is needed before the
 channel mismatch run can pass.
+
+Blocks after the OTA pair was doubled
+-------------------------------------
+
+The OTA pair was widened to W=400 afterwards (see the attempts note on the
+path difference). The integrator's block benches were run again by hand at
+each crossing with ``signoff sim benches/crossings.toml BENCH --corner C
+--samples 0`` on 2026-12-23. The channel at ff_hot_low and the channel
+mismatch run were not repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ff_hot_low
+     - ss_lowrc
+     - ff_highrc
+     - Limit
+   * - Subtraction ratio (subtraction)
+     - 0.1646
+     - 0.1649
+     - 0.1648
+     - 0.16 to 0.18
+   * - Range gain ratio (range)
+     - 4.808
+     - 4.817
+     - 4.969
+     - 4.8 to 5.2
+   * - Integrator margins, DM and CM (integrator_loop)
+     - 94.3, 107.7 deg
+     - 88.4, 103.9 deg
+     - 92.4, 109.2 deg
+     - 60, 45 deg
+   * - Integrator outputs at release against vcm (reset_state)
+     - 7.7 mV
+     - 24.4 mV
+     - 6.9 mV
+     - 50 mV
+
+The range gain ratio at ff_hot_low fell from 4.842 to 4.808, which leaves
+little margin; a wider pair takes it under 4.8.

@@ -18,10 +18,12 @@ Reset and the first window
    (int low, trk, trk0, trk1 and rst high, dec, move and lat low, hit low).
    Its release must meet the recovery time to the next rising clk edge. That
    edge is the first after release, and the tenth (nine edges later) opens
-   path A's first window. Path A leaves reset at 9.5 of the first frame and
-   path B at 4.5 of the second, so both first windows are whole ones, and the
-   first hit bit is A's first decision, loaded at 8.5 of the second frame.
-   Benches time their pulses from clk and rst_n alone.
+   path A's first window. Path A's reset opens at step 9 of the first frame
+   and path B's at step 4 of the second, and each path is armed half a step
+   later. Both first windows are whole ones and start 5 ns after their
+   reset opens, as every later window does, and the first hit bit is A's
+   first decision, loaded at 8.5 of the second frame. Benches time their
+   pulses from clk and rst_n alone.
 
 Track phases after release
    trk stayed high from power-up until step 6 of each path's first window,
@@ -40,6 +42,20 @@ Track phases after release
    charge and the reset state holds again for at least 27 ns before each
    path is armed. With rst_n low the count sits at step 0, where trk is
    high.
+
+First reset opened 2.5 ns before int
+   The first sequencer held each path's rst high until its arming flag
+   rose, at 9.5 (A) and 4.5 (B), 2.5 ns before int, while every later reset
+   opens at step 9 (A) or 4 (B), 5 ns before it. Opening the reset pulls
+   the CMFB control node down by about 11 mV, and the OTA's sources then
+   lift the output common mode by up to 50 mV before the CMFB brings it
+   back, about 4 ns later. A hand transient of the offset bench's first
+   mismatch sample at tt (2026-12-23, not kept) read path A's outputs 47 and
+   41 mV above vcm 0.5 ns before int closed, while the reset_state bench,
+   which opens the reset 5 ns before int, read 5.6 mV. rsta now also falls
+   in step 9 of the first frame, and rstb in step 4 once A is armed, so the
+   first release has the same 5 ns as every other one. The same sample now
+   reads 13.6 mV.
 
 Too many transistors in the first cut
    The first sequencer decoded a binary step counter into registered phases.
@@ -162,6 +178,30 @@ Track bootstraps in the first window at ss_cold
    release and each path's first window, which charges the bootstraps (see
    the sequencer's track phases after release).
 
+Release read while the other path integrated
+   The offset bench read both paths at three instants, the last of them
+   just before B's arming at 82.4 ns. Path A had integrated its first
+   window for 22 ns by then, and its outputs carried the input stage's
+   offset, 103.5 mV apart in the third sample of a three-sample run and up
+   to 320 mV over 30 samples. The other readings of the same runs were
+   within 21 mV. The bench now reads each path only in the reset state
+   (before rst_n rises and just before its reset opens) and 0.5 ns before
+   its int closes, and prints rst, trk, int, init, the CMFB control node
+   and the bias diode beside each reading, so a reading outside the reset
+   state shows.
+
+Gain read on a compressed preamplifier
+   The offset bench reads each path at code 32, untrimmed. In four of 30
+   samples at tt the input stage's offset put 25 to 67 mV of equivalent
+   offset on a path, and its gain at the preamplifier outputs read 10.9 to
+   35.6 % under the typical value. The working-state lines of the bench
+   show the integrators and sum nodes linear in those samples (sample 13:
+   68 mV of integrator output and 25.4 mV at the sum nodes for the 10 mV
+   pulse, as in a sample near zero offset), while the preamplifier, with
+   121 mV across its inputs, gives 2.2 instead of 3.4. In the channel the
+   trim takes that residue away, so the row follows the input stage's
+   offset and stays open with it.
+
 OTA noise
    The landed fold sinks (W=70 L=0.5) ran at 0.13 V of saturation voltage
    and 4.3 mS each, against 2.3 mS in the pair, and gave 62 uV of the
@@ -175,6 +215,20 @@ OTA noise
    Margins (``integrator_loop``, 2026-12-23): differential 92.4, 91.5 and
    95.1 deg, common mode 108.9, 108.6 and 107.5 deg at tt, ss_cold and
    ff_hot.
+
+OTA pair and the path difference
+   The two paths share the input stage, so their offsets differ by what
+   each path adds. The OTA's input offset drives a current through R_int
+   for the whole window and is worth 1.2 to 1.4 mV of equivalent pulse per
+   mV, and the first-cut pair (lvt, W=200 L=0.35, 1.55 mV sigma) alone left
+   about 3 mV sigma of path difference against the row's 1.67 mV. A
+   pfet_01v8 pair of the same size matches better, but its higher threshold
+   lifts the tail by about 0.2 V, and at ss_cold the tail source left
+   saturation with both outputs at 0.30 V (``reset_state``, 515.7 mV). The
+   lvt pair is now W=400 (nf=40) with its replica at W=80. A pair of W=560
+   or more loads the virtual nodes enough to pull the range gain ratio
+   under 4.8 at ff_hot_low. The attempts are in the attempts note on the
+   path difference.
 
 References
 ----------

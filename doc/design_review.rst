@@ -154,7 +154,11 @@ in its bench, and each has its own row or run.
      - Both paths are read at the preamplifier outputs just before their
        strobes, each from a quiet and a 10 mV window that follow a quiet
        window of the other path. The bench prints the mean offset, the
-       path difference and each path's gain.
+       path difference and each path's gain, with each path's integrator
+       outputs, sum nodes and preamplifier outputs beside them. Over 30
+       samples at tt the path difference reads 10.5 mV at 3 sigma, and
+       four samples whose untrimmed offset compresses the preamplifier
+       read gains up to 35.6 % low; both rows stay open.
      - offset_sigma, offset_path_difference and offset_gain rows (30
        samples)
    * - V3
@@ -229,6 +233,10 @@ in its bench, and each has its own row or run.
        common-mode amplifier, biased only then, drives the CMFB control
        node to put the outputs at vcm. The track phases now drop for three
        steps after release, so the track bootstraps charge before each
-       path's first window.
+       path's first window. Each path's first reset opens 5 ns before its
+       int, as every later one, and the offset bench reads the outputs
+       only in the reset state and at release: the worst of 30 samples at
+       tt is 28.4 mV from vcm (320 mV before, when the bench also read A
+       while it integrated).
      - integrator_release row on the offset bench (30 samples), the four
        reset_state rows

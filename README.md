@@ -47,27 +47,27 @@ SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core.
 |---|---|---|---|---|---|
 | function_typical, function_corners, both ranges | 0 cases missed | 0 | tt, ss_cold, ff_hot | schematic | sim |
 | power | at most 12 mW at tt | 8.17 mW (5.49 at ss_cold, 12.2 at ff_hot) | tt | schematic | sim |
-| subtraction_ratio | 0.16 to 0.18 | 0.1643 to 0.1652 | all three and the crossings | schematic | sim |
+| subtraction_ratio | 0.16 to 0.18 | 0.1637 to 0.1649 | all three and the crossings | schematic | sim |
 | subtraction_ratio_drawn | 0.16 to 0.18 | 0.1714 to 0.1755 | all three | extracted | drawn |
-| range_gain_ratio | 4.8 to 5.2 | 4.919 to 4.963 (4.801 at ss_lowrc) | all three and the crossings | schematic | sim |
+| range_gain_ratio | 4.8 to 5.2 | 4.923 to 4.969 (4.808 at ff_hot_low, 4.817 at ss_lowrc) | all three and the crossings | schematic | sim |
 | range_gain_ratio, drawn core | 4.8 to 5.2 | 4.302 to 4.658, not met | all three | extracted | sim, layout key set by hand |
 | inl_low, inl_high, from the pad | at most 2 % | 0.034 to 0.114 %, 0.070 to 0.247 % | all three | schematic | sim |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | sim |
 | dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.048 LSB, 0 | tt, 30 samples | schematic | sim |
-| offset_sigma | at most 3 mV | 20.1 mV, not met | tt, 30 samples | schematic | sim |
-| offset_path_difference | at most 5 mV at 3 sigma | 12.6 mV, not met | tt, 30 samples | schematic | sim |
-| offset_gain | within 10 % | worst 33.3 %, 4 of 30 outside, not met | tt, 30 samples | schematic | sim |
-| integrator_release | at most 50 mV | worst 320 mV, 25 of 30 outside, not met | tt, 30 samples | schematic | sim |
+| offset_sigma | at most 3 mV | 20.3 mV, not met | tt, 30 samples | schematic | sim |
+| offset_path_difference | at most 5 mV at 3 sigma | 10.5 mV, not met | tt, 30 samples | schematic | sim |
+| offset_gain | within 10 % | worst 35.6 %, 4 of 30 outside, not met | tt, 30 samples | schematic | sim |
+| integrator_release | at most 50 mV | worst 28.4 mV | tt, 30 samples | schematic | sim |
 | noise (estimate) | at most 150 uV | 357 uV, not met | tt | schematic | sim |
 | reference_hold | at most 10 mV | 13.8 to 19.7 mV, not met | all three | schematic | sim |
 | s2d_settling | at most 1.5 ns | 2.99 to 4.90 ns, not met | all three | schematic | sim |
 | s2d_output_cm | at most 20 mV | 1.7 to 15.6 mV, 38.1 at ff_hot, not met | all three and the crossings | schematic | sim |
 | s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 66.9 and 47.9 deg | all three and the crossings | schematic | sim |
-| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 91.5 and 103.5 deg | all three and the crossings | schematic | sim |
+| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 88.3 and 103.9 deg | all three and the crossings | schematic | sim |
 | vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.1 and 84.6 deg | all three and the crossings | schematic | sim |
-| integrator release rows (reset_state) | at most 50 mV | at most 23.2 mV, 18.1 mV over 30 samples | all three | schematic | sim |
+| integrator release rows (reset_state) | at most 50 mV | at most 24.6 mV, 18.5 mV over 30 samples | all three | schematic | sim |
 | bias_startup | at most 2000 ns | 72.5 ns (tt), 102.5 ns (ss_cold) | all three | schematic | sim |
-| injection_imbalance | at most 1 mV | 0.0006 mV on the schematic, 4.41 mV extracted at tt | all three | schematic | sim |
+| injection_imbalance | at most 1 mV | 0.002 mV on the schematic, 4.41 mV extracted at tt | all three | schematic | sim |
 | sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | sim |
 | model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
