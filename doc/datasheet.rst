@@ -47,24 +47,24 @@ Characteristics
      - 0
      - 0
    * - Trimmed code, low range (channel)
-     - 40
+     - 41
      - 39
      - 41
      -
    * - Trim target, low range (channel)
-     - 5.2 mV
-     - 5.6 mV
      - 5.3 mV
+     - 5.6 mV
+     - 5.4 mV
      -
    * - 50 mV tail residue, low range (channel)
-     - +0.45 mV
-     - +0.83 mV
-     - +0.28 mV
+     - +0.55 mV
+     - +0.96 mV
+     - +0.38 mV
      -
    * - 10 mV after 50 mV residue, low range (channel)
-     - 10.5 mV
-     - 11.2 mV
      - 10.7 mV
+     - 11.2 mV
+     - 10.9 mV
      -
    * - Power per channel, with bias and reference (channel)
      - 8.17 mW
@@ -72,14 +72,14 @@ Characteristics
      - 12.2 mW
      - at most 12 mW at tt
    * - Subtraction ratio (subtraction)
-     - 0.1647
-     - 0.1649
      - 0.1643
+     - 0.1647
+     - 0.1637
      - 0.16 to 0.18
    * - High-to-low range gain ratio (range)
      - 4.963
-     - 4.919
-     - 4.941
+     - 4.923
+     - 4.936
      - 4.8 to 5.2
    * - Held-integral nonlinearity, low and high range (linearity)
      - 0.034 %, 0.087 %
@@ -97,7 +97,7 @@ Characteristics
      -
      - at most 150 uV
    * - Offset sigma before trim, 30 samples (offset)
-     - 20.1 mV, not met
+     - 20.3 mV, not met
      -
      -
      - at most 3 mV

@@ -59,7 +59,7 @@ SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core.
 | offset_gain | within 10 % | worst 35.6 %, 4 of 30 outside, not met | tt, 30 samples | schematic | sim |
 | integrator_release | at most 50 mV | worst 28.4 mV | tt, 30 samples | schematic | sim |
 | noise (estimate) | at most 150 uV | 357 uV, not met | tt | schematic | sim |
-| reference_hold | at most 10 mV | 13.8 to 19.7 mV, not met | all three | schematic | sim |
+| reference_hold | at most 10 mV | 13.7 to 19.5 mV, not met | all three | schematic | sim |
 | s2d_settling | at most 1.5 ns | 2.99 to 4.90 ns, not met | all three | schematic | sim |
 | s2d_output_cm | at most 20 mV | 1.7 to 15.6 mV, 38.1 at ff_hot, not met | all three and the crossings | schematic | sim |
 | s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 66.9 and 47.9 deg | all three and the crossings | schematic | sim |
@@ -71,9 +71,9 @@ SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core.
 | sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | sim |
 | model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
-At tt in the low range the channel trimmed path A to code 39 and path B to
-41 and set code 40. It measured a 50 mV tail residue of +0.45 mV equivalent
-and a pile-up residue of 10.46 mV (sim). Everything that is not met or not
+At tt in the low range the channel trimmed path A to code 40 and path B to
+41 and set code 41. It measured a 50 mV tail residue of +0.55 mV equivalent
+and a pile-up residue of 10.67 mV (sim). Everything that is not met or not
 built yet is listed with its reason in `signoff/pending`, which `make
 signoff` prints first. The runs outside CI, at the crossings and on five
 mismatch samples of the channel, are recorded in `doc/crossings.rst`.
