@@ -82,9 +82,9 @@ Characteristics
      - 4.936
      - 4.8 to 5.2
    * - Held-integral nonlinearity, low and high range (linearity)
-     - 0.034 %, 0.087 %
-     - 0.044 %, 0.070 %
-     - 0.114 %, 0.247 %
+     - 0.056 %, 0.640 %
+     - 0.055 %, 0.863 %
+     - 0.090 %, 0.286 %
      - at most 2 %
    * - DAC step at the DAC output (dac)
      - 2.10 mV

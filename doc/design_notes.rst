@@ -227,8 +227,12 @@ OTA pair and the path difference
    saturation with both outputs at 0.30 V (``reset_state``, 515.7 mV). The
    lvt pair is now W=400 (nf=40) with its replica at W=80. A pair of W=560
    or more loads the virtual nodes enough to pull the range gain ratio
-   under 4.8 at ff_hot_low. The attempts are in the attempts note on the
-   path difference.
+   under 4.8 at ff_hot_low. The wider pair also raises the high range's
+   held-integral nonlinearity from 0.087, 0.070 and 0.247 % to 0.640,
+   0.863 and 0.286 % at tt, ss_cold and ff_hot (``linearity``,
+   2026-12-23), inside the 2 % row, for a path difference of 10.5 instead
+   of 12.6 mV. The attempts are in the attempts note on the path
+   difference.
 
 References
 ----------

@@ -64,7 +64,10 @@ and the crossings (integrator margins at least 88.3 and 103.9 deg, outputs
 at release within 24.6 mV of vcm, 18.5 mV over 30 samples), the noise
 estimate reads 356.6 uV with 61.3 uV from the OTA (357 and 65 before), and
 the range gain ratio reads 4.808 at ff_hot_low and 4.817 at ss_lowrc
-(4.842 and 4.812 before).
+(4.842 and 4.812 before). The high range's held-integral nonlinearity
+rises from 0.087, 0.070 and 0.247 % to 0.640, 0.863 and 0.286 % at tt,
+ss_cold and ff_hot, inside its 2 % row. The channel misses no case at tt,
+ss_cold or ff_hot in either range.
 
 ``signoff sim signoff/pecgate.toml offset --corner tt --samples 30 -j 2``
 (2026-12-23) reads 10.54 mV at 3 sigma (12.6 mV before), with the

@@ -51,7 +51,7 @@ SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core.
 | subtraction_ratio_drawn | 0.16 to 0.18 | 0.1714 to 0.1755 | all three | extracted | drawn |
 | range_gain_ratio | 4.8 to 5.2 | 4.923 to 4.969 (4.808 at ff_hot_low, 4.817 at ss_lowrc) | all three and the crossings | schematic | sim |
 | range_gain_ratio, drawn core | 4.8 to 5.2 | 4.302 to 4.658, not met | all three | extracted | sim, layout key set by hand |
-| inl_low, inl_high, from the pad | at most 2 % | 0.034 to 0.114 %, 0.070 to 0.247 % | all three | schematic | sim |
+| inl_low, inl_high, from the pad | at most 2 % | 0.055 to 0.090 %, 0.286 to 0.863 % | all three | schematic | sim |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | sim |
 | dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.048 LSB, 0 | tt, 30 samples | schematic | sim |
 | offset_sigma | at most 3 mV | 20.3 mV, not met | tt, 30 samples | schematic | sim |
