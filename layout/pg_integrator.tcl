@@ -291,10 +291,10 @@ set otap [list \
     {mos pfet_01v8 3 0.25 {reference replicasource} {cascodep} vdd} \
     {mos pfet_01v8 6 0.5 {replicasource vdd} {reference} vdd} \
     {gap 1.4} \
-    [list mos pfet_01v8_lvt 10 0.35 [concat [repeat 10 {foldn tail foldp tail}] foldn] \
-         [repeat 10 {virtualp virtualn virtualn virtualp}] tail] \
+    [list mos pfet_01v8_lvt 10 0.35 [concat [repeat 20 {foldn tail foldp tail}] foldn] \
+         [repeat 20 {virtualp virtualn virtualn virtualp}] tail] \
     {gap 1.4} \
-    {mos pfet_01v8_lvt 10 0.35 {replicafold replicatail replicafold replicatail replicafold} {vlo vlo vlo vlo} replicatail} \
+    {mos pfet_01v8_lvt 10 0.35 {replicafold replicatail replicafold replicatail replicafold replicatail replicafold replicatail replicafold} {vlo vlo vlo vlo vlo vlo vlo vlo} replicatail} \
     {gap 1.4} \
     {*}$auxp]
 set otan [list \
