@@ -116,9 +116,10 @@ not built yet is on the pending list, signoff/pending.
      - blocks function after layout
      - The layout description requires the extracted pg_integrator in the
        channel cases, both ranges, every corner, within the CPU budget.
-     - the layout key is set, so every bench simulates the extracted core;
-       injection reads 0.21 to 0.30 mV; the channel cases on it are not all
-       run yet, listed as pending (extracted_channel)
+     - injection_imbalance_drawn in signoff/pg_integrator.toml reads 0.22
+       to 0.30 mV; with the layout key set by hand the channel misses cases
+       at ss_cold, so signoff/pecgate.toml keeps the schematic core, listed as
+       pending (extracted_channel)
 
 Review of the first channel
 ---------------------------

@@ -104,33 +104,39 @@ Runs on the extracted core
 
 ``signoff run signoff/pg_integrator.toml`` passes: zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only
-extraction, and subtraction_ratio_drawn 0.1656 (tt), 0.1646 (ss_cold),
-0.1656 (ff_hot), 243,870 um2 (23 December 2026). In ``signoff/pecgate.toml``
-pg_integrator has its layout key (a ``[[cell]]`` entry), so every bench that
-holds it simulates the extracted core (``signoff sim signoff/pecgate.toml
-BENCH --corner tt,ss_cold,ff_hot --samples 0``, 23 December 2026):
+extraction, subtraction_ratio_drawn 0.1657 (tt), 0.1646 (ss_cold), 0.1657
+(ff_hot), injection_imbalance_drawn 0.216 to 0.295 mV (worst at ss_cold),
+the planted layout fault caught, 244,187 um2 (23 December 2026, with the
+OTA pair drawn at 40 fingers a side). Before the pair buses were shielded
+the injection read 4.41 (tt), 0.76 (ss_cold) and 5.35 mV (ff_hot).
 
-- injection_imbalance 0.214 mV (tt), 0.297 mV (ss_cold), 0.214 mV (ff_hot),
-  met (4.41, 0.76 and 5.35 mV before the pair buses were shielded);
+``signoff/pecgate.toml`` does not hold pg_integrator's layout key, so the
+channel's benches simulate the schematic core. With the key set (``signoff
+sim signoff/pecgate.toml BENCH --corner C --samples 0`` with the key added,
+23 December 2026, on the layout with 20 fingers a side in the OTA pair):
+
 - subtraction_ratio 0.1656, 0.1646, 0.1656, met;
-- range_gain_ratio 4.436, 4.442, 4.214, unmet (4.8 to 5.2);
+- range_gain_ratio 4.436, 4.442, 4.214, unmet (4.8 to 5.2; the attempts
+  record of range_gain_ratio);
 - integrator_dm_margin, integrator_cm_margin, the reset_state rows and
-  inl_low, inl_high, met.
+  inl_low, inl_high, met;
+- the channel missed no case at tt in the low range (codes A 38, B 40, set
+  39) and at ff_hot in both ranges, but missed 2 cases in the low range and
+  5 in the high range at ss_cold, where the 50 mV tail residue reads 10.1 mV
+  (1.2 mV on the schematic); tt in the high range was not run. One channel
+  run took about 22 CPU minutes against 10 on the schematic.
 
-The channel at tt in the low range on the extracted core (``signoff sim
-signoff/pecgate.toml channel --corner tt --at rng=0 --samples 0``) missed no
-case, trimmed path A to code 38 and path B to 40 and set 39, with a 50 mV
-tail residue of 0.71 mV, a pile-up residue of 10.83 mV and 8.56 mW;
-reference_hold read 22.5 mV (17.9 mV with the schematic core), which is on
-the pending list. The channel at ss_cold and ff_hot and in the high range,
-the noise and offset benches and the mismatch rows have not been run on the
-extracted core. The design notes (section Layout) give the causes, and the
-attempts record of injection_imbalance its steps.
+The noise and offset benches and the mismatch rows have not been run on the
+extracted core in full (two offset samples read gains of 4.8 to 5.5 mV/mV
+against 8.8 on the schematic, so the offset bench's typical gain would have
+to follow the drawn core). The design notes (section Layout) give the causes
+found so far, and the attempts record of injection_imbalance its steps.
 
-The planted fault ``unshielded_bottom_plates`` drops the two outer shields
-of C_S's bottom-plate units; it passes DRC and LVS, and the injection row
-reads 20.5 mV (tt), 19.6 mV (ss_cold) and 22.0 mV (ff_hot) on it (0.21 to
-0.30 mV without it). Since the benches simulate the drawn core, the planted
-fault ``short_hold_array`` draws its short C_M array in the layout script as
-well as in the schematic, so that LVS still matches; subtraction_ratio reads
-0.1847 (tt), 0.1833 (ss_cold) and 0.1850 (ff_hot) on it.
+The planted fault ``unshielded_bottom_plates``, in
+``signoff/pg_integrator.toml``, drops the two outer shields of C_S's
+bottom-plate units; it passes DRC and LVS, and the injection row reads 20.5
+mV (tt), 19.6 mV (ss_cold) and 22.0 mV (ff_hot) on it (0.21 to 0.30 mV
+without it). The planted fault ``short_hold_array`` draws its short C_M
+array in the layout script as well as in the schematic, so that it stays a
+slip that LVS would not see; in ``signoff/pecgate.toml`` it is judged on
+the schematic.
