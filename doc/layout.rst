@@ -117,7 +117,8 @@ sim signoff/pecgate.toml BENCH --corner C --samples 0`` with the key added,
 
 - subtraction_ratio 0.1656, 0.1646, 0.1656, met;
 - range_gain_ratio 4.436, 4.442, 4.214, unmet (4.8 to 5.2; the attempts
-  record of range_gain_ratio);
+  record of range_gain_ratio), and 4.467, 4.481, 4.248 with the OTA pair
+  at 40 fingers a side;
 - integrator_dm_margin, integrator_cm_margin, the reset_state rows and
   inl_low, inl_high, met;
 - the channel missed no case at tt in the low range (codes A 38, B 40, set

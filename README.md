@@ -35,24 +35,25 @@ sky130_fd_sc_hd transistors.
 
 Figures come from the schematics with junction areas and estimated wire
 loads, except the rows marked extracted, which come from the drawn
-pg_integrator extracted with capacitances. `signoff/pecgate.toml` now
-holds pg_integrator's layout key, so every bench that holds pg_integrator
-simulates the extracted core; the rows marked schematic that involve it
-were run before the key was set and have not all been rerun (see Layout
-of the core, section Runs on the extracted core). Runs named "sim" are
-`signoff sim signoff/pecgate.toml BENCH --corner C` on 2026-12-23;
-"drawn" is `signoff run signoff/pg_integrator.toml` on the same day; "ci" is the whole sign-off in `bash .ci/run` on a fresh
-clone of commit 327ba1b, which took 20.8 minutes on 8 cores and ended
-SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core.
+pg_integrator extracted with capacitances and judged in
+`signoff/pg_integrator.toml`. `signoff/pecgate.toml` keeps the schematic
+pg_integrator: with the drawn core's layout key set by hand the channel
+misses cases at ss_cold and the range gain ratio reads 4.25 to 4.48 (see
+Layout of the core, section Runs on the extracted core, and
+`signoff/pending`). Runs named "sim" are `signoff sim signoff/pecgate.toml
+BENCH --corner C` on 2026-12-23; "drawn" is `signoff run
+signoff/pg_integrator.toml` on the same day; "ci" is the whole sign-off in
+`bash .ci/run` on a fresh clone (its commit and time are in the last line
+of this section).
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
 | function_typical, function_corners, both ranges | 0 cases missed | 0 | tt, ss_cold, ff_hot | schematic | sim |
 | power | at most 12 mW at tt | 8.58 mW (5.77 at ss_cold, 12.8 at ff_hot) | tt | schematic | sim |
 | subtraction_ratio | 0.16 to 0.18 | 0.1637 to 0.1649 | all three and the crossings | schematic | sim |
-| subtraction_ratio_drawn | 0.16 to 0.18 | 0.1714 to 0.1755 | all three | extracted | drawn |
+| subtraction_ratio_drawn | 0.16 to 0.18 | 0.1646 to 0.1657 | all three | extracted | drawn |
 | range_gain_ratio | 4.8 to 5.2 | 4.923 to 4.969 (4.808 at ff_hot_low, 4.817 at ss_lowrc) | all three and the crossings | schematic | sim |
-| range_gain_ratio, drawn core | 4.8 to 5.2 | 4.302 to 4.658, not met | all three | extracted | sim, layout key set by hand |
+| range_gain_ratio, drawn core | 4.8 to 5.2 | 4.248 to 4.481, not met | all three | extracted | sim, layout key set by hand |
 | inl_low, inl_high, from the pad | at most 2 % | 0.055 to 0.090 %, 0.286 to 0.863 % | all three | schematic | sim |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | sim |
 | dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.048 LSB, 0 | tt, 30 samples | schematic | sim |
@@ -126,7 +127,8 @@ switch-table` regenerates `doc/switch_table.rst`.
 | s2d_loop, integrator_loop, vref_loop, startup | loop gains by injection, bias start-up | under 1 min each |
 | dac | all 128 codes in .op | 10 s |
 | sequencer | reset test in Icarus, RTL and mapped cells | 2 s |
-| pg_integrator.toml | DRC, LVS, extraction and subtraction on the drawn core | 71 s (39 s wall) |
+| pg_integrator.toml | DRC, LVS, extraction, subtraction and injection on the drawn core, and its layout fault | about 2 min wall |
+| channel, drawn core | as channel, with pg_integrator extracted (layout key set by hand) | about 22 min at tt |
 
 ## Pins
 
