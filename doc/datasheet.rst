@@ -7,10 +7,11 @@ pulse, subtracts 1/6 of the previous crossing's held integral and gives one
 hit bit per crossing, with no dead time. All figures below are from the
 schematics with junction areas and estimated wire loads, simulated on
 2026-12-23 with ``signoff sim signoff/pecgate.toml BENCH --corner C``, except
-the drawn core's rows, which come from its extracted layout. The sign-off
-configuration now simulates the extracted core wherever pg_integrator is
-used; the channel figures below were made on the schematic core before that
-and have not been rerun on the extracted one at every corner.
+the drawn core's rows, which come from its extracted layout in
+``signoff/pg_integrator.toml``. The channel's sign-off configuration keeps
+the schematic pg_integrator: with the extracted core the channel misses
+cases at ss_cold and the range gain ratio is 4.25 to 4.48 (signoff/pending,
+extracted_channel).
 
 Operating conditions
 --------------------
@@ -112,13 +113,13 @@ Residues and thresholds are equivalent pulse amplitudes: the amplitude of a
 lone pulse that leaves the same latch-input residue. In the high range they
 are five times larger at the same code. The corners of the short block rows
 are judged by the whole sign-off run. The noise, offset, input-stage settling
-and reference rows are not met (signoff/pending and the attempts in
+and common-mode rows are not met (signoff/pending and the attempts in
 doc/attempts).
 
 The drawn pg_integrator (third figure) passes DRC, LVS and its own
-subtraction row extracted (0.1646 to 0.1656 over the three corners), and
-its injection imbalance is 0.21 to 0.30 mV against 1 mV; extracted, its
-range gain ratio is 4.21 to 4.44 against 4.8 to 5.2.
+subtraction row extracted (0.1646 to 0.1657 over the three corners), and
+its injection imbalance is 0.22 to 0.30 mV against 1 mV; extracted, its
+range gain ratio is 4.25 to 4.48 against 4.8 to 5.2.
 
 Timing
 ------
@@ -146,4 +147,4 @@ Curves
 
 .. figure:: plots/pg_integrator_layout.png
 
-   The drawn pg_integrator, about 304 um by 803 um.
+   The drawn pg_integrator, about 307 um by 803 um.

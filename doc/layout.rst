@@ -25,7 +25,7 @@ Floorplan
   common-mode amplifier).
 - Below the array: the switch drivers and reset logic (pfets, nfets), and
   the input resistors.
-- 243,870 um2 as signoff reports it (about 304 um by 803 um).
+- 244,187 um2 as signoff reports it (about 307 um by 803 um).
 
 Centroid pattern
 ----------------

@@ -76,7 +76,7 @@ of this section).
 | model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
 At tt in the low range the channel trimmed path A to code 40 and path B to
-41 and set code 41. It measured a 50 mV tail residue of +0.55 mV equivalent
+41 and set code 41. It measured a 50 mV tail residue of +0.53 mV equivalent
 and a pile-up residue of 10.67 mV (sim). Everything that is not met or not
 built yet is listed with its reason in `signoff/pending`, which `make
 signoff` prints first. The runs outside CI, at the crossings and on five
