@@ -106,3 +106,9 @@ nearly as much signal as it gains in matching. Meeting the row needs the
 integrator OTA's offset taken out of the window integral, for example by a
 second, offset-only integration or an input-offset-storing OTA, which is
 an architecture change, and the row stays open.
+
+After the references were given their own divider and decoupling (commit
+881cd9c, the same OTA pair as attempt 2), the CI run (``bash .ci/run``,
+30 samples at tt, 2026-12-23) read 13.6 mV at 3 sigma, so the row's best
+figure stays attempt 2's 10.5 mV, and the change of the references moves it
+by about 3 mV; its cause was not looked into.

@@ -43,8 +43,9 @@ Layout of the core, section Runs on the extracted core, and
 `signoff/pending`). Runs named "sim" are `signoff sim signoff/pecgate.toml
 BENCH --corner C` on 2026-12-23; "drawn" is `signoff run
 signoff/pg_integrator.toml` on the same day; "ci" is the whole sign-off in
-`bash .ci/run` on a fresh clone (its commit and time are in the last line
-of this section).
+`bash .ci/run` on a fresh clone of commit 881cd9c with an empty HOME, which
+took 18 minutes on 8 cores and ended SIGNOFF OPEN for the channel (29 of
+40 rows met, both faults caught) and SIGNOFF PASS for the drawn core.
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
@@ -56,19 +57,19 @@ of this section).
 | range_gain_ratio, drawn core | 4.8 to 5.2 | 4.248 to 4.481, not met | all three | extracted | sim, layout key set by hand |
 | inl_low, inl_high, from the pad | at most 2 % | 0.055 to 0.090 %, 0.286 to 0.863 % | all three | schematic | sim |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | sim |
-| dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.048 LSB, 0 | tt, 30 samples | schematic | sim |
-| offset_sigma | at most 3 mV | 20.3 mV, not met | tt, 30 samples | schematic | sim |
-| offset_path_difference | at most 5 mV at 3 sigma | 10.5 mV, not met | tt, 30 samples | schematic | sim |
-| offset_gain | within 10 % | worst 35.6 %, 4 of 30 outside, not met | tt, 30 samples | schematic | sim |
-| integrator_release | at most 50 mV | worst 28.4 mV | tt, 30 samples | schematic | sim |
-| noise (estimate) | at most 150 uV | 357 uV, not met | tt | schematic | sim |
-| reference_hold | at most 10 mV | 3.33 to 5.73 mV | all three, both ranges | schematic | sim |
+| dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.058 LSB, 0 | tt, 30 samples | schematic | ci |
+| offset_sigma | at most 3 mV | 14.7 mV, not met | tt, 30 samples | schematic | ci |
+| offset_path_difference | at most 5 mV at 3 sigma | 13.6 mV, not met (best 10.5 mV, before the references' divider) | tt, 30 samples | schematic | ci |
+| offset_gain | within 10 % | worst 16.7 %, 2 of 30 outside, not met | tt, 30 samples | schematic | ci |
+| integrator_release | at most 50 mV | worst 39.5 mV | tt, 30 samples | schematic | ci |
+| noise (estimate) | at most 150 uV | 356.7 uV, not met | tt | schematic | ci |
+| reference_hold | at most 10 mV | 3.38 to 5.74 mV | all three, both ranges | schematic | ci |
 | s2d_settling | at most 1.5 ns | 2.99 to 4.90 ns, not met | all three | schematic | sim |
 | s2d_output_cm | at most 20 mV | 1.5 to 15.7 mV, 42.1 at ff_hot, not met | all three and the crossings | schematic | sim |
 | s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 66.9 and 47.9 deg | all three and the crossings | schematic | sim |
 | integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 88.3 and 103.9 deg | all three and the crossings | schematic | sim |
 | vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.0 and 90.0 deg | all three and the crossings | schematic | sim |
-| integrator release rows (reset_state) | at most 50 mV | at most 24.6 mV, 18.5 mV over 30 samples | all three | schematic | sim |
+| integrator release rows (reset_state) | at most 50 mV | at most 24.6 mV, 18.5 mV over 30 samples | all three | schematic | ci |
 | bias_startup | at most 2000 ns | 72.5 ns (tt), 102.5 ns (ss_cold) | all three | schematic | sim |
 | injection_imbalance | at most 1 mV | 0.002 mV on the schematic | all three | schematic | sim |
 | injection_imbalance_drawn | at most 1 mV | 0.216 to 0.295 mV | all three | extracted | drawn |
