@@ -6,7 +6,8 @@ compensation. It integrates every 25 ns bunch crossing of a photomultiplier
 pulse, subtracts 1/6 of the previous crossing's held integral and gives one
 hit bit per crossing, with no dead time. All figures below are from the
 schematics with junction areas and estimated wire loads, simulated on
-2026-12-23 with ``signoff sim signoff/pecgate.toml BENCH --corner C``, except
+2026-12-23 with ``signoff sim signoff/pecgate.toml BENCH --corner C`` (noise
+and offset from the CI run of commit 881cd9c), except
 the drawn core's rows, which come from its extracted layout in
 ``signoff/pg_integrator.toml``. The channel's sign-off configuration keeps
 the schematic pg_integrator: with the extracted core the channel misses
@@ -99,12 +100,12 @@ Characteristics
      -
      -
    * - Noise, low range, estimate (noise)
-     - 357 uV, not met
+     - 356.7 uV, not met
      -
      -
      - at most 150 uV
    * - Offset sigma before trim, 30 samples (offset)
-     - 20.3 mV, not met
+     - 14.7 mV, not met
      -
      -
      - at most 3 mV

@@ -159,9 +159,10 @@ in its bench, and each has its own row or run.
        window of the other path. The bench prints the mean offset, the
        path difference and each path's gain, with each path's integrator
        outputs, sum nodes and preamplifier outputs beside them. Over 30
-       samples at tt the path difference reads 10.5 mV at 3 sigma, and
-       four samples whose untrimmed offset compresses the preamplifier
-       read gains up to 35.6 % low; both rows stay open.
+       samples at tt (CI run of commit 881cd9c) the path difference reads
+       13.6 mV at 3 sigma (10.5 mV at best), and two samples whose
+       untrimmed offset compresses the preamplifier read gains up to 16.7 %
+       off; both rows stay open.
      - offset_sigma, offset_path_difference and offset_gain rows (30
        samples)
    * - V3
@@ -242,7 +243,8 @@ in its bench, and each has its own row or run.
        path's first window. Each path's first reset opens 5 ns before its
        int, as every later one, and the offset bench reads the outputs
        only in the reset state and at release: the worst of 30 samples at
-       tt is 28.4 mV from vcm (320 mV before, when the bench also read A
-       while it integrated).
+       tt is 39.5 mV from vcm in the CI run of commit 881cd9c (28.4 mV
+       before the references got their own divider; 320 mV before, when the
+       bench also read A while it integrated).
      - integrator_release row on the offset bench (30 samples), the four
        reset_state rows
