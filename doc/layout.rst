@@ -125,7 +125,11 @@ sim signoff/pecgate.toml BENCH --corner C --samples 0`` with the key added,
   39) and at ff_hot in both ranges, but missed 2 cases in the low range and
   5 in the high range at ss_cold, where the 50 mV tail residue reads 10.1 mV
   (1.2 mV on the schematic); tt in the high range was not run. One channel
-  run took about 22 CPU minutes against 10 on the schematic.
+  run took about 22 CPU minutes against 10 on the schematic. Rerun on
+  commit c3ea7f5 (the references' own divider and the OTA pair at 40
+  fingers a side): ss_cold again misses 2 cases in the low range (tail
+  residue 9.9 mV) and 5 in the high range, and tt in the high range misses
+  none.
 
 The noise and offset benches and the mismatch rows have not been run on the
 extracted core in full (two offset samples read gains of 4.8 to 5.5 mV/mV
