@@ -742,4 +742,8 @@ On the layout with the shielded pair buses the channel at tt in the low
 range misses no case (codes A 38, B 40, set 39; ``signoff sim
 signoff/pecgate.toml channel --corner tt --at rng=0``, 23 December 2026):
 most of what the earlier run showed came with the unequal coupling of the
-control buses to the two sides of each pair.
+control buses to the two sides of each pair. It still misses 2 cases in the
+low range and 5 in the high range at ss_cold, where the 50 mV tail residue
+reads 9.9 mV (1.2 mV on the schematic), also on commit c3ea7f5 with the
+references' own divider and the wider OTA pair; tt in the high range and
+ff_hot in both ranges miss none. The cause at ss_cold is not found yet.
