@@ -55,6 +55,7 @@ T {tail 15x the diode, 330 uA at tt: three times the first cut for the frame loa
 T {lvt pair at vcm, L = 1 for gain, 120 um for gm near weak inversion} 870 170 0 0 0.2 0.2 {}
 T {lvt mirror keeps the} 870 -200 0 0 0.2 0.2 {}
 T {diode near vcm} 870 -180 0 0 0.2 0.2 {}
+T {W = 60 for the 165 uA a side} 870 -160 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 480 180 0 0 {name=p11 lab=in}
 N 480 180 540 180 {}
 C {devices/ipin.sym} 960 180 0 1 {name=p12 lab=fb}
