@@ -6,7 +6,7 @@ integrator_loop: differential and common-mode loop gain in the integrate state
 .param differential=1
 .param voltage=1
 .param rangeswitch={range > 0.5 ? 95 : 1e12}
-.param loadswitch={range > 0.5 ? 95 : 1e12}
+.param loadswitch={range > 0.5 ? 180 : 1e12}
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -56,10 +56,11 @@ xcsp outp heldsp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 xcsn outn heldsn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 rcsp heldsp vlo 660
 rcsn heldsn vlo 660
-xcep outp loadp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=47 m=47
-xcen outn loadn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=47 m=47
-rcep loadp vss {loadswitch}
-rcen loadn vss {loadswitch}
+* C_eq, 98 units a side to vss, joins the output through its transmission gate (180 ohm at ss_cold)
+xcep loadp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=98 m=98
+xcen loadn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=98 m=98
+rcep outp loadp {loadswitch}
+rcen outn loadn {loadswitch}
 xccp networkcontrol outp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=2 m=2
 xccn networkcontrol outn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=2 m=2
 cop outp vss 40f

@@ -16,9 +16,9 @@ pecgate offset: untrimmed threshold shift of both paths at the preamplifier outp
 .param vdd=1.8 rng=0 code=32
 
 * preamplifier-output gain of a healthy path at tt without mismatch, in mV per mV
-* of pulse, the mean of both paths in `signoff sim signoff/pecgate.toml offset
+* of pulse on the extracted core, the mean of both paths (5.31 and 5.79) in `signoff sim signoff/pecgate.toml offset
 * --corner tt --samples 0`
-.param typical_gain=8.83
+.param typical_gain=5.55
 .csparam typical_gain={typical_gain}
 
 .include benches/pecgate_fixture.spice

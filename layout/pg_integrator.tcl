@@ -194,7 +194,7 @@ set boots {
 set drivers {
     int intd intb  rst rstd rstb  trk trkd trkb  trkd trklate trklateb  trk0 trk0d trk0b
     trk0d trk0late trk0lateb  trk1 trk1d trk1b  trk1d trk1late trk1lateb  move moved moveb
-    rd0 rd0d rd0b  rd0d rd0late rd0lateb  rd1 rd1d rd1b  rd1d rd1late rd1lateb
+    rd0 rd0d rd0b  rd0d rd0late rd0lateb  rd1 rd1d rd1b  rd1d rd1late rd1lateb  rng rngd rngb
 }
 
 # three rows of bootstraps, each beside its two capacitor units: the track switches' first
@@ -239,7 +239,9 @@ set switches {
     {mos nfet_01v8 5 0.15 {virtualp rangep virtualp rangep virtualp} {rng rng rng rng} vss}
     {mos nfet_01v8 5 0.15 {virtualn rangen virtualn rangen virtualn} {rng rng rng rng} vss}
     {at b15}
-    {mos nfet_01v8 5 0.15 {loadp vss loadn vss loadp} {rng rng rng rng} vss}
+    {mos nfet_01v8_lvt 10 0.15 {eqp outp eqp outp eqp} {rngd rngd rngd rngd} vss}
+    {mos nfet_01v8_lvt 10 0.15 {eqn outn eqn outn eqn} {rngd rngd rngd rngd} vss}
+    {mos nfet_01v8 1 0.15 {eqp vss eqn} {rngb rngb} vss}
     {mos nfet_01v8 5 0.15 {virtualp resistorp virtualp} {intd intd} vss}
     {mos nfet_01v8 5 0.15 {virtualn resistorn virtualn} {intd intd} vss}
 }
@@ -261,6 +263,11 @@ set resetp {
     {mos pfet_01v8 0.42 0.15 {initb vdd initb} {rstd trkd} vdd}
     {mos pfet_01v8 0.84 0.15 {init vdd} {initb} vdd}
     {mos pfet_01v8 0.42 0.15 {auxbias vdd} {init} vdd}
+}
+# pfet half of C_eq's transmission gates, in the switch row beside the output short
+set loadgate {
+    {mos pfet_01v8_lvt 10 0.35 {eqp outp eqp outp eqp outp eqp outp eqp} {rngb rngb rngb rngb rngb rngb rngb rngb} vdd}
+    {mos pfet_01v8_lvt 10 0.35 {eqn outn eqn outn eqn outn eqn outn eqn} {rngb rngb rngb rngb rngb rngb rngb rngb} vdd}
 }
 set resetshort {
     {mos pfet_01v8_lvt 10 0.35 {outp shortmid outn shortmid outp shortmid outn shortmid outp}
@@ -309,15 +316,15 @@ set otan [list \
     {*}$auxn]
 
 # ---------------------------------------------------------------- the capacitor array
-# 14 rows of 16 units inside a ring of dummies. Row i holds its p units in one half and their n mirror
+# 20 rows of 16 units inside a ring of dummies. Row i holds its p units in one half and their n mirror
 # images in the other, p on the left in even rows and on the right in odd rows, so every array's p and
 # n sides share one centroid in x; every array's rows are symmetric about the middle, so all arrays
-# share the array's centre in y. Outermost: C_eq (48 per side); then the range array (32); then a row
+# share the array's centre in y. Outermost: C_eq (96 per side); then the range array (32); then a row
 # pair of range (4) and feedback (4); the middle pair holds C_eq 1, C_f 1, CMFB 2, C_M 3 and one C_S.
 proc half {kind n} {
     # {top bottom} of one unit of an array, side p or n
     set t [dict create \
-        load  {{outp loadp} {outn loadn}} \
+        load  {{eqp vss} {eqn vss}} \
         range {{rangep outn} {rangen outp}} \
         cf    {{virtualp outn} {virtualn outp}} \
         ctl   {{control outp} {control outn}} \
@@ -332,6 +339,9 @@ set halfrows {
     {load load load load load load load load}
     {load load load load load load load load}
     {load load load load load load load load}
+    {load load load load load load load load}
+    {load load load load load load load load}
+    {load load load load load load load load}
     {range range range range range range range range}
     {range range range range range range range range}
     {range range range range cf cf cf cf}
@@ -340,6 +350,9 @@ set halfrows {
     {range range range range cf cf cf cf}
     {range range range range range range range range}
     {range range range range range range range range}
+    {load load load load load load load load}
+    {load load load load load load load load}
+    {load load load load load load load load}
     {load load load load load load load load}
     {load load load load load load load load}
     {load load load load load load load load}
@@ -367,13 +380,14 @@ lappend arrayrows $dummyrow
 # summing nodes stay short. Drivers, the reset logic and the input resistors sit below the array.
 set rows {}
 set r 0
+set middle [expr {[llength $halfrows] / 2 + 1}]
 foreach ar $arrayrows {
-    if {$r == 8} {
-        lappend rows [list switches mos [concat $switches [list {gap 1.4}] $resetshort]]
+    if {$r == $middle} {
+        lappend rows [list switches mos [concat $switches [list {gap 1.4}] $resetshort [list {gap 1.4}] $loadgate]]
         foreach br $bootrows {lappend rows [list boot[llength $rows] mos $br]}
         lappend rows [list otap mos $otap] [list otan mos $otan]
     }
-    lappend rows [list array$r [expr {$r < 8 ? "cap" : "capup"}] $ar]
+    lappend rows [list array$r [expr {$r < $middle ? "cap" : "capup"}] $ar]
     incr r
 }
 lappend rows [list drvp mos [concat $drvp $resetp]]
@@ -401,7 +415,7 @@ set rows [lmap row $rows {lreplace $row 2 2 [split_fingers [lindex $row 2]]}]
 # differential pairs: outermost tracks, p beside n, shielded by vss
 set pairs {
     {sp sn} {virtualp virtualn} {resistorp resistorn} {ip in} {outp outn} {rangep rangen}
-    {loadp loadn} {mp mn} {heldp heldn} {held0p held0n} {held1p held1n} {bottom0p bottom0n}
+    {eqp eqn} {mp mn} {heldp heldn} {held0p held0n} {held1p held1n} {bottom0p bottom0n}
     {bottom1p bottom1n} {refreshp refreshn} {refreshtopp refreshtopn} {foldn foldp}
     {sourcen sourcep} {gaterefreshp gaterefreshn} {gatecommonp gatecommonn} {gatetrackp gatetrackn}
     {gatetrack0p gatetrack0n} {gatetrack1p gatetrack1n}
@@ -703,14 +717,17 @@ proc bus_xs {nets} {
 set shields {}    ;# {x y0 y1} of each shield line
 # Placing order: the bootstraps' own nets and the gates they drive first, so that they stay beside
 # their pins (their capacitance costs gate drive), then the virtual-ground pair (its capacitance
-# costs loop gain), then the others in the order of their pins.
+# costs loop gain), then C_S's bottom plates (their capacitance to ground divides the subtracted charge),
+# then the others in the order of their pins. C_eq's plate and its gate lines come last.
 proc bus_rank {n} {
     if {[regexp {^(gate.*|(gatepass|off|top|bottom|pulldown)[0-9]+)$} $n]} {return 0}
     if {$n in {virtualp virtualn}} {return 1}
-    return 2
+    if {[regexp {^bottom[01][pn]$} $n]} {return 2}
+    if {$n in {eqp eqn rngd rngb}} {return 4}
+    return 3
 }
 set local {}
-foreach rank {0 1 2} {
+foreach rank {0 1 2 3 4} {
     dict for {n cks} $netchans {
         if {[dict exists $busx $n] || [llength $cks] < 2} continue
         if {[bus_rank $n] == $rank} {lappend local $n}
