@@ -4,15 +4,15 @@ pecgate datasheet
 pecgate is a hit-discriminator channel for SKY130 with dual-path pile-up
 compensation. It integrates every 25 ns bunch crossing of a photomultiplier
 pulse, subtracts 1/6 of the previous crossing's held integral and gives one
-hit bit per crossing, with no dead time. All figures below are from the
-schematics with junction areas and estimated wire loads, simulated on
+hit bit per crossing, with no dead time. Figures below were simulated on
 2026-12-23 with ``signoff sim signoff/pecgate.toml BENCH --corner C`` (noise
-and offset from the CI run of commit 881cd9c), except
-the drawn core's rows, which come from its extracted layout in
-``signoff/pg_integrator.toml``. The channel's sign-off configuration keeps
-the schematic pg_integrator: with the extracted core the channel misses
-cases at ss_cold and the range gain ratio is 4.25 to 4.48 (signoff/pending,
-extracted_channel).
+and offset from the CI run of commit 881cd9c) on the schematics with
+junction areas and estimated wire loads, before the channel's sign-off
+configuration took the drawn pg_integrator's layout key. With the extracted
+core (README, Results, the CI run of commit fd7e581) the range gain ratio is
+met (4.970 to 5.041), but the channel misses 1 case at tt in the high range
+and 2 and 7 at ss_cold, and the offset bench's gain falls to 5.55 mV/mV
+(signoff/pending).
 
 Operating conditions
 --------------------

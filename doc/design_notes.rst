@@ -747,3 +747,84 @@ low range and 5 in the high range at ss_cold, where the 50 mV tail residue
 reads 9.9 mV (1.2 mV on the schematic), also on commit c3ea7f5 with the
 references' own divider and the wider OTA pair; tt in the high range and
 ff_hot in both ranges miss none. The cause at ss_cold is not found yet.
+
+C_eq at the output through a transmission gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+C_eq was switched at its bottom plate to vss, so in the low range its plate
+floated and hung on each output through C_eq (loadp 250 fF to vss), and
+range_gain_ratio on the extracted core read 4.248 to 4.481. Cause: a
+floating plate loads the low range in proportion to C_eq, so a larger C_eq
+could not close the ratio (attempt 4 of the range ratio record); a switch
+at the output needs to conduct at vcm, where at ss_cold and 1.62 V no plain
+switch does (attempt 5). Fix: C_eq (98 units a side, its bottom plate at
+vss) joins the output through a transmission gate of nfet_01v8_lvt (W=40,
+nf=4, L=0.15) and pfet_01v8_lvt (W=80, nf=8, L=0.35), driven by its own
+switch driver from rng, about 180 ohm at vcm at ss_cold and 1.62 V; a small
+nfet ties C_eq's plate to vss in the low range. The size of C_eq follows
+the extracted output load (outp 588 fF, of it 305 fF to vss), so the
+schematic alone now reads range_gain_ratio 5.53 at tt, above the band: the
+row is judged on the extracted core, which signoff/pecgate.toml now
+simulates. ``signoff sim signoff/pecgate.toml subtraction range linearity
+reset_state injection --corner tt,ss_cold,ff_hot`` (23 December 2026, commit
+fd7e581's sources): range_gain_ratio 4.970 to 5.041, subtraction_ratio
+0.16336 to 0.16357, inl_low at most 0.067 %, inl_high at most 1.19 %, the
+reset_state rows at most 19.5 and 0.98 mV, injection_imbalance at most
+0.431 mV, all met.
+
+Array rows chosen by a fixed count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With more rows of C_eq the capacitor rows below the middle of the array
+sent their plates' stubs the wrong way and C_S's bottom-plate stubs crossed
+the other half: subtraction_ratio read 0.157. Cause: the script picked a
+row's direction and the band's place by ``$r < 8``, the row count of the
+first floorplan. Fix: both follow the middle of the half-row table. The
+ratio came back to 0.1634.
+
+Bus placement order and the planted layout fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+C_S's bottom-plate buses are now placed right after the virtual-ground pair
+(their capacitance to ground divides the subtracted charge), and C_eq's
+plate and gate lines last. With the C_eq change of the same
+step, bottom0p fell from 42.7 to 34.5 fF and bottom1p from 81 to 63.3 fF. The planted fault that kept only the
+middle shield of those pair units then no longer moved the injection row
+(0.40 to 0.44 mV against 0.41 to 0.43 mV without it), since no control bus
+landed beside them. The fault now also places those buses in pin order with
+the other nets, as the layout did when the fault was first written, and
+rd1d then runs 2.2 um from bottom1p and trk1d 1.7 um from bottom1n:
+injection reads 18.9 mV at tt on it (``signoff sim
+signoff/pg_integrator.toml injection`` on a patched copy).
+
+Gain of the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The offset bench reads a preamplifier-output gain of 5.31 and 5.79 mV/mV
+on the two paths at tt without mismatch, against 8.76 and 8.85 on the
+schematic core (``signoff sim signoff/pecgate.toml offset --corner tt
+--samples 0`` on both, 23 December 2026). The 10 mV window's integral falls
+by 14 % (60 against 70 mV between the outputs) and the sum-node signal by
+another 19 % (18.0 against 25.7 mV): mp and mn carry 111 and 108 fF of
+wiring, 76 and 69 fF of it to vss, which the schematic's sum nodes did not
+have. The bench's typical gain is now the extracted figure, 5.55 mV/mV.
+The trim measures the gain it uses, so the decisions do not depend on it,
+but every figure referred to the input through it (offset, noise) grows by
+the same factor. Not mended yet.
+
+Reset-state common mode on the extracted load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the extracted core the outputs in the reset state sit 42.7 mV below vcm
+when path A's reset opens at tt (18.7 mV on the schematic), and 50 to
+110 mV below it through the first frames at ss_cold. Seen in a 260 ns run
+of the channel deck with the integrator outputs written out (tt, high range,
+and ss_cold, low range): each track start pulls the common mode down by
+about 120 mV (C_M's plates at vlo join the outputs), and the reset-state
+common-mode amplifier brings it back with an undershoot and a tail that is
+still 40 mV short 23 ns later. The CMFB control node carries 115 fF of
+wiring to vss against its 190 fF of sense capacitors, from its long track
+beside vss in two array channels and its bus through the band. A what-if
+with the amplifier's tail four times wider read 30.3 mV and still rang.
+In the high range at tt, after a full-scale window, a path's outputs keep
+19 mV of difference at the end of reset and drift to 31 mV during the next
+window, which the channel decides as a hit (window 32); a what-if with the
+output short twice as wide left this unchanged, so the short is not what
+holds it. These keep function_typical, function_corners and
+integrator_release open (signoff/pending; attempts in
+doc/attempts/extracted_channel.rst).

@@ -116,10 +116,11 @@ not built yet is on the pending list, signoff/pending.
      - blocks function after layout
      - The layout description requires the extracted pg_integrator in the
        channel cases, both ranges, every corner, within the CPU budget.
-     - injection_imbalance_drawn in signoff/pg_integrator.toml reads 0.22
-       to 0.30 mV; with the layout key set by hand the channel misses cases
-       at ss_cold, so signoff/pecgate.toml keeps the schematic core, listed as
-       pending (extracted_channel)
+     - signoff/pecgate.toml holds pg_integrator's layout key, so the channel
+       cases run on the extracted core in both ranges at every corner; in
+       the CI run of commit fd7e581 they miss none at ff_hot, 1 at tt (high
+       range) and 2 and 7 at ss_cold, listed as pending (function_typical,
+       function_corners); injection_imbalance_drawn reads at most 0.431 mV
 
 Review of the first channel
 ---------------------------

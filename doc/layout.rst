@@ -15,17 +15,18 @@ The GDS, the .mag files and every extraction stay in ``build/``.
 Floorplan
 ---------
 
-- Top and bottom: the capacitor array, 14 rows of 16 units of one size
-  (cap_mim_m3_1, 4.85 um square) in a ring of 68 dummies (both plates at
+- Top and bottom: the capacitor array, 20 rows of 16 units of one size
+  (cap_mim_m3_1, 4.85 um square) in a ring of 76 dummies (both plates at
   vss). The upper half sends its plates' stubs down, the lower half up.
 - Between the halves, a band with, top down: the switch row (hold,
-  subtraction, reset, range and load switches, the lvt output short), three
+  subtraction, reset and range switches, C_eq's lvt transmission gates,
+  the lvt output short), three
   rows of bootstraps, each beside its two capacitor units and under the
   switch it drives, and the OTA (pfets, then nfets, with the reset
   common-mode amplifier).
 - Below the array: the switch drivers and reset logic (pfets, nfets), and
   the input resistors.
-- 244,187 um2 as signoff reports it (about 307 um by 803 um).
+- 268,383 um2 as signoff reports it (313.5 um by 863.8 um).
 
 Centroid pattern
 ----------------
@@ -34,8 +35,9 @@ Row i holds its p units in one half of the row and their n mirror images in
 the other, p on the left in even rows and on the right in odd rows, so every
 array's p and n sides share one centroid in x; each array's rows are
 symmetric about the array's middle, so all arrays share its centre in y.
-Outermost: C_eq (3 rows on each side); then the range array (2 rows); then a
-row of 4 range and 4 feedback units; the middle pair of rows holds one C_eq,
+Outermost: C_eq (6 rows on each side, 96 units a side); then the range
+array (2 rows); then a row of 4 range and 4 feedback units; the middle pair
+of rows holds one C_eq,
 one C_f, the CMFB sense and refresh units, C_M (3 per row) and C_S0 (upper)
 or C_S1 (lower), with C_S next to the centre line. The single C_S units
 cannot share a centroid with their partner; they sit side by side at the
@@ -72,7 +74,9 @@ Routing
   stub of the sum nodes or of C_S's bottom plates.
 - Buses are placed in order: the bootstraps' own nets and their gates
   first, so that they stay beside their pins, then the virtual-ground pair,
-  then the rest in the order of their pins. ``make layout`` writes
+  then C_S's bottom plates (their capacitance to ground divides the
+  subtracted charge), then the rest in the order of their pins, and C_eq's
+  plate and gate lines last. ``make layout`` writes
   ``build/layout/pg_integrator.routes``, every track and bus with its
   place, for reading the neighbours of a net.
 - Each switch pair is one generator cell or a row of single-finger cells,
@@ -102,46 +106,38 @@ how the other path's own window reaches that sum node.
 Runs on the extracted core
 --------------------------
 
-``signoff run signoff/pg_integrator.toml`` passes: zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only
-extraction, subtraction_ratio_drawn 0.1657 (tt), 0.1646 (ss_cold), 0.1657
-(ff_hot), injection_imbalance_drawn 0.216 to 0.295 mV (worst at ss_cold),
-the planted layout fault caught, 244,187 um2 (23 December 2026, with the
-OTA pair drawn at 40 fingers a side). Before the pair buses were shielded
-the injection read 4.41 (tt), 0.76 (ss_cold) and 5.35 mV (ff_hot).
+``signoff/pecgate.toml`` holds pg_integrator's layout key, so every bench
+that holds pg_integrator simulates the drawn core, extracted with
+capacitances, at every corner. On commit fd7e581's sources (``signoff sim
+signoff/pecgate.toml BENCH --corner tt,ss_cold,ff_hot``, 23 December 2026):
 
-``signoff/pecgate.toml`` does not hold pg_integrator's layout key, so the
-channel's benches simulate the schematic core. With the key set (``signoff
-sim signoff/pecgate.toml BENCH --corner C --samples 0`` with the key added,
-23 December 2026, on the layout with 20 fingers a side in the OTA pair):
+- subtraction_ratio 0.16344 (tt), 0.16357 (ss_cold), 0.16336 (ff_hot);
+- range_gain_ratio 5.041, 4.970, 4.987, met since C_eq joins the output
+  through its transmission gate (before: 4.248 to 4.481; the attempts
+  record of range_gain_ratio);
+- inl_low at most 0.067 %, inl_high at most 1.19 % (ss_cold), the
+  reset_state rows at most 19.5 mV and 0.98 mV, injection_imbalance at
+  most 0.431 mV, integrator_dm_margin 89.0 deg at tt;
+- the channel misses no case at ff_hot in either range and at tt in the
+  low range, 1 case at tt in the high range, and 2 (low) and 7 (high) at
+  ss_cold, with a tail residue of 10.5 mV; one channel run took 8 to 10
+  CPU minutes with KLU (the design notes, section Reset-state common mode
+  on the extracted load, give what was found, and signoff/pending the
+  rows left open);
+- the offset bench reads a typical gain of 5.55 mV/mV against 8.8 on the
+  schematic (design notes, section Gain of the extracted core), and the
+  outputs in the reset state 42.7 mV below vcm at tt.
 
-- subtraction_ratio 0.1656, 0.1646, 0.1656, met;
-- range_gain_ratio 4.436, 4.442, 4.214, unmet (4.8 to 5.2; the attempts
-  record of range_gain_ratio), and 4.467, 4.481, 4.248 with the OTA pair
-  at 40 fingers a side;
-- integrator_dm_margin, integrator_cm_margin, the reset_state rows and
-  inl_low, inl_high, met;
-- the channel missed no case at tt in the low range (codes A 38, B 40, set
-  39) and at ff_hot in both ranges, but missed 2 cases in the low range and
-  5 in the high range at ss_cold, where the 50 mV tail residue reads 10.1 mV
-  (1.2 mV on the schematic); tt in the high range was not run. One channel
-  run took about 22 CPU minutes against 10 on the schematic. Rerun on
-  commit c3ea7f5 (the references' own divider and the OTA pair at 40
-  fingers a side): ss_cold again misses 2 cases in the low range (tail
-  residue 9.9 mV) and 5 in the high range, and tt in the high range misses
-  none.
-
-The noise and offset benches and the mismatch rows have not been run on the
-extracted core in full (two offset samples read gains of 4.8 to 5.5 mV/mV
-against 8.8 on the schematic, so the offset bench's typical gain would have
-to follow the drawn core). The design notes (section Layout) give the causes
-found so far, and the attempts record of injection_imbalance its steps.
+``signoff run signoff/pg_integrator.toml`` runs DRC in the kit's KLayout
+deck and in Magic's full rules, LVS, the capacitance-only extraction, and
+the subtraction and injection benches on the drawn core alone; the CI run
+named in the README gives its figures.
 
 The planted fault ``unshielded_bottom_plates``, in
-``signoff/pg_integrator.toml``, drops the two outer shields of C_S's
-bottom-plate units; it passes DRC and LVS, and the injection row reads 20.5
-mV (tt), 19.6 mV (ss_cold) and 22.0 mV (ff_hot) on it (0.21 to 0.30 mV
-without it). The planted fault ``short_hold_array`` draws its short C_M
-array in the layout script as well as in the schematic, so that it stays a
-slip that LVS would not see; in ``signoff/pecgate.toml`` it is judged on
-the schematic.
+``signoff/pg_integrator.toml``, places C_S's bottom-plate buses in pin
+order with the other nets and drops the two outer shields of their pair
+units; it passes DRC and LVS, and rd1d then runs 2.2 um from bottom1p, which
+puts 18.9 mV (tt) on the injection row. The planted fault
+``short_hold_array`` draws its short C_M array in the layout script as well
+as in the schematic, so that it stays a slip that LVS would not see; in
+``signoff/pecgate.toml`` it is now judged on the extracted core.

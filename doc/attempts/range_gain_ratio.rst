@@ -82,3 +82,12 @@ vss 4.798, every wiring capacitor 4.962. No single net holds the loss.
        whether the common-mode dip when C_M joins the outputs costs gain
      - corrected 4.422 (tt), 4.512 (ss_cold)
      - unchanged: the dip is not the cause
+   * - 8
+     - C_eq joined at the output by a transmission gate of lvt devices
+       (nfet W=40 L=0.15, pfet W=80 L=0.35, about 180 ohm at vcm at ss_cold
+       and 1.62 V), 98 units a side drawn, its plate tied to vss in the low
+       range; C_S's bottom-plate buses placed before the others
+     - raw 5.041, 4.970, 4.987 (``signoff sim signoff/pecgate.toml range
+       --corner tt,ss_cold,ff_hot``, commit fd7e581)
+     - met; the lvt pfet conducts at mid-rail where the plain devices of
+       attempt 5 did not

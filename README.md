@@ -33,55 +33,51 @@ sky130_fd_sc_hd transistors.
 
 ## Results
 
-Figures come from the schematics with junction areas and estimated wire
-loads, except the rows marked extracted, which come from the drawn
-pg_integrator extracted with capacitances and judged in
-`signoff/pg_integrator.toml`. `signoff/pecgate.toml` keeps the schematic
-pg_integrator: with the drawn core's layout key set by hand the channel
-misses cases at ss_cold and the range gain ratio reads 4.25 to 4.48 (see
-Layout of the core, section Runs on the extracted core, and
-`signoff/pending`). Runs named "sim" are `signoff sim signoff/pecgate.toml
-BENCH --corner C` on 2026-12-23; "drawn" is `signoff run
-signoff/pg_integrator.toml` on the same day; "ci" is the whole sign-off in
-`bash .ci/run` on a fresh clone of commit 881cd9c with an empty HOME, which
-took 18 minutes on 8 cores and ended SIGNOFF OPEN for the channel (29 of
-40 rows met, both faults caught) and SIGNOFF PASS for the drawn core.
+Every row is judged in `signoff/pecgate.toml` with pg_integrator drawn and
+extracted with capacitances (its layout key), so every bench that holds
+pg_integrator simulates the extracted core at every corner; the other
+blocks are schematics with junction areas and estimated wire loads between
+blocks. Rows marked drawn come from `signoff/pg_integrator.toml`, the drawn
+core alone. Runs named "sim" are `signoff sim signoff/pecgate.toml BENCH
+--corner C` on 2026-12-23 on the sources of commit fd7e581; "ci" is the
+whole sign-off in `bash .ci/run` on a fresh clone of commit fd7e581 with
+an empty HOME, which took 20 minutes on 8 cores and ended SIGNOFF OPEN for the channel (26 of 40 rows met, both of its faults caught) and SIGNOFF PASS for the drawn core (its layout fault caught).
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
-| function_typical, function_corners, both ranges | 0 cases missed | 0 | tt, ss_cold, ff_hot | schematic | sim |
-| power | at most 12 mW at tt | 8.58 mW (5.77 at ss_cold, 12.8 at ff_hot) | tt | schematic | sim |
-| subtraction_ratio | 0.16 to 0.18 | 0.1637 to 0.1649 | all three and the crossings | schematic | sim |
-| subtraction_ratio_drawn | 0.16 to 0.18 | 0.1646 to 0.1657 | all three | extracted | drawn |
-| range_gain_ratio | 4.8 to 5.2 | 4.923 to 4.969 (4.808 at ff_hot_low, 4.817 at ss_lowrc) | all three and the crossings | schematic | sim |
-| range_gain_ratio, drawn core | 4.8 to 5.2 | 4.248 to 4.481, not met | all three | extracted | sim, layout key set by hand |
-| inl_low, inl_high, from the pad | at most 2 % | 0.055 to 0.090 %, 0.286 to 0.863 % | all three | schematic | sim |
+| function_typical, function_corners, both ranges | 0 cases missed | ff_hot 0 and 0; tt 0 (low), 1 (high); ss_cold 2 (low), 7 (high); not met | tt, ss_cold, ff_hot | extracted core | sim |
+| power | at most 12 mW at tt | 8.98 mW (6.08 at ss_cold, 13.3 at ff_hot) | tt | extracted core | sim |
+| subtraction_ratio | 0.16 to 0.18 | 0.16336 to 0.16357 | all three | extracted core | sim |
+| subtraction_ratio_drawn | 0.16 to 0.18 | worst 0.16336 | all three | drawn | ci |
+| range_gain_ratio | 4.8 to 5.2 | 4.970 to 5.041 | all three | extracted core | sim |
+| inl_low, inl_high, from the pad | at most 2 % | at most 0.067 %, at most 1.19 % | all three | extracted core | sim |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | sim |
 | dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.058 LSB, 0 | tt, 30 samples | schematic | ci |
-| offset_sigma | at most 3 mV | 14.7 mV, not met | tt, 30 samples | schematic | ci |
-| offset_path_difference | at most 5 mV at 3 sigma | 13.6 mV, not met (best 10.5 mV, before the references' divider) | tt, 30 samples | schematic | ci |
-| offset_gain | within 10 % | worst 16.7 %, 2 of 30 outside, not met | tt, 30 samples | schematic | ci |
-| integrator_release | at most 50 mV | worst 39.5 mV | tt, 30 samples | schematic | ci |
-| noise (estimate) | at most 150 uV | 356.7 uV, not met | tt | schematic | ci |
-| reference_hold | at most 10 mV | 3.38 to 5.74 mV | all three, both ranges | schematic | ci |
+| offset_sigma | at most 3 mV | 14.2 mV, not met (14.7 on the schematic core) | tt, 30 samples | extracted core | ci |
+| offset_path_difference | at most 5 mV at 3 sigma | 14.0 mV, not met | tt, 30 samples | extracted core | ci |
+| offset_gain | within 10 % | worst 15.3 %, 5 of 30 outside, not met | tt, 30 samples | extracted core | ci |
+| integrator_release | at most 50 mV | worst 53.6 mV, 2 of 30 outside, not met (39.5 on the schematic core) | tt, 30 samples | extracted core | ci |
+| noise (estimate) | at most 150 uV | 363.3 uV, not met | tt | extracted core | ci |
+| reference_hold | at most 10 mV | 6.69 to 8.20 mV | all three, both ranges | extracted core | sim |
 | s2d_settling | at most 1.5 ns | 2.99 to 4.90 ns, not met | all three | schematic | sim |
 | s2d_output_cm | at most 20 mV | 1.5 to 15.7 mV, 42.1 at ff_hot, not met | all three and the crossings | schematic | sim |
 | s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 66.9 and 47.9 deg | all three and the crossings | schematic | sim |
-| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 88.3 and 103.9 deg | all three and the crossings | schematic | sim |
+| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 88.3 and 100.5 deg (the OTA with stand-in loads of the core) | all three | schematic OTA | ci |
 | vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.0 and 90.0 deg | all three and the crossings | schematic | sim |
-| integrator release rows (reset_state) | at most 50 mV | at most 24.6 mV, 18.5 mV over 30 samples | all three | schematic | ci |
-| bias_startup | at most 2000 ns | 72.5 ns (tt), 102.5 ns (ss_cold) | all three | schematic | sim |
-| injection_imbalance | at most 1 mV | 0.002 mV on the schematic | all three | schematic | sim |
-| injection_imbalance_drawn | at most 1 mV | 0.216 to 0.295 mV | all three | extracted | drawn |
+| integrator release rows (reset_state) | at most 50 mV | at most 19.5 mV and 0.98 mV; 19.7 mV and 7.8 mV over 30 samples | all three | extracted core | sim, ci |
+| bias_startup | at most 2000 ns | worst 88.2 ns | all three | schematic | ci |
+| injection_imbalance | at most 1 mV | 0.413 to 0.431 mV | all three | extracted core | sim |
+| injection_imbalance_drawn | at most 1 mV | worst 0.431 mV | all three | drawn | ci |
 | sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | sim |
 | model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
-At tt in the low range the channel trimmed path A to code 40 and path B to
-41 and set code 41. It measured a 50 mV tail residue of +0.53 mV equivalent
-and a pile-up residue of 10.67 mV (sim). Everything that is not met or not
+At tt in the low range the channel trimmed path A to code 38 and path B to
+40 and set code 39. It measured a 50 mV tail residue of +0.49 mV equivalent
+and a pile-up residue of 10.49 mV (sim). Everything that is not met or not
 built yet is listed with its reason in `signoff/pending`, which `make
 signoff` prints first. The runs outside CI, at the crossings and on five
-mismatch samples of the channel, are recorded in `doc/crossings.rst`.
+mismatch samples of the channel, are recorded in `doc/crossings.rst`; they
+were made on the schematic core, before the layout key was set.
 
 The plots in `doc/plots` come from `make plots` (tt, schematic) and `make
 layout-plot`. The first shows the pad signal, both latch inputs and hit over
@@ -121,15 +117,14 @@ switch-table` regenerates `doc/switch_table.rst`.
 
 | Bench | What it runs | CPU time per run |
 |---|---|---|
-| channel | whole pecgate, 44 windows, trim on both paths and cases | about 10 min at tt, 10 at ss_cold, 12 at ff_hot |
-| offset | whole pecgate to window 6, one mismatch sample | about 3 min |
+| channel | whole pecgate, 44 windows, trim on both paths and cases, extracted core | about 8 to 10 min a corner and range |
+| offset | whole pecgate to window 6, one mismatch sample, extracted core | about 2.2 min |
 | noise | .noise of the input stage, integrator and preamplifier | 40 s |
-| subtraction, range, linearity, injection, reset_state | pg_integrator alone, linearity from the pad | under 1 min each |
+| subtraction, range, linearity, injection, reset_state | extracted pg_integrator alone, linearity from the pad | under 1 min each |
 | s2d_loop, integrator_loop, vref_loop, startup | loop gains by injection, bias start-up | under 1 min each |
 | dac | all 128 codes in .op | 10 s |
 | sequencer | reset test in Icarus, RTL and mapped cells | 2 s |
 | pg_integrator.toml | DRC, LVS, extraction, subtraction and injection on the drawn core, and its layout fault | about 2 min wall |
-| channel, drawn core | as channel, with pg_integrator extracted (layout key set by hand) | about 22 min at tt |
 
 ## Pins
 
