@@ -328,3 +328,51 @@ threshold and path B flags quiet windows 31 and 43. These misses follow from
 the offset rows, which stay open in signoff/pending; a channel that meets
 offset_sigma and offset_path_difference is needed before the channel
 mismatch run can pass.
+
+The drawn core at the crossings
+-------------------------------
+
+Since ``signoff/pecgate.toml`` holds pg_integrator's layout key,
+``benches/crossings.toml`` simulates the extracted core too. Its benches
+were rerun on it once (``signoff sim benches/crossings.toml subtraction
+range reset_state integrator_loop --corner
+ss_cold,ff_hot_low,ss_lowrc,ff_highrc``, 23 December 2026, commit daf9da8's
+sources); the rest of ``make crossings`` and ``make channel-mismatch`` were
+not rerun on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_cold
+     - ff_hot_low
+     - ss_lowrc
+     - ff_highrc
+   * - subtraction_ratio
+     - 0.16357
+     - 0.16472
+     - 0.16889
+     - 0.16192
+   * - range_gain_ratio (4.8 to 5.2)
+     - 4.970
+     - 4.876
+     - 4.700, missed
+     - 5.266, missed
+   * - integrator_dm_margin, cm_margin (deg)
+     - 88.3, 101.7
+     - 94.3, 100.7
+     - 88.4, 99.6
+     - 92.4, 103.4
+   * - integrator_release_common (mV)
+     - 6.8
+     - 10.1
+     - 7.8
+     - 8.7
+
+range_gain_ratio misses at the two crossings of transistors against
+passives on the extracted core (4.817 at ss_lowrc on the schematic core).
+A likely cause, not yet checked by a run: C_eq is a MIM capacitor and
+follows the cap corner, while the low range's error term
+e = (1 + C_o/C_f)/(gm R) also follows gm R, so C_eq's share of the
+equalisation moves with the crossing. Listed in signoff/pending
+(crossings_range_gain_ratio); not mended yet.

@@ -264,7 +264,8 @@ set resetp {
     {mos pfet_01v8 0.84 0.15 {init vdd} {initb} vdd}
     {mos pfet_01v8 0.42 0.15 {auxbias vdd} {init} vdd}
 }
-# pfet half of C_eq's transmission gates, in the switch row beside the output short
+# pfet half of C_eq's transmission gates (W=80 a side, L=0.35 as in the output short), in the switch row;
+# with the lvt nfets (W=40, at b15) about 180 ohm at vcm at ss_cold and 1.62 V
 set loadgate {
     {mos pfet_01v8_lvt 10 0.35 {eqp outp eqp outp eqp outp eqp outp eqp} {rngb rngb rngb rngb rngb rngb rngb rngb} vdd}
     {mos pfet_01v8_lvt 10 0.35 {eqn outn eqn outn eqn outn eqn outn eqn} {rngb rngb rngb rngb rngb rngb rngb rngb} vdd}
