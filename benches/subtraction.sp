@@ -3,6 +3,8 @@ subtraction: charge share of C_S against C_M
 .include build/cells/pg_integrator.spice
 .param vdd=1.8
 .param amplitude=0.05
+* 0 reads C_S0, 1 reads C_S1 with the phases of the two swapped
+.param store=0
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -30,15 +32,18 @@ vrst rstsource 0 pulse({vdd} 0 10n 0.1n 0.1n 39.9n 50n)
 rrst rstsource rst 100
 vtrk trksource 0 pulse(0 {vdd} 10n 0.1n 0.1n 34.9n 50n)
 rtrk trksource trk 100
-vtrk0 trk0source 0 pulse(0 {vdd} 10n 0.1n 0.1n 34.9n 100n)
+* The capacitor under test tracks frame 0 and is read in frame 1; the other one tracks
+* frame 1 and is never read.
+vtrk0 trk0source 0 pulse(0 {vdd} {10n + 50n*store} 0.1n 0.1n 34.9n 100n)
 rtrk0 trk0source trk0 100
-vtrk1 trk1source 0 pulse(0 {vdd} 60n 0.1n 0.1n 34.9n 100n)
+vtrk1 trk1source 0 pulse(0 {vdd} {60n - 50n*store} 0.1n 0.1n 34.9n 100n)
 rtrk1 trk1source trk1 100
 vmove movesource 0 pulse({vdd} 0 5n 0.1n 0.1n 42.4n 50n)
 rmove movesource move 100
-vrd0 rd0source 0 pulse(0 {vdd} 72.5n 0.1n 0.1n 7.4n 100n)
+vrd0 rd0source 0 pulse(0 {vdd*(1 - store)} 72.5n 0.1n 0.1n 7.4n 100n)
 rrd0 rd0source rd0 100
-vrd1 rd1 0 0
+vrd1 rd1source 0 pulse(0 {vdd*store} 72.5n 0.1n 0.1n 7.4n 100n)
+rrd1 rd1source rd1 100
 vrng rng 0 0
 * Sum-node resets are on while dec is low: own path released at 45 ns, other path at 70 ns.
 vreset resetsource 0 pulse(0 {vdd} 5n 0.1n 0.1n 39.9n 50n)
@@ -69,21 +74,35 @@ xrs2 sn resetother vlo vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd
 
 .control
 set num_threads=1
-op
-let bias = v(x1.reference)
-alterparam controlstart = $&bias
-reset
-save v(mp) v(mn) v(sp) v(sn) v(outp) v(outn) v(x1.reference)
-tran 0.02n 80n
-let summ = v(mp) - v(mn)
-let sums = v(sp) - v(sn)
-let output = v(outp) - v(outn)
-meas tran mbefore find summ at=47n
-meas tran mafter find summ at=54.5n
-meas tran sbefore find sums at=72n
-meas tran safter find sums at=79.5n
-meas tran held find output at=44n
-let ratio = (safter - sbefore) / (mafter - mbefore)
+let ratios = vector(2)
+foreach store 0 1
+  alterparam store = $store
+  alterparam controlstart = 0.8
+  reset
+  op
+  let bias = v(x1.reference)
+  alterparam controlstart = $&bias
+  reset
+  save v(mp) v(mn) v(sp) v(sn) v(outp) v(outn) v(x1.reference)
+  tran 0.02n 80n
+  let summ = v(mp) - v(mn)
+  let sums = v(sp) - v(sn)
+  meas tran mbefore find summ at=47n
+  meas tran mafter find summ at=54.5n
+  meas tran sbefore find sums at=72n
+  meas tran safter find sums at=79.5n
+  let ratios[$store] = (safter - sbefore) / (mafter - mbefore)
+end
+
+* the row's band is centred on 0.17, so the worse store is the one farther from it
+let ratio = ratios[0]
+if abs(ratios[1] - 0.17) gt abs(ratios[0] - 0.17)
+  let ratio = ratios[1]
+end
+let ratio_cs0 = ratios[0]
+let ratio_cs1 = ratios[1]
+echo "ratio_cs0 = $&ratio_cs0"
+echo "ratio_cs1 = $&ratio_cs1"
 echo "ratio = $&ratio"
 .endc
 .end
