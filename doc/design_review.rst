@@ -249,3 +249,44 @@ in its bench, and each has its own row or run.
        bench also read A while it integrated).
      - integrator_release row on the offset bench (30 samples), the four
        reset_state rows
+   * - W3
+     - The reset-state bench read the integrator's release with ideal
+       references, no track start before the reading and no window before
+       the reset, so it reported 19.5 mV where the channel read 42.7 mV.
+     - measurement
+     - reset_state now runs a short sequence on two extracted cores wired
+       as in the channel, with pg_vref, pg_bias, pg_subtractor and
+       pg_comparator around them and the phases from the mapped sequencer.
+       In each range it passes through the reset state and the release
+       with the first frame's track drop, then two quiet windows, a
+       full-scale window on path A (0.4 V held at tt) and a 0.65 V window
+       on path B, each followed by a quiet window. Phases from sources with
+       100 ps edges read the common mode at the openings up to 40 mV lower
+       than the channel at ss_cold, since the sequencer's own edges are
+       near 1 ns there, so the bench keeps the sequencer. On commit
+       a74668d's extracted core (``signoff sim signoff/pecgate.toml
+       reset_state --corner C --samples 0``, 2026-12-23) it reads a
+       release of 42.7 mV at tt, 55.4 mV at ss_cold and 39.4 mV at ff_hot.
+       At every opening after the first the common mode stands 142 to
+       167 mV from vcm at tt and 144 to 183 mV at ss_cold in the low range
+       (window_common_mv 166.5, 182.8 and 152.2 mV at tt, ss_cold and
+       ff_hot). In the high range a quiet window after a large one holds
+       5.5 % (full scale) and 14.7 % (0.65 V) of it at tt, with 21.3 mV
+       left between the outputs at the next opening, 46.3 % at ss_cold and
+       2.3 % at ff_hot (window_memory_pct). Both agree with the channel,
+       and the low range stays within 0.2 %.
+     - integrator_window_common and integrator_window_memory rows (every
+       corner), the four release rows; all open at commit a74668d
+   * - W9
+     - The subtraction bench read C_S0 alone, so the binding row was judged
+       on one of the two hold capacitors, while C_S1's plates carry about
+       twice C_S0's wiring on the drawn core.
+     - measurement
+     - The bench runs twice, the second time with trk1 and rd1 in place of
+       trk0 and rd0, and prints ratio_cs0, ratio_cs1 and, as ratio, the one
+       farther from 0.17. On commit a74668d's extracted core
+       (``signoff sim signoff/pecgate.toml subtraction --corner
+       tt,ss_cold,ff_hot``, 2026-12-23) C_S0 reads 0.16336 to 0.16357 and
+       C_S1 0.16326 to 0.16628, so ratio reads 0.16326 to 0.16344; the
+       drawn core's own configuration reads the same.
+     - subtraction_ratio and subtraction_ratio_drawn rows
