@@ -32,8 +32,6 @@ xrp vlo resistorp vss sky130_fd_pr__res_high_po W=1.41 L=20.5 mult=1 m=1
 xrn vlo resistorn vss sky130_fd_pr__res_high_po W=1.41 L=20.5 mult=1 m=1
 xsp resistorp vdd networkp vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 xsn resistorn vdd networkn vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-cvp networkp vss 20f
-cvn networkn vss 20f
 
 * FEEDBACK
 * 1 Gohm across C_f only sets the DC point.
@@ -63,8 +61,67 @@ rcep outp loadp {loadswitch}
 rcen outn loadn {loadswitch}
 xccp networkcontrol outp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=2 m=2
 xccn networkcontrol outn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=2 m=2
-cop outp vss 40f
-con outn vss 40f
+
+* EXTRACTED WIRING
+* Net capacitances of the drawn core in fF, summed per net and per pair of nets from the
+* extraction of commit a74668d (`signoff extract signoff/pg_integrator.toml pg_integrator`,
+* build/extracted/pg_integrator.spice, 23 December 2026). To update, copy each net's total
+* (w_) and each listed pair (k_) from a new extraction. Pairs inside the loop stay where
+* they are; the rest of each total goes to vss. C_M's and C_S1's track plates sit behind
+* closed switches while int is high and count on the outputs.
+.param w_virtualp=270.5 w_virtualn=277.8 w_outp=588.3 w_outn=642.2 w_control=165.9
+.param w_rangep=390.1 w_rangen=390.7 w_eqp=937.2 w_eqn=959.8
+.param w_heldp=166.4 w_heldn=167.9 w_held1p=80.6 w_held1n=79.9
+.param w_tail=323.7 w_foldn=162.5 w_foldp=157.2 w_cascoden=23.1 w_cascodep=21.0
+.param w_sourcen=23.7 w_sourcep=23.8 w_biasp=35.0 w_reference=52.9
+.param w_replicatail=53.4 w_replicafold=38.2
+.param k_virtualp_outn=29.8 k_virtualn_outp=29.8 k_virtual=25.2 k_output=21.4
+.param k_outn_rangep=122.5 k_outp_rangen=118.6 k_outp_eqp=26.8 k_outn_eqn=29.5
+.param k_control_outp=6.0 k_control_outn=6.0
+.param k_tail_foldn=79.0 k_tail_foldp=76.2 k_fold=13.1
+.param k_tail_virtualp=17.0 k_tail_virtualn=16.9 k_foldn_virtualp=10.9 k_foldp_virtualn=10.9
+
+* loop pairs
+ckvpon networkp outn {k_virtualp_outn*1f}
+ckvnop networkn outp {k_virtualn_outp*1f}
+ckv networkp networkn {k_virtual*1f}
+cko outp outn {k_output*1f}
+ckrp outn rangep {k_outn_rangep*1f}
+ckrn outp rangen {k_outp_rangen*1f}
+ckep outp loadp {k_outp_eqp*1f}
+cken outn loadn {k_outn_eqn*1f}
+ckcp networkcontrol outp {k_control_outp*1f}
+ckcn networkcontrol outn {k_control_outn*1f}
+cktfn xota.tail xota.foldn {k_tail_foldn*1f}
+cktfp xota.tail xota.foldp {k_tail_foldp*1f}
+ckf xota.foldn xota.foldp {k_fold*1f}
+cktvp xota.tail gatep {k_tail_virtualp*1f}
+cktvn xota.tail gaten {k_tail_virtualn*1f}
+ckfvp xota.foldn gatep {k_foldn_virtualp*1f}
+ckfvn xota.foldp gaten {k_foldp_virtualn*1f}
+
+* remainders to vss
+cwvp networkp vss {(w_virtualp - k_virtualp_outn - k_virtual - k_tail_virtualp - k_foldn_virtualp)*1f}
+cwvn networkn vss {(w_virtualn - k_virtualn_outp - k_virtual - k_tail_virtualn - k_foldp_virtualn)*1f}
+cwop outp vss {(w_outp - k_virtualn_outp - k_output - k_outp_rangen - k_outp_eqp - k_control_outp + w_heldp + w_held1p)*1f}
+cwon outn vss {(w_outn - k_virtualp_outn - k_output - k_outn_rangep - k_outn_eqn - k_control_outn + w_heldn + w_held1n)*1f}
+cwrp rangep vss {(w_rangep - k_outn_rangep)*1f}
+cwrn rangen vss {(w_rangen - k_outp_rangen)*1f}
+cwep loadp vss {(w_eqp - k_outp_eqp)*1f}
+cwen loadn vss {(w_eqn - k_outn_eqn)*1f}
+cwc networkcontrol vss {(w_control - k_control_outp - k_control_outn)*1f}
+cwt xota.tail vss {(w_tail - k_tail_foldn - k_tail_foldp - k_tail_virtualp - k_tail_virtualn)*1f}
+cwfn xota.foldn vss {(w_foldn - k_tail_foldn - k_fold - k_foldn_virtualp)*1f}
+cwfp xota.foldp vss {(w_foldp - k_tail_foldp - k_fold - k_foldp_virtualn)*1f}
+cwcn xota.cascoden vss {w_cascoden*1f}
+cwcp xota.cascodep vss {w_cascodep*1f}
+cwsn xota.sourcen vss {w_sourcen*1f}
+cwsp xota.sourcep vss {w_sourcep*1f}
+cwb xota.biasp vss {w_biasp*1f}
+cwr reference vss {w_reference*1f}
+cwrt xota.replicatail vss {w_replicatail*1f}
+cwrf xota.replicafold vss {w_replicafold*1f}
+
 * Stands in for the SC-CMFB's DC action, which caps cannot show: 1 Gohm from a common-mode servo.
 bservo servo 0 v = v(reference) + 10 * ((v(outp) + v(outn)) / 2 - {vdd/2})
 rservo servo networkcontrol 1g
