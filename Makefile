@@ -55,9 +55,12 @@ signoff: all
 
 test: tcltest signoff
 
-# the main job: the channel at tt in the low range, its window table and decisions
+# the main job: the channel at tt in the low range, its window table and decisions;
+# the table is printed even when a row is missed, and the target then fails
 channel: all
-	signoff sim signoff/pecgate.toml channel --corner tt --at rng=0 --samples 0 -j 1 --out build/channel
+	@signoff sim signoff/pecgate.toml channel --corner tt --at rng=0 --samples 0 -j 1 --out build/channel; \
+	  status=$$?; echo; \
+	  grep -h -E -e '^window' -e '^[a-z_]+ = ' build/channel/spec/channel/*/run.log; exit $$status
 
 # outside CI: each block's shortest bench at the crossings, then the channel at
 # fast and hot at low supply in both ranges; doc/crossings.rst records the logs
@@ -76,13 +79,17 @@ crossings: all
 	  grep -q '^Not a sign-off' build/crossings/channel.log
 	grep -h -e '^row' -e ': ' build/crossings/*.log
 
-# outside CI: the channel on five mismatch samples at tt in the low range
+# outside CI: the channel on five mismatch samples at tt in the low range, with the
+# windows decided before the trim (0 to 6, untrimmed code) reported apart from the rest
 channel-mismatch: all
 	@mkdir -p build/channel_mismatch
 	signoff sim signoff/pecgate.toml channel --corner tt --at rng=0 --samples 5 -j 5 \
 	  --out build/channel_mismatch > build/channel_mismatch.log 2>&1; \
 	  grep -q '^Not a sign-off' build/channel_mismatch.log
-	grep -h -e 'code' -e 'case_failures' -e 'missed' build/channel_mismatch/spec/channel/*/run.log
+	@for log in build/channel_mismatch/spec/channel/*/run.log; do \
+	  echo "== $$log"; grep -h -e '^code' -e '^case_failures' $$log; \
+	  echo "missed before the trim, at the untrimmed code:"; grep -h 'untrimmed.*missed' $$log; \
+	  echo "missed after the trim:"; grep -h ' trimmed.*missed' $$log; done; true
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ pecgate channel: trimmed decisions on the four cases, both paths
 
 * code 41 is the nominal 4.6 mV threshold; the trim below overwrites it
 .param vdd=1.8 rng=0 code=41
+.csparam start_code={code}
 
 .include benches/pecgate_fixture.spice
 
@@ -79,6 +80,7 @@ let tstop = tw0 + 6*tw + 44.5e-9
 stop when time = $&tstop
 tran 100p $&tend 0 500p
 let scale = v(scalex)[0]
+let applied = vector(windows)*0 + start_code
 let supply = v(vdd)[0]
 let residue = v(xdut.xchannel.sumpa) - v(xdut.xchannel.sumna)
 let t10 = tw0 + 0*tw + 37.4e-9
@@ -110,12 +112,15 @@ stop when time = $&tstop
 resume
 let trial = code_a + bit
 alter vcode dc = $&trial
+let window = 8
 while bit ge 1
+  let applied[window] = trial
   let tstop = ta + 39e-9
   stop when time = $&tstop
   resume
   let trial = code_b + bit
   alter vcode dc = $&trial
+  let applied[window + 1] = trial
   let tstop = ta + 44.5e-9
   stop when time = $&tstop
   resume
@@ -137,10 +142,16 @@ while bit ge 1
   end
   let bit = bit/2
   let ta = ta + 2*tw
+  let window = window + 2
 end
 let code = floor((code_a + code_b + 1)/2)
 alter vcode dc = $&code
 resume
+let window = 22
+while window lt windows
+  let applied[window] = code
+  let window = window + 1
+end
 
 * CASES
 * latch inputs of both paths, now over the whole run. The test charge equals
@@ -151,33 +162,54 @@ if scale gt 1
 end
 let residue = v(xdut.xchannel.sumpa) - v(xdut.xchannel.sumna)
 let residue_b = v(xdut.xchannel.sumpb) - v(xdut.xchannel.sumnb)
-* a measure that fails keeps its old value, so each one starts from -1
+* WINDOW TABLE
+* Every window with the code in effect at its decision: untrimmed before the trim,
+* trim trials, and trimmed cases. A measure that fails keeps its old value, so each
+* one starts from -1.
 let failures = 0
+let failures_untrimmed = 0
+let failures_trimmed = 0
 let unread = 0
 let window = 0
+echo "window table, latch input sump - sumn at the strobe"
 while window lt windows
   let wanted = expect[window]
-  if wanted lt 2
-    let tsample = tw0 + window*tw + 44.5e-9
-    let tstrobe = tw0 + window*tw + 37.4e-9
-    let hitlevel = -1
-    meas tran hitlevel find v(hit) at=$&tsample
-    if hitlevel lt -0.5
-      let unread = unread + 1
-    end
-    let path_b = window - 2*floor(window/2)
-    if path_b eq 0
-      meas tran latch find residue at=$&tstrobe
+  let tsample = tw0 + window*tw + 44.5e-9
+  let tstrobe = tw0 + window*tw + 37.4e-9
+  let hitlevel = -1
+  meas tran hitlevel find v(hit) at=$&tsample
+  if hitlevel lt -0.5
+    let unread = unread + 1
+  end
+  let path_b = window - 2*floor(window/2)
+  if path_b eq 0
+    meas tran latch find residue at=$&tstrobe
+    set path = A
+  else
+    meas tran latch find residue_b at=$&tstrobe
+    set path = B
+  end
+  let latch_mv = latch*1e3
+  let seen = hitlevel gt supply/2
+  let used = applied[window]
+  if wanted eq 2
+    echo "window $&window path $path trim code $&used: decided $&seen, latch input $&latch_mv mV"
+  else
+    if window lt 8
+      set phase = untrimmed
     else
-      meas tran latch find residue_b at=$&tstrobe
+      set phase = trimmed
     end
-    let latch_mv = latch*1e3
-    let seen = hitlevel gt supply/2
     if seen ne wanted
       let failures = failures + 1
-      echo "window $&window: expected $&wanted, decided $&seen, latch input $&latch_mv mV, missed"
+      if window lt 8
+        let failures_untrimmed = failures_untrimmed + 1
+      else
+        let failures_trimmed = failures_trimmed + 1
+      end
+      echo "window $&window path $path $phase code $&used: expected $&wanted, decided $&seen, latch input $&latch_mv mV, missed"
     else
-      echo "window $&window: expected $&wanted, decided $&seen, latch input $&latch_mv mV"
+      echo "window $&window path $path $phase code $&used: expected $&wanted, decided $&seen, latch input $&latch_mv mV"
     end
   end
   let window = window + 1
@@ -224,6 +256,8 @@ if unread eq 0
 else
   echo "error: $&unread windows could not be read"
 end
+echo "case_failures_untrimmed = $&failures_untrimmed"
+echo "case_failures_trimmed = $&failures_trimmed"
 echo "code = $&code"
 echo "code_a = $&code_a"
 echo "code_b = $&code_b"

@@ -143,191 +143,58 @@ range) and 6.0 mV (high range) of their fractions of vdd at the sampling
 instants, against the 10 mV row.
 
 Channel mismatch samples
-come from those two targets, run again on 2026-12-23 at commit fbe0716 on
-the schematic: the references with their own divider and decoupling, the
-first reset at its own step and the OTA pair at W=400. The section at the
-end keeps the block figures of the earlier runs with the wider OTA pair
-alone.
-
-The corners are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Transistors
-     - res and cap
-     - Supply
-     - Temperature
-   * - ss_cold
-     - ss
-     - high
-     - 1.62 V
-     - -20 C
-   * - ff_hot_low
-     - ff
-     - low
-     - 1.62 V
-     - 85 C
-   * - ss_lowrc
-     - ss
-     - low
-     - 1.62 V
-     - -20 C
-   * - ff_highrc
-     - ff
-     - high
-     - 1.62 V
-     - 85 C
-
-Blocks
-------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (bench)
-     - ss_cold
-     - ff_hot_low
-     - ss_lowrc
-     - ff_highrc
-     - Limit
-   * - Subtraction ratio (subtraction)
-     - 0.1647
-     - 0.1646
-     - 0.1649
-     - 0.1648
-     - 0.16 to 0.18
-   * - Range gain ratio (range)
-     - 4.923
-     - 4.808
-     - 4.817
-     - 4.969
-     - 4.8 to 5.2
-   * - Integrator margins, DM and CM (integrator_loop)
-     - 88.3, 108.6 deg
-     - 94.3, 107.7 deg
-     - 88.4, 103.9 deg
-     - 92.4, 109.2 deg
-     - 60, 45 deg
-   * - Integrator outputs at release against vcm (reset_state)
-     - 24.6 mV
-     - 7.7 mV
-     - 24.4 mV
-     - 6.9 mV
-     - 50 mV
-   * - Input-stage settling (s2d_loop)
-     - 4.90 ns, missed
-     - 3.41 ns, missed
-     - 4.32 ns, missed
-     - 5.30 ns, missed
-     - 1.5 ns
-   * - Input-stage output common mode from vlo (s2d_loop)
-     - 15.7 mV
-     - 13.2 mV
-     - 6.5 mV
-     - 9.8 mV
-     - 20 mV
-   * - Input-stage margins, DM and CM (s2d_loop)
-     - 72.0, 52.9 deg
-     - 72.3, 69.4 deg
-     - 66.8, 47.2 deg
-     - 74.8, 70.9 deg
-     - 60, 45 deg
-   * - Input-stage gain (s2d_loop)
-     - 2.04
-     - 1.83
-     - 2.06
-     - 1.88
-     - -
-   * - Buffer margins, vcm and vlo (vref_loop)
-     - 87.9, 90.1 deg
-     - 87.3, 90.7 deg
-     - 87.6, 90.0 deg
-     - 87.6, 90.8 deg
-     - 45 deg
-   * - Bias start-up, later of two starts (startup)
-     - 88.2 ns
-     - 70.5 ns
-     - 80.2 ns
-     - 81.5 ns
-     - 2000 ns
-   * - Bias output current (startup)
-     - 15.1 uA
-     - 26.0 uA
-     - 20.5 uA
-     - 19.3 uA
-     - -
-   * - DAC DNL (dac)
-     - 1.2e-5 LSB
-     - 6.8e-5 LSB
-     - 1.0e-5 LSB
-     - 6.2e-5 LSB
-     - 0.5 LSB
-
-Every block keeps working at every crossing. The input stage misses its
-settling row everywhere, as at the three sign-off corners, and the range
-gain ratio has 8 thousandths of margin at ff_hot_low and 17 at ss_lowrc,
-since the wider OTA pair costs the range ratio at the fast crossing. The
-settling row is listed in signoff/pending.
-
-Channel at fast and hot, low supply
------------------------------------
-
-The channel decides every case in both ranges at ff_hot_low (ff, 1.62 V,
-85 C). It trimmed to code 42 in both ranges (A 42 and B 42 in the low
-range, A 41 and B 43 in the high range), left a 50 mV tail residue of
-+0.52 mV (low) and +1.47 mV (high, equivalent) and drew 8.83 mW. Its
-references stayed within 13.3 mV (low range) and 9.9 mV (high range) of
-their fractions of vdd at the sampling instants, against the 10 mV row.
-
-Channel mismatch samples
 ------------------------
+
+Windows 0 to 6 are decided at the untrimmed code 41, before the trim in
+windows 8 to 21, and windows 22 to 43 at the trimmed code. The table keeps
+the two apart; the channel deck now prints case_failures_untrimmed and
+case_failures_trimmed, and ``make channel-mismatch`` lists each sample's
+misses under the same two headings. The figures are those of the run
+above, not rerun.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
      - Code (A, B)
-     - Cases missed
-     - Windows missed
+     - Missed before the trim
+     - Missed after the trim
    * - none
      - 41 (40, 41)
-     - 0
+     -
      -
    * - 1
      - 76 (64, 87)
-     - 6
-     - 2, 3, 4, 22, 31, 43
+     - 2, 3, 4
+     - 22, 31, 43
    * - 2
      - 57 (56, 58)
-     - 3
      - 2, 3, 4
+     -
    * - 3
      - 96 (96, 96)
-     - 3
      - 2, 3, 4
+     -
    * - 4
      - 27 (30, 24)
-     - 2
      - 0, 6
+     -
    * - 5
      - 55 (56, 53)
-     - 3
      - 2, 3, 4
+     -
 
 The trim searches on both paths and sets the code between them, as the
-table shows, but the channel does not yet work under mismatch. Windows 0 to
-6 are decided at the untrimmed code 41, before the trim in windows 8 to 21,
-and the input stage's offset (about 20 mV sigma equivalent, offset_sigma)
-moves the quiet and tail windows 2 to 4 over that threshold (samples 1, 2,
-3 and 5, with offsets that trim to codes 55 to 96) or the 10 mV windows 0
-and 6 under it (sample 4). In sample 1 the paths differ by 23 codes, about 12
-mV, so after the trim path A's lone 10 mV pulse in window 22 falls below its
-threshold and path B flags quiet windows 31 and 43. These misses follow from
-the offset rows, which stay open in signoff/pending; a channel that meets
-offset_sigma and offset_path_difference is needed before the channel
-mismatch run can pass.
+table shows, but the channel does not yet work under mismatch. Before the
+trim the input stage's offset (about 20 mV sigma equivalent, offset_sigma)
+moves the quiet and tail windows 2 to 4 over the untrimmed threshold
+(samples 1, 2, 3 and 5, with offsets that trim to codes 55 to 96) or the
+10 mV windows 0 and 6 under it (sample 4). After the trim only sample 1
+misses: its paths differ by 23 codes, about 12 mV, so path A's lone 10 mV
+pulse in window 22 falls below its threshold and path B flags quiet
+windows 31 and 43. These misses follow from the offset rows, which stay
+open in signoff/pending; a channel that meets offset_sigma and
+offset_path_difference is needed before the channel mismatch run can pass.
 
 The drawn core at the crossings
 -------------------------------
