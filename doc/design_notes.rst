@@ -828,3 +828,23 @@ output short twice as wide left this unchanged, so the short is not what
 holds it. These keep function_typical, function_corners and
 integrator_release open (signoff/pending; attempts in
 doc/attempts/extracted_channel.rst).
+
+The reset-state bench against the channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The reset_state bench read 19.5 mV at release while the channel read
+42.7 mV, since it used ideal references and no track start came before its
+reading. Rebuilt as a sequence on two extracted cores with pg_vref and
+pg_bias, its first version drove the phases from sources with 100 ps edges
+on the clock steps. It then read the release as the channel does, but at
+ss_cold in the low range it read the common mode 183 mV from vcm at path
+A's second opening, where the channel stands 146 mV from it half a
+nanosecond before its own int edge. Cause: each
+track start pulls the common mode down over about 5 ns, so a reading half a
+nanosecond before int rises sits on a steep slope, and the sequencer's own
+edges (near 1 ns at ss_cold) turn the track switches on about half a
+nanosecond later than ideal edges do. Fix: the bench takes its phases from
+the mapped sequencer, as the channel does, and finds each int and trk edge
+in the run. It now reads 144 mV at that opening (144 to 183 mV over all of
+them) and 42.7 mV at release at tt, the channel's figure (``signoff sim signoff/pecgate.toml reset_state``
+and a hand run of the channel deck to 242 ns, 23 December 2026, commit
+a74668d's circuit). The sequencer about doubles the bench's CPU time.

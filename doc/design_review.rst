@@ -276,7 +276,10 @@ in its bench, and each has its own row or run.
        2.3 % at ff_hot (window_memory_pct). Both agree with the channel,
        and the low range stays within 0.2 %.
      - integrator_window_common and integrator_window_memory rows (every
-       corner), the four release rows; all open at commit a74668d
+       corner) and the four release rows. At commit a74668d both window
+       rows are open, and so are integrator_release_common at ss_cold and
+       its mismatch row (30 samples at tt read 32.8 to 61.4 mV, 2 over
+       50 mV)
    * - W9
      - The subtraction bench read C_S0 alone, so the binding row was judged
        on one of the two hold capacitors, while C_S1's plates carry about
@@ -290,3 +293,39 @@ in its bench, and each has its own row or run.
        C_S1 0.16326 to 0.16628, so ratio reads 0.16326 to 0.16344; the
        drawn core's own configuration reads the same.
      - subtraction_ratio and subtraction_ratio_drawn rows
+   * - W7
+     - ``make channel`` printed one line of figures, not the window table
+       and decisions that the README promises.
+     - usability
+     - The channel deck prints one line for every window with its path,
+       the code in effect (untrimmed, trim trial or trimmed), the expected
+       and decided hit and the latch input, and the target prints that
+       table and the figure lines after the run, also when a row is
+       missed.
+     - ``make channel``
+   * - W8
+     - The channel-mismatch record counted the windows decided at the
+       untrimmed code 41 with the trimmed cases, so every sample with a
+       large offset reported misses and the misses after the trim were
+       hidden among them.
+     - measurement
+     - The channel deck prints case_failures_untrimmed (windows 0 to 6) and
+       case_failures_trimmed (windows 22 on) beside case_failures, and
+       ``make channel-mismatch`` lists each sample's misses before and
+       after the trim apart. The record in doc/crossings.rst is split the
+       same way, from the same run.
+     - ``make channel-mismatch``, doc/crossings.rst
+   * - W10
+     - The integrator's loop margins were read on pg_ota with stand-in
+       loads, so they never saw the drawn core.
+     - measurement
+     - The loop bench loads the OTA with the drawn core's wiring, one block
+       of net totals and loop couplings from the extraction of commit
+       a74668d (``signoff extract signoff/pg_integrator.toml
+       pg_integrator``), reaching the OTA's inner nets by name. At tt the
+       low-range differential crossover falls from 315 to 107 MHz, and the
+       margins read at least 94.1 deg (differential) and 93.9 deg (common
+       mode) over the three corners, against 88.3 and 100.5 deg with the
+       stand-ins (``signoff sim signoff/pecgate.toml integrator_loop
+       --corner tt,ss_cold,ff_hot``, 2026-12-23).
+     - integrator_dm_margin and integrator_cm_margin rows

@@ -41,14 +41,16 @@ blocks. Rows marked drawn come from `signoff/pg_integrator.toml`, the drawn
 core alone. Runs named "sim" are `signoff sim signoff/pecgate.toml BENCH
 --corner C` on 2026-12-23 on the sources of commit fd7e581; "ci" is the
 whole sign-off in `bash .ci/run` on a fresh clone of commit fd7e581 with
-an empty HOME, which took 20 minutes on 8 cores and ended SIGNOFF OPEN for the channel (26 of 40 rows met, both of its faults caught) and SIGNOFF PASS for the drawn core (its layout fault caught).
+an empty HOME, which took 20 minutes on 8 cores and ended SIGNOFF OPEN for the channel (26 of 40 rows met, both of its faults caught) and SIGNOFF PASS for the drawn core (its layout fault caught). Rows whose view names commit a74668d were
+run with `signoff sim` on 2026-12-23 on the benches of the working tree of
+branch benches, whose circuit and layout are still that commit's.
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
 | function_typical, function_corners, both ranges | 0 cases missed | ff_hot 0 and 0; tt 0 (low), 1 (high); ss_cold 2 (low), 7 (high); not met | tt, ss_cold, ff_hot | extracted core | sim |
 | power | at most 12 mW at tt | 8.98 mW (6.08 at ss_cold, 13.3 at ff_hot) | tt | extracted core | sim |
-| subtraction_ratio | 0.16 to 0.18 | 0.16336 to 0.16357 | all three | extracted core | sim |
-| subtraction_ratio_drawn | 0.16 to 0.18 | worst 0.16336 | all three | drawn | ci |
+| subtraction_ratio | 0.16 to 0.18 | 0.16326 to 0.16344, the worse of C_S0 (0.16336 to 0.16357) and C_S1 (0.16326 to 0.16628) at each corner | all three | extracted core of commit a74668d | sim |
+| subtraction_ratio_drawn | 0.16 to 0.18 | 0.16326 to 0.16344, both C_S read | all three | drawn, commit a74668d | sim |
 | range_gain_ratio | 4.8 to 5.2 | 4.970 to 5.041 | all three | extracted core | sim |
 | inl_low, inl_high, from the pad | at most 2 % | at most 0.067 %, at most 1.19 % | all three | extracted core | sim |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | sim |
@@ -62,9 +64,12 @@ an empty HOME, which took 20 minutes on 8 cores and ended SIGNOFF OPEN for the c
 | s2d_settling | at most 1.5 ns | 2.99 to 4.90 ns, not met | all three | schematic | sim |
 | s2d_output_cm | at most 20 mV | 1.5 to 15.7 mV, 42.1 at ff_hot, not met | all three and the crossings | schematic | sim |
 | s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 66.9 and 47.9 deg | all three and the crossings | schematic | sim |
-| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 88.3 and 100.5 deg (the OTA with stand-in loads of the core) | all three | schematic OTA | ci |
+| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 94.1 and 93.9 deg, with the wiring of commit a74668d's extraction as the OTA's loads (88.3 and 100.5 deg with the earlier stand-in loads) | all three | schematic OTA, extracted wiring | sim |
 | vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.0 and 90.0 deg | all three and the crossings | schematic | sim |
-| integrator release rows (reset_state) | at most 50 mV | at most 19.5 mV and 0.98 mV; 19.7 mV and 7.8 mV over 30 samples | all three | extracted core | sim, ci |
+| integrator_release_common, integrator_release_difference (reset_state) | at most 50 mV | 42.7 mV at tt, 55.4 mV at ss_cold, not met, 39.4 mV at ff_hot; at most 1.9 mV | all three | extracted core of commit a74668d | sim |
+| integrator release rows over 30 samples (reset_state) | at most 50 mV | 32.8 to 61.4 mV, 2 outside, not met; at most 6.6 mV | tt | extracted core of commit a74668d | sim |
+| integrator_window_common (reset_state) | at most 20 mV | 166.5 mV at tt, 182.8 at ss_cold, 152.2 at ff_hot, not met | all three | extracted core of commit a74668d | sim |
+| integrator_window_memory (reset_state) | at most 1 % | 14.7 % at tt, 46.3 % at ss_cold, 2.3 % at ff_hot, not met (high range; at most 0.2 % in the low range) | all three | extracted core of commit a74668d | sim |
 | bias_startup | at most 2000 ns | worst 88.2 ns | all three | schematic | ci |
 | injection_imbalance | at most 1 mV | 0.413 to 0.431 mV | all three | extracted core | sim |
 | injection_imbalance_drawn | at most 1 mV | worst 0.431 mV | all three | drawn | ci |
@@ -120,7 +125,8 @@ switch-table` regenerates `doc/switch_table.rst`.
 | channel | whole pecgate, 44 windows, trim on both paths and cases, extracted core | about 8 to 10 min a corner and range |
 | offset | whole pecgate to window 6, one mismatch sample, extracted core | about 2.2 min |
 | noise | .noise of the input stage, integrator and preamplifier | 40 s |
-| subtraction, range, linearity, injection, reset_state | extracted pg_integrator alone, linearity from the pad | under 1 min each |
+| reset_state | two extracted cores with the mapped sequencer, pg_vref, pg_bias, subtractors and comparators, 270 ns a range | about 2.7 to 2.9 min a corner, 50 s a mismatch sample (release only) |
+| subtraction, range, linearity, injection | extracted pg_integrator alone, linearity from the pad, subtraction once for each C_S | under 1 min each |
 | s2d_loop, integrator_loop, vref_loop, startup | loop gains by injection, bias start-up | under 1 min each |
 | dac | all 128 codes in .op | 10 s |
 | sequencer | reset test in Icarus, RTL and mapped cells | 2 s |
