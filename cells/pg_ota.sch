@@ -165,11 +165,27 @@ N 1960 430 1960 530 {lab=replicafold}
 N 1960 -170 1960 -30 {lab=replicasource}
 N 1960 30 1960 150 {}
 N 1960 150 1960 270 {}
-N 2000 -200 2120 -200 {}
-N 2120 -200 2120 150 {}
-N 1960 150 2120 150 {lab=reference}
-N 2120 150 2180 150 {lab=reference}
-C {devices/opin.sym} 2180 150 0 0 {name=p46 lab=reference}
+N 2000 -200 2220 -200 {}
+N 2220 -200 2220 220 {}
+N 1960 150 2060 150 {lab=replicaout}
+C {devices/lab_wire.sym} 2020 150 0 0 {name=l60 sig_type=std_logic lab=replicaout}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 150 0 0 {name=M25 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2100 120 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 150 0 1 {name=l62 sig_type=std_logic lab=vss}
+N 2100 180 2100 220 {}
+N 2100 220 2100 260 {}
+N 2100 220 2220 220 {lab=reference}
+N 2220 220 2280 220 {lab=reference}
+C {devices/opin.sym} 2280 220 0 0 {name=p46 lab=reference}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 290 0 0 {name=M26 W=3.3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 290 0 0 {name=l63 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2100 290 0 1 {name=l64 sig_type=std_logic lab=vss}
+N 2100 320 2100 700 {}
+N 1960 700 2100 700 {lab=vss}
+T {level shift: the replica's output} 2240 260 0 0 0.2 0.2 {}
+T {sits near vcm, as the OTA's outputs do,} 2240 280 0 0 0.2 0.2 {}
+T {so its nfet cascode keeps saturation at ss_cold} 2240 300 0 0 0.2 0.2 {}
+T {20 uA} 2120 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 0 0 1 {name=l47 sig_type=std_logic lab=cascodep}
 C {devices/lab_pin.sym} 2000 300 0 1 {name=l48 sig_type=std_logic lab=cascoden}
 C {devices/lab_pin.sym} 2000 560 0 1 {name=l49 sig_type=std_logic lab=ib}
