@@ -33,6 +33,12 @@ build/pg_sequencer.spice: rtl/pg_sequencer.sv flow/synth_sequencer.tcl flow/spic
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/sequencer_synth.log -c flow/synth_sequencer.tcl
 
+# the schematic core with estimated wire loads (benches/wire_loads_SET.spice)
+# added inside the cell, for what-if runs outside the netlist that LVS reads
+build/cells/pg_integrator_loaded_%.spice: build/cells/pg_integrator.spice benches/wire_loads_%.spice
+	awk -v loads=benches/wire_loads_$*.spice '/^\.subckt pg_integrator /{inside=1} \
+	  inside && /^\.ends/{while ((getline line < loads) > 0) print line; inside=0} {print}' $< > $@
+
 # reset test in Icarus, on the RTL and on the mapped kit cells
 SC_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 reset-test: build/pg_sequencer.spice
