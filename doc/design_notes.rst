@@ -234,6 +234,136 @@ OTA pair and the path difference
    of 12.6 mV. The attempts are in the attempts note on the path
    difference.
 
+Integrator after the first drawn core
+-------------------------------------
+
+The first drawn core decided every case on the schematic but missed cases
+on its extraction at tt in the high range and at ss_cold. The entries below
+keep what was found on that extraction and how the cell now avoids it. The
+figures come from what-if runs on two sets of wire loads: the first drawn
+core's extracted netlist with the new devices added by hand, and the
+schematic with estimated wire loads on its named nets
+(``benches/wire_loads_a74668d.spice``, and ``benches/wire_loads_budget.spice``
+at half of it, the redraw's budget; ``make
+build/cells/pg_integrator_loaded_budget.spice`` puts them inside the cell).
+The sequence runs (core alone, sequencer phases, nine windows) and the
+channel copies were run by hand on 2026-12-23 and are not kept.
+
+Track start on the outputs
+   Each track start joined C_M's and C_S's top plates, left at vlo by the
+   move and read switches, to outputs near vcm: about 130 fC a side into
+   about 1 pF. A second charge of the same size came from the track
+   switches' bootstraps. Their gate node takes (V_a + vdd) C_g C_b/(C_b +
+   C_g) from the switched node when they turn on, where C_b is the
+   bootstrap capacitor and C_g the gate node with its wiring, because the
+   gate charge passes through C_b from the output. On the first drawn core's
+   wiring this left the output common mode 150 to 260 mV below vcm at every
+   window opening at ss_cold. Fix: the move and read switches now take the
+   top plates to vcm (bootstrapped from vcm, x27 to x29), so the plates
+   sit at the output level when the track starts and vcm carries only the
+   held common-mode error. The track bootstraps start inside rst, once the
+   move (C_M) or the read (C_S) is done, through pg_track_extend (a set-reset
+   latch set by move or read and cleared by track, x31 to x33), so the CMFB
+   has the rest of the reset to restore the common mode. In the reset state
+   and after release no move or read has happened, so the track bootstraps
+   still charge before the first window.
+
+Refresh level of the CMFB at ss_cold
+   The switched-capacitor CMFB refreshes its sense capacitors to vcm less
+   the replica's control voltage, so the output common mode stands off vcm
+   by the replica's error, times 1 + C_pt/C_r, where C_pt is the refresh top
+   plate's capacitance to ground and C_r the refresh capacitor (about 2.1
+   on the first drawn core). The replica's output node was its own control
+   voltage, 0.29 V at ss_cold, which left its nfet cascode in triode: the
+   control the OTA needed sat 45 mV under the replica's at ss_cold on the
+   schematic. Fix: an lvt nfet follower (W=8, L=0.5, 20 uA) between the
+   replica's output and its control gate lifts the output to about vcm.
+   The need and the replica now agree within 3 mV at tt, ss_cold and
+   ff_hot.
+
+C_eq's charge after a full-scale window
+   In the high range C_eq (then 98 units a side) holds the window's output
+   difference, and the output short (XM13, bootstrapped from outn alone)
+   reached it only through the lvt transmission gate, so 15 to 27 mV of
+   difference stayed at the next window's opening on the first drawn core.
+   Fix: a bootstrapped nfet (XM62, W=20, from x30) shorts eqp to eqn in
+   rst, about 0.3 ns with C_eq's 1.75 pF in series.
+
+Pulse gain at ss_cold on the first drawn core
+   With the first drawn core the channel at ss_cold trimmed to code 43 and
+   missed the lone 10 mV pulses (windows 22 and 25). Its phase-1 latch
+   inputs, read against the schematic core in the same deck (ss_cold, low
+   range, windows 0, 2, 4 and 6 of path A), show two transfers short. The
+   integrator's output falls by 17 to 20 % (43.1 against 53.8 mV for the
+   first window's 10 mV pulse), from the outputs' wiring in e and from the
+   common mode that stood 140 to 185 mV low, and the charge share onto the
+   sum node by another 8 % (mp's wiring). The decisive one is C_S1's track:
+   its bootstrapped gate (gatetrack1p and gatetrack1n, 60 fF of wiring
+   against the 100 fF bootstrap capacitor) left the switch with about 0.95 V
+   of gate drive at ss_cold, and C_S1 held 206 mV of a 288 mV window in
+   the first frame and 264 mV later (sequence run on the extracted netlist).
+   B's first window is a C_S1 window, so the tail of its 50 mV pulse was
+   not subtracted: the tail window read 7.6 mV above a quiet one at the
+   latch where the schematic reads 1.8 mV, the tail residue came to
+   10.5 mV, and the trim set the threshold midway to the pile-up case,
+   above the lone 10 mV pulse. C_S0's gate carries 39 fF and tracks. With
+   every extracted capacitance halved both tracks work, which is why that
+   what-if decided. At the redraw's budget (30 fF on gatetrack1p) C_S1
+   holds 314.4 mV of 316.1 mV in the same run, so the layout must keep the
+   track switches' gate nets within that budget.
+
+Load equalisation from the circuit's own loads
+   The integrator's gain is 1/(R C_f (1 + e)) with e = (1 + C_o/C_f)/(gm R),
+   so the range ratio is a count of units only where C_o/C_f is the same
+   in both ranges. C_eq was sized on one extraction (98 units a side,
+   outp 588 fF), so the schematic read 5.31 to 5.44 and the extraction's
+   crossings 4.70 and 5.27. C_eq is now four times the low-range output
+   load at the redraw's budget: C_M 6, the tracking C_S 1 and the sense
+   capacitors 2 units of MIM, about 3 units of device junctions (the
+   transmission gate, the reset-state short, the OTA's output devices and
+   the switches), and about 6 units of wiring (half of the first drawn
+   core's 588 and 642 fF), less the transmission gate's own load in the
+   high range: 70 units a side. A sweep of C_eq in the range bench
+   (budget loads, tt) gives 0.0070 of ratio a unit, so gm R is about 14
+   and e about 0.19 in both ranges at tt (low range 2.77/14.3, high range
+   (1 + 88/50)/14.3). The ratio reads:
+
+   ======================  ======  =======  ======  ========  =========
+   wire loads              tt      ss_cold  ff_hot  ss_lowrc  ff_highrc
+   ======================  ======  =======  ======  ========  =========
+   schematic, none         5.153   5.067    5.190   4.979     5.243
+   budget (half)           4.979   4.936    4.936   4.738     5.132
+   first core's loads      4.859   4.769    4.754   4.656     5.057
+   ======================  ======  =======  ======  ========  =========
+
+   The crossings still spread the ratio by 0.4, more than C_eq's MIM against
+   the junction and wiring share of C_o explains: at ss_lowrc the C_eq that
+   would give 5.0 on the schematic is 74 units, at tt 47 and at ff_highrc
+   43. That part follows the OTA's speed against the window (the low
+   range's feedback factor is 0.33 against the high range's 0.71, so the
+   two ranges settle differently before int opens) and is not mended yet.
+
+Capacitor units
+   Every capacitor in the core is the 50 fF cap_mim_m3_1 unit (4.85 um
+   square). Counts a side of one path's integrator:
+
+   ===================  =====  ==========================================
+   array                units  plates
+   ===================  =====  ==========================================
+   C_f                  10     virtualp to outn, virtualn to outp
+   range                40     rangep to outn, rangen to outp
+   C_eq                 70     eqp and eqn to vss
+   C_M                  6      mp to heldp, mn to heldn
+   C_S0                 1      held0p to bottom0p, held0n to bottom0n
+   C_S1                 1      held1p to bottom1p, held1n to bottom1n
+   CMFB sense           2      control to outp, control to outn
+   CMFB refresh         2      refreshtopp to refreshp, and n
+   ===================  =====  ==========================================
+
+   Each pg_bootstrap holds 2 units (XC1, XC2): x15 to x25 as before, and
+   x27 (C_M plates to vcm), x28 and x29 (C_S plates to vcm) and x30 (C_eq
+   short), 30 units in all. One integrator holds 294 units.
+
 References
 ----------
 
