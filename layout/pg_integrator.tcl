@@ -1,907 +1,889 @@
-# pg_integrator, drawn: one path's integrator in Magic, from the kit's own device generators.
-# Run by `make layout` from build/layout; writes pg_integrator.mag, its device cells and pg_integrator.gds.
-#
-# Floorplan, top to bottom: the upper half of the capacitor array (feedback, range, C_eq, C_M, C_S0,
-# C_S1 and the CMFB units in common centroid, in a ring of dummies), a band with the switch row, three
-# rows of bootstraps and the OTA (pfets, nfets), the lower half of the array, the switch drivers and
-# reset logic (pfets, nfets), then the input resistors.
-# Every row has a gate channel above it and a source/drain channel below it: one horizontal metal2
-# track a net, reached by a metal1 stub from each pin (metal3 from each capacitor plate). A net in more
-# than one channel is joined by one vertical metal3 bus: ports at the left edge, the others beside
-# their pins. In every channel the differential pairs take the outermost tracks, p beside n between
-# grounded metal2 shields, so no control stub crosses a pair and each side of a pair sees the same
-# neighbours: vss, its own partner, vss. The buses of a pair do the same in metal3: one unit of
-# shield, p, shield, n, shield, so that no control bus runs beside one side of a pair only.
-
-set um_per_unit 0.005            ;# magscale 1 2
-set pitch_track 0.7              ;# metal2 track pitch in a channel: 0.28 wide, 0.42 apart
-set pitch_bus 2.0                ;# metal3 port bus pitch: 0.4 wide, 1.6 apart
-set bus_clear 3.0                ;# one bus from another, for little coupling
-set pitch_pair 2.0               ;# lines of a pair's bus unit: 0.4 wide, 1.6 apart
-set shield_clear 1.0             ;# a grounded shield line from any other bus
-set cap_w 4.85                   ;# the one capacitor unit of the core
-set cap_px 8.0                   ;# capacitor column pitch: 6.71 um bottom plate, 1.29 um apart
-
-proc g {v} {return [expr {round($v * 200.0) / 200.0}]}
-proc u {v} {return [format %.3fum [g $v]]}
-proc rect {layer x0 y0 x1 y1} {
-    box values [u $x0] [u $y0] [u $x1] [u $y1]
+proc g5 {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc r {layer x0 y0 x1 y1} {
+    box values [g5 $x0]um [g5 $y0]um [g5 $x1]um [g5 $y1]um
     paint $layer
 }
-
-# ---------------------------------------------------------------- device cells from the generators
-# A MOS cell is nf fingers with a tap ring whose left side carries metal1 (the bulk pin); the gate
-# contacts are on top only, so each source/drain strip leaves downwards and each gate upwards.
+# contact stacks, centred at x y
+proc v1 {x y} {r via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    r metal1 [expr {$x-0.13}] [expr {$y-0.19}] [expr {$x+0.13}] [expr {$y+0.19}]
+    r metal2 [expr {$x-0.13}] [expr {$y-0.19}] [expr {$x+0.13}] [expr {$y+0.19}]}
+proc v2 {x y} {r via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    r metal2 [expr {$x-0.16}] [expr {$y-0.19}] [expr {$x+0.16}] [expr {$y+0.19}]
+    r metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]}
+proc v3 {x y} {r via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    r metal3 [expr {$x-0.22}] [expr {$y-0.22}] [expr {$x+0.22}] [expr {$y+0.22}]
+    r metal4 [expr {$x-0.22}] [expr {$y-0.22}] [expr {$x+0.22}] [expr {$y+0.22}]}
+proc hw {layer y x0 x1 {w 0.3}} {r $layer [expr {min($x0,$x1)-$w/2}] [expr {$y-$w/2}] [expr {max($x0,$x1)+$w/2}] [expr {$y+$w/2}]}
+proc vw {layer x y0 y1 {w 0.3}} {r $layer [expr {$x-$w/2}] [expr {min($y0,$y1)-$w/2}] [expr {$x+$w/2}] [expr {max($y0,$y1)+$w/2}]}
+# generated device cells and their pins
+array set gen {}
 array set geo {}
-proc mos_cell {type w l nf} {
-    global geo
-    set key "$type/$w/$l/$nf"
-    if {[info exists geo($key)]} {return $key}
-    set c [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 1 \
-               botc 0 topc 1 viagl 100 viagr 0 viagt 0 viagb 0 full_metal 1]
-    set geo($key) [list cell $c kind mos]
-    return $key
-}
-proc res_cell {l} {
-    global geo
-    set key "res/$l"
-    if {[info exists geo($key)]} {return $key}
-    set c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $l guard 1]
-    set geo($key) [list cell $c kind res]
-    return $key
-}
-proc cap_cell {} {
-    global geo cap_w
-    set key cap
-    if {[info exists geo($key)]} {return $key}
-    set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_w]
-    set geo($key) [list cell $c kind cap]
-    return $key
-}
-
-# Metal1 (or, for the capacitor, metal3 and metal4) pieces of a generated cell, read back from its .mag
-proc read_rects {file} {
-    global um_per_unit
-    set f [open $file]
-    set layer ""
-    set rects {}
+array set pin {}
+set curcell ""
+proc edit {c} {global curcell; set curcell $c; load $c}
+proc readmag {file pads} {
+    set f [open $file]; set layer ""; set m1 {}; set all {}
     while {[gets $f line] >= 0} {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend rects [list $layer [expr {$a*$um_per_unit}] [expr {$b*$um_per_unit}] \
-                               [expr {$c*$um_per_unit}] [expr {$d*$um_per_unit}]]
+            set q [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+            if {$layer eq "metal1"} {lappend m1 $q}
+            if {$layer ni {checkpaint}} {lappend all $q}
         }
     }
     close $f
-    return $rects
-}
-# Join touching rectangles of one layer into pieces, and return each piece's bounding box
-proc pieces {rects layer} {
-    set rs {}
-    foreach r $rects {if {[lindex $r 0] eq $layer} {lappend rs [lrange $r 1 4]}}
-    set n [llength $rs]
-    for {set i 0} {$i < $n} {incr i} {set p($i) $i}
-    proc find {i} {upvar p p; while {$p($i) != $i} {set i $p($i)}; return $i}
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $rs $i] a0 b0 a1 b1
-        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
-            lassign [lindex $rs $j] c0 d0 c1 d1
+    # join touching metal1 rectangles into pieces
+    set pieces {}
+    foreach q $m1 {
+        set merged $q; set rest {}
+        foreach p $pieces {
+            lassign $p a0 b0 a1 b1; lassign $merged c0 d0 c1 d1
             if {$a0 <= $c1 && $c0 <= $a1 && $b0 <= $d1 && $d0 <= $b1} {
-                set ri [find $i]; set rj [find $j]
-                if {$ri != $rj} {set p($ri) $rj}
-            }
+                set merged [list [expr {min($a0,$c0)}] [expr {min($b0,$d0)}] [expr {max($a1,$c1)}] [expr {max($b1,$d1)}]]
+            } else {lappend rest $p}
         }
+        set pieces [concat $rest [list $merged]]
     }
-    array set bb {}
-    for {set i 0} {$i < $n} {incr i} {
-        set r [find $i]
-        lassign [lindex $rs $i] a0 b0 a1 b1
-        if {![info exists bb($r)]} {set bb($r) [list $a0 $b0 $a1 $b1]; continue}
-        lassign $bb($r) c0 d0 c1 d1
-        set bb($r) [list [expr {min($a0,$c0)}] [expr {min($b0,$d0)}] [expr {max($a1,$c1)}] [expr {max($b1,$d1)}]]
+    set ext [expr {$pads eq "t" ? -1e9 : 1e9}]
+    foreach p $pieces {
+        if {$pads eq "t"} {set ext [expr {max($ext, [lindex $p 3])}]} else {set ext [expr {min($ext, [lindex $p 1])}]}
     }
-    set out {}
-    foreach k [array names bb] {lappend out $bb($k)}
-    return [lsort -real -index 0 $out]
+    set strips {}; set gates {}
+    foreach p $pieces {
+        set e [lindex $p [expr {$pads eq "t" ? 3 : 1}]]
+        if {abs($e - $ext) < 0.001} {lappend gates $p} else {lappend strips $p}
+    }
+    set xs {}; set ys {}
+    foreach q $all {lappend xs [lindex $q 0] [lindex $q 2]; lappend ys [lindex $q 1] [lindex $q 3]}
+    return [dict create strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates] \
+        bbox [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]]
 }
-# Pins of each cell: {name x0 x1 yedge direction}, in the cell's own coordinates
-proc learn_cells {} {
-    global geo
-    foreach key [array names geo] {
-        set c [dict get $geo($key) cell]
-        set rects [read_rects $c.mag]
-        set xs {}; set ys {}
-        foreach r $rects {
-            if {[lindex $r 0] in {checkpaint properties}} continue
-            lappend xs [lindex $r 1] [lindex $r 3]; lappend ys [lindex $r 2] [lindex $r 4]
+# place a MOS (guard ring drawn apart); pads t: gate contacts on top, b: below
+# the strips' lower (t) or upper (b) ends are put at y
+proc genmos {type w l nf pads} {
+    global gen geo curcell
+    set key $type/$w/$l/$nf/$pads
+    if {![info exists gen($key)]} {
+        set t [expr {$pads eq "t"}]
+        set c [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 0 topc $t botc [expr {1-$t}]]
+        load $c; save $c
+        set geo($c) [readmag $c.mag $pads]
+        load $curcell
+        set gen($key) $c
+        if {[llength [dict get $geo($c) strips]] != $nf + 1} {error "$key: strips read back wrong"}
+    }
+    return $gen($key)
+}
+proc mos {name type w l nf x y {pads t}} {
+    global gen geo pin curcell
+    set c [genmos $type $w $l $nf $pads]
+    set s0 [lindex [dict get $geo($c) strips] 0]
+    set dy [expr {$y - [lindex $s0 1]}]
+    set dy [g5 $dy]; set x [g5 $x]
+    box values 0 0 0 0
+    getcell $c child 0 0 parent ${x}um ${dy}um
+    set i 0
+    foreach s [dict get $geo($c) strips] {
+        lassign $s a b cc d
+        set pin($name.$i) [list [expr {$a+$x}] [expr {$b+$dy}] [expr {$cc+$x}] [expr {$d+$dy}]]
+        incr i
+    }
+    set i 0
+    foreach s [dict get $geo($c) gates] {
+        lassign $s a b cc d
+        set pin($name.g$i) [list [expr {$a+$x}] [expr {$b+$dy}] [expr {$cc+$x}] [expr {$d+$dy}]]
+        incr i
+    }
+    lassign [dict get $geo($c) bbox] a b cc d
+    set pin($name.box) [list [expr {$a+$x}] [expr {$b+$dy}] [expr {$cc+$x}] [expr {$d+$dy}]]
+}
+# centre x of a strip or gate pad
+proc px {p} {global pin; lassign $pin($p) a b c d; return [expr {($a+$c)/2.0}]}
+proc py0 {p} {global pin; return [lindex $pin($p) 1]}
+proc py1 {p} {global pin; return [lindex $pin($p) 3]}
+# metal1 from a strip end out to y (and the strip's own width)
+proc stub {p y} {global pin; lassign $pin($p) a b c d
+    r metal1 $a [expr {min($b,$y)}] $c [expr {max($d,$y)}]}
+# tap rows: p (substrate) or n (in nwell), metal1 over the whole strip
+proc tap {kind x0 x1 y0 y1} {
+    r [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}] $x0 $y0 $x1 $y1
+    r [expr {$kind eq "p" ? "psc" : "nsc"}] [expr {$x0+0.12}] [expr {$y0+0.12}] [expr {$x1-0.12}] [expr {$y1-0.12}]
+    r locali $x0 $y0 $x1 $y1
+    r mcon [expr {$x0+0.12}] [expr {$y0+0.12}] [expr {$x1-0.12}] [expr {$y1-0.12}]
+    r metal1 $x0 $y0 $x1 $y1
+}
+# SWITCH DRIVER: three inverters, nfets on the vss rail, pfets under the vdd rail, gates joined between
+set col0 1.1; set pitch 1.7
+proc gate_link {k} {
+    r metal1 [expr {[px n$k.g0]-0.145}] [py0 n$k.g0] [expr {[px n$k.g0]+0.145}] [py1 p$k.g0]
+}
+proc rails {x1 {ntap {}}} {
+    tap p 0 $x1 0 0.48
+    if {$ntap eq ""} {set ntap [list 0 $x1]}
+    tap n [expr {[lindex $ntap 0]+0.2}] [expr {[lindex $ntap 1]-0.2}] 7.2 7.68
+    r metal1 0 7.2 [lindex $ntap 1] 7.68
+}
+proc draw_driver {} {
+    global col0 pitch
+    edit pg_switch_driver
+    set wn {0.42 1 1}; set wp {0.84 2 2}
+    for {set k 0} {$k < 3} {incr k} {
+        set x [expr {$col0 + $pitch*$k}]
+        mos n$k nfet_01v8 [lindex $wn $k] 0.15 1 $x 1.3 t
+        mos p$k pfet_01v8 [lindex $wp $k] 0.15 1 $x 4.6 b
+        stub n$k.0 0.24; stub p$k.0 7.44
+        stub n$k.1 1.05; v1 [px n$k.1] 1.05
+        stub p$k.1 6.75; v1 [px p$k.1] 6.75
+        vw metal2 [px n$k.1] 1.05 6.75 0.28
+        gate_link $k
+        set xin [expr {$x - 0.85}]
+        hw metal1 3.85 $xin [px n$k.g0] 0.2
+        v1 $xin 3.85
+        if {$k > 0} {hw metal2 3.85 [px n[expr {$k-1}].1] $xin 0.28}
+    }
+    set w [expr {$col0 + $pitch*2 + 0.85}]
+    rails $w
+    r nwell 0 3.9 $w 7.86
+    save pg_switch_driver
+    return $w
+}
+
+# BOOTSTRAP: switch-gate bootstrap, its two capacitor units over the device rows' top
+proc draw_bootstrap {} {
+    global col0 pitch pin
+    edit pg_bootstrap
+    for {set k 0} {$k < 7} {incr k} {set c$k [expr {$col0 + $pitch*$k}]}
+    # devices, by column
+    mos n0 nfet_01v8 0.42 0.15 1 $c0 1.3 t;  mos p0 pfet_01v8 0.84 0.15 1 $c0 4.6 b
+    mos n1 nfet_01v8 1 0.15 1 $c1 1.3 t;     mos p1 pfet_01v8 0.5 0.15 1 $c1 4.6 b
+    mos n2 nfet_01v8 1 0.15 1 $c2 1.3 t
+    mos n3 nfet_01v8 1 0.15 1 $c3 1.3 t
+    mos n4 nfet_01v8 1 0.15 1 $c4 1.3 t
+    mos n5 nfet_01v8 2 0.15 1 $c5 1.3 t;     mos p5 pfet_01v8 1 0.15 1 $c5 4.6 b
+    mos p6 pfet_01v8 2 0.15 1 $c6 4.6 b
+    gate_link 0; gate_link 1; gate_link 5
+    # rails and sources
+    foreach s {n0.0 n2.0 n3.0} {stub $s 0.24}
+    foreach s {p0.0 p1.0 p5.0 p6.0} {stub $s 7.44}
+    foreach s {n0.1 n1.0 n1.1 n2.1 n3.1 n4.0 n4.1 n5.0 n5.1} {stub $s 1.05; v1 [px $s] 1.05}
+    foreach s {p0.1 p1.1 p5.1 p6.1} {stub $s 6.75; v1 [px $s] 6.75}
+    # on: both input gates
+    hw metal1 3.85 [expr {$c0-0.85}] [px n1.g0] 0.2
+    v1 [expr {$c0-0.85}] 3.85
+    # off: drains of the first column to the gates of columns 2 and 3
+    vw metal2 [px n0.1] 1.05 6.75 0.28
+    v2 [px n0.1] 3.85
+    hw metal3 3.85 [px n0.1] [expr {$c1+0.85}]
+    v2 [expr {$c1+0.85}] 3.85; v1 [expr {$c1+0.85}] 3.85
+    hw metal1 3.85 [expr {$c1+0.85}] [px n3.g0] 0.2
+    r metal1 [expr {$c2-0.145}] [py0 n2.g0] [expr {$c2+0.145}] 3.9
+    r metal1 [expr {$c3-0.145}] [py0 n3.g0] [expr {$c3+0.145}] 3.9
+    # gatepass: second column's drains to the gate of column 6
+    vw metal2 [px n1.1] 1.05 6.75 0.28
+    v2 [px n1.1] 3.2
+    hw metal3 3.2 [px n1.1] [expr {$c5+0.85}]
+    v2 [expr {$c5+0.85}] 3.2; v1 [expr {$c5+0.85}] 3.2
+    hw metal1 3.2 [expr {$c5+0.85}] $c6 0.2
+    r metal1 [expr {$c6-0.145}] 3.1 [expr {$c6+0.145}] [py1 p6.g0]
+    # pulldown
+    hw metal2 1.05 [px n3.1] [px n4.0] 0.28
+    # g: pulldown drain, column 5 gates, column 6 drain
+    vw metal2 [px n4.1] 1.05 2.6 0.28
+    v1 [expr {$c4+0.85}] 2.6
+    vw metal1 [expr {$c4+0.85}] 2.6 3.85 0.26
+    hw metal1 3.85 [expr {$c4+0.85}] [px n5.g0] 0.2
+    vw metal2 [px p6.1] 6.75 2.6 0.28
+    hw metal2 2.6 [px p6.1] [px n4.1] 0.28
+    # column 4's gate at vdd
+    r metal1 [expr {$c4-0.145}] [py0 n4.g0] [expr {$c4+0.145}] 7.44
+    # a
+    vw metal2 [px n5.0] 1.05 2.0 0.28
+    v2 [px n5.0] 2.0
+    r metal3 [expr {[px n5.0]-0.2}] 1.8 [expr {[px n5.0]+0.2}] 2.4
+    # bottom: column 1 source, column 2 and 5 drains, the plates
+    set xr 14.3
+    hw metal2 0.55 [px n1.0] [expr {$xr-0.3}] 0.28
+    foreach s {n1.0 n2.1 n5.1} {vw metal2 [px $s] 0.55 1.05 0.28}
+    v2 [expr {$xr-0.3}] 0.55
+    # vdd from column 5's drain
+    vw metal2 [px p5.1] 6.75 7.44 0.28
+    hw metal2 7.44 [px p5.1] $c4 0.28
+    v1 $c4 7.44
+    # rails: vdd tapped over the first two columns, top over the last two
+    tap p 0 $xr 0 0.48
+    tap n 0.2 [expr {$c1+0.8}] 7.2 7.68
+    r metal1 0 7.2 [expr {$c4+0.5}] 7.68
+    r nwell 0 3.9 [expr {$c1+1.0}] 7.86
+    tap n [expr {$c5-0.6}] 12.7 7.2 7.68
+    r nwell [expr {$c5-0.8}] 3.9 12.9 7.86
+    # capacitor units: the first mirrored so the two top plates meet
+    set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.85 l 4.85]
+    box values 0 0 0 0
+    getcell $cap h child 0 0 parent 3.6um 11.45um
+    box values 0 0 0 0
+    getcell $cap child 0 0 parent 10.8um 11.45um
+    r metal3 6.9 8.825 7.5 14.075
+    r metal4 6.5 10.45 7.9 12.45
+    vw metal3 [expr {$xr-0.3}] 0.55 9.0
+    # top: plates to the well's tap
+    v3 12.2 7.44; v2 12.2 7.44; v1 12.2 7.44
+    r metal3 11.98 7.0 12.42 7.66
+    r metal4 11.98 7.22 12.42 11.5
+    save pg_bootstrap
+    return $xr
+}
+# A row of devices along one tap rail. side t: gates on top, strips down to the rail and the net
+# lines under it; side b: mirrored. A device: {name type W L nf {strip nets} {gate nets}}, one gate
+# net for all fingers or one a finger, or {gap UM}. Each net's line y is set before (lineat).
+array set lineat {}
+array set span {}
+set zone ""
+proc touch {n y x} {
+    global span zone zones
+    set k $n@[g5 $y]
+    lappend span($k) $x
+    if {$zone ne ""} {
+        if {[info exists zones($k)] && $zones($k) ne $zone} {puts "COLLIDE $k $zones($k) $zone"}
+        set zones($k) $zone
+    }
+}
+proc row {kind side x y rail devs {wellnet ""}} {
+    global pin lineat geo
+    set s [expr {$side eq "t" ? -1 : 1}]
+    set x0 $x; set wmax 0; set conns {}; set gconns {}
+    foreach d $devs {
+        if {[lindex $d 0] eq "gap"} {set x [expr {$x + [lindex $d 1]}]; continue}
+        lassign $d name type w l nf strips gates
+        lassign [dict get $geo([genmos $type $w $l $nf $side]) bbox] a b c e
+        mos $name $type $w $l $nf [expr {$x - $a}] $y $side
+        set x [expr {$x + $c - $a + 0.45}]
+        set wmax [expr {max($wmax, $w)}]
+        for {set i 0} {$i <= $nf} {incr i} {lappend conns [list $name.$i [lindex $strips $i]]}
+        if {[llength $gates] == 1} {
+            if {$gates in $strips} {set diode($name) $gates}
+            set gates [lrepeat $nf $gates]
         }
-        set bbox [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-                      [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-        set kind [dict get $geo($key) kind]
-        set pins {}
-        if {$kind eq "mos"} {
-            set m1 [pieces $rects metal1]
-            set bulk [lindex $m1 0]
-            set rest [lrange $m1 1 end]
-            set ytop -1e9
-            foreach p $rest {set ytop [expr {max($ytop, [lindex $p 3])}]}
-            set strips {}; set gates {}
-            foreach p $rest {
-                if {abs([lindex $p 3] - $ytop) < 1e-6} {lappend gates $p} else {lappend strips $p}
-            }
-            set nf [lindex [split $key /] 3]
-            if {[llength $strips] != $nf + 1 || [llength $gates] != $nf} {
-                error "$key: [llength $strips] strips and [llength $gates] gates read back from $c"
-            }
-            foreach p $strips {lappend pins [list s [lindex $p 0] [lindex $p 2] [lindex $p 1] dn]}
-            foreach p $gates {lappend pins [list g [lindex $p 0] [lindex $p 2] [lindex $p 3] up]}
-            lappend pins [list b [lindex $bulk 0] [lindex $bulk 2] [lindex $bulk 1] dn]
-        } elseif {$kind eq "res"} {
-            set m1 [lsort -real -index 1 [pieces $rects metal1]]
-            lassign [lindex $m1 1] a0 b0 a1 b1
-            lappend pins [list p $a0 $a1 $b1 up]
-            lassign [lindex $m1 0] a0 b0 a1 b1
-            lappend pins [list p $a0 $a1 $b0 dn]
+        lappend gconns [list $name $gates]
+    }
+    set x1 [expr {$x - 0.45}]
+    if {$side eq "t"} {
+        set yv [expr {$y - 0.35}]; set ry0 [expr {$y - 1.2}]; set ry1 [expr {$y - 0.72}]
+    } else {
+        set yt [expr {$y + $wmax}]
+        set yv [expr {$yt + 0.35}]; set ry0 [expr {$yt + 0.72}]; set ry1 [expr {$yt + 1.2}]
+    }
+    set rc [expr {($ry0 + $ry1)/2.0}]
+    tap [expr {$kind eq "n" ? "p" : "n"}] [expr {$x0 - 0.2}] [expr {$x1 + 0.2}] $ry0 $ry1
+    foreach c $conns {
+        lassign $c p n
+        if {$n eq $rail} {stub $p $rc; continue}
+        # diode: the strip joins its own gate pad in metal1
+        set dn [lindex [split $p .] 0]
+        if {[info exists diode($dn)] && $diode($dn) eq $n} {
+            set g0 $pin($dn.g0)
+            if {$side eq "t"} {stub $p [lindex $g0 1]} else {stub $p [lindex $g0 3]}
+            lassign $pin($p) a b c2 e
+            r metal1 [expr {min($a, [lindex $g0 0])}] [lindex $g0 1] [expr {max($c2, [lindex $g0 2])}] [lindex $g0 3]
+            continue
+        }
+        set xp [px $p]
+        stub $p $yv; v1 $xp $yv
+        if {![info exists lineat($n)]} {error "row: no line for $n"}
+        vw metal2 $xp $yv $lineat($n) 0.28; v2 $xp $lineat($n)
+        touch $n $lineat($n) $xp
+    }
+    set gext [expr {$side eq "t" ? -1e9 : 1e9}]
+    foreach gc $gconns {
+        lassign $gc name gates
+        set pads {}
+        for {set i 0} {$i < [llength $gates]} {incr i} {lappend pads $name.g$i}
+        set pads [lsort -command {apply {{a b} {expr {[px $a] < [px $b] ? -1 : 1}}}} $pads]
+        set yp [expr {$side eq "t" ? [py1 [lindex $pads 0]] : [py0 [lindex $pads 0]]}]
+        set gext [expr {$side eq "t" ? max($gext, [py1 [lindex $pads 0]]) : min($gext, [py0 [lindex $pads 0]])}]
+        if {$gates eq [lrepeat [llength $gates] -]} continue
+        if {[llength [lsort -unique $gates]] == 1} {
+            set n [lindex $gates 0]
+            set ln [expr {[info exists lineat(g:$n)] ? "g:$n" : $n}]
+            lassign $pin([lindex $pads 0]) a b - -
+            lassign $pin([lindex $pads end]) - - c e
+            r metal1 $a $b $c $e
+            set xv [px [lindex $pads [expr {[llength $pads]/2}]]]
+            if {![info exists lineat($ln)]} {error "row: no line for $n"}
+            v1 $xv $yp; vw metal2 $xv $yp $lineat($ln) 0.28; v2 $xv $lineat($ln)
+            touch $n $lineat($ln) $xv
         } else {
-            # capacitor: metal3 bottom plate; the top plate (metal4) leaves by a metal4 stub and a
-            # via3 1.34 um clear of the MIM (capm.11), then by metal3 like the bottom plate
-            set m3 [lindex [pieces $rects metal3] 0]
-            lassign $m3 a0 b0 a1 b1
-            lappend pins [list top -2.01 -1.59 [expr {$b0 - 1.18}] dn]
-            lappend pins [list bot 2.0 2.42 $b0 dn]
-            dict set geo($key) pinsup [list [list top -2.01 -1.59 [expr {$b1 + 1.18}] up] \
-                                           [list bot 2.0 2.42 $b1 up]]
-            dict set geo($key) plate $m3
-        }
-        dict set geo($key) bbox $bbox
-        dict set geo($key) pins $pins
-    }
-}
-
-# ---------------------------------------------------------------- the netlist, block by block
-# A row entry: {mos TYPE W L {strip nets, left to right} {gate nets} BULK} (W is one finger's width),
-# {res L top bottom}, {cap TOP BOTTOM} or {gap UM}.
-set rows {}
-
-# Switch driver: input inverter, then the driving inverter and its complement, sharing the supply strip.
-proc driver_n {a y yb} {return [list \
-    [list mos nfet_01v8 0.42 0.15 [list first_$y vss] [list $a] vss] \
-    [list mos nfet_01v8 1 0.15 [list $y vss $yb] [list first_$y $y] vss]]}
-proc driver_p {a y yb} {return [list \
-    [list mos pfet_01v8 0.84 0.15 [list first_$y vdd] [list $a] vdd] \
-    [list mos pfet_01v8 2 0.15 [list $y vdd $yb] [list first_$y $y] vdd]]}
-
-# Bootstrap (on a g): its nets carry the instance's name. The four nfets that share the bottom plate,
-# vss and the pull-down are one generator cell; the two pfets on the capacitor's top plate share a well.
-proc boot_n {k on a g} {return [list \
-    [list mos nfet_01v8 0.42 0.15 [list off$k vss] [list $on] vss] \
-    [list mos nfet_01v8 1 0.15 [list gatepass$k bottom$k vss pulldown$k $g] [list $on off$k off$k vdd] vss] \
-    [list mos nfet_01v8 2 0.15 [list bottom$k $a] [list $g] vss]]}
-proc boot_p {k on a g} {return [list \
-    [list mos pfet_01v8 1 0.15 [list vdd top$k] [list $g] top$k] \
-    [list mos pfet_01v8 2 0.15 [list $g top$k] [list gatepass$k] top$k] \
-    [list mos pfet_01v8 0.84 0.15 [list off$k vdd] [list $on] vdd] \
-    [list mos pfet_01v8 0.5 0.15 [list gatepass$k vdd] [list $on] vdd]]}
-proc boot_c {k} {return [list [list cap top$k bottom$k] [list cap top$k bottom$k]]}
-proc boot {k on a g} {return [concat [boot_c $k] [list [list tag b$k]] [boot_p $k $on $a $g] [boot_n $k $on $a $g]]}
-
-set boots {
-    20 trklate outp gatetrackp  21 trklate outn gatetrackn  22 trk0late outp gatetrack0p
-    23 trk0late outn gatetrack0n 24 trk1late outp gatetrack1p 25 trk1late outn gatetrack1n
-    15 rstd outp gaterefreshp   16 rstd outn gaterefreshn   17 rstb vcm gatecommonp
-    18 rstb vcm gatecommonn     19 rstd outn gateshort
-}
-set drivers {
-    int intd intb  rst rstd rstb  trk trkd trkb  trkd trklate trklateb  trk0 trk0d trk0b
-    trk0d trk0late trk0lateb  trk1 trk1d trk1b  trk1d trk1late trk1lateb  move moved moveb
-    rd0 rd0d rd0b  rd0d rd0late rd0lateb  rd1 rd1d rd1b  rd1d rd1late rd1lateb  rng rngd rngb
-}
-
-# three rows of bootstraps, each beside its two capacitor units: the track switches' first
-set bootrows {{} {} {}}
-set i 0
-foreach {k on a gg} $boots {
-    set r [expr {$i < 4 ? 0 : ($i < 7 ? 1 : 2)}]
-    lset bootrows $r [concat [lindex $bootrows $r] [boot $k $on $a $gg] [list [list gap 1.0]]]
-    incr i
-}
-set drvp {}; set drvn {}
-foreach {a y yb} $drivers {
-    lappend drvp {*}[driver_p $a $y $yb]
-    lappend drvn {*}[driver_n $a $y $yb]
-}
-
-# Integrator switches, each differential pair in one generator cell, mirror-symmetric about its middle
-# strip, so that sp and sn (and every p/n pair) meet the same gate overlap and the same neighbours.
-# {at bK} moves a switch over bootstrap K in the rows below, so that its gate line is short.
-set switches {
-    {at b20}
-    {mos nfet_01v8 3 0.15 {outp heldp outp} {gatetrackp gatetrackp} vss}
-    {mos nfet_01v8 2 0.15 {heldp vlo heldn vlo heldp} {moved moved moved moved} vss}
-    {at b21}
-    {mos nfet_01v8 3 0.15 {outn heldn outn} {gatetrackn gatetrackn} vss}
-    {mos nfet_01v8 1 0.15 {outp refreshp vcm refreshn outn} {gaterefreshp gatecommonp gatecommonn gaterefreshn} vss}
-    {mos nfet_01v8 1 0.15 {refreshtopp control refreshtopn reference refreshtopp} {rstd rstd rstb rstb} vss}
-    {at b22}
-    {mos nfet_01v8 2 0.15 {held0p outp} {gatetrack0p} vss}
-    {mos nfet_01v8 1 0.15 {sp bottom0p vlo bottom0n sn} {rd0d trk0d trk0d rd0d} vss}
-    {mos nfet_01v8 2 0.15 {held0p vlo held0n} {rd0late rd0late} vss}
-    {at b23}
-    {mos nfet_01v8 2 0.15 {held0n outn} {gatetrack0n} vss}
-    {mos nfet_01v8 4 0.15 {virtualp vlo virtualn vlo virtualp} {rstd rstd rstd rstd} vss}
-    {mos nfet_01v8 4 0.15 {outp outn outp} {gateshort gateshort} vss}
-    {at b24}
-    {mos nfet_01v8 2 0.15 {held1p outp} {gatetrack1p} vss}
-    {mos nfet_01v8 1 0.15 {sp bottom1p vlo bottom1n sn} {rd1d trk1d trk1d rd1d} vss}
-    {mos nfet_01v8 2 0.15 {held1p vlo held1n} {rd1late rd1late} vss}
-    {at b25}
-    {mos nfet_01v8 2 0.15 {held1n outn} {gatetrack1n} vss}
-    {mos nfet_01v8 5 0.15 {virtualp rangep virtualp rangep virtualp} {rng rng rng rng} vss}
-    {mos nfet_01v8 5 0.15 {virtualn rangen virtualn rangen virtualn} {rng rng rng rng} vss}
-    {at b15}
-    {mos nfet_01v8_lvt 10 0.15 {eqp outp eqp outp eqp} {rngd rngd rngd rngd} vss}
-    {mos nfet_01v8_lvt 10 0.15 {eqn outn eqn outn eqn} {rngd rngd rngd rngd} vss}
-    {mos nfet_01v8 1 0.15 {eqp vss eqn} {rngb rngb} vss}
-    {mos nfet_01v8 5 0.15 {virtualp resistorp virtualp} {intd intd} vss}
-    {mos nfet_01v8 5 0.15 {virtualn resistorn virtualn} {intd intd} vss}
-}
-set inputs {
-    {res 20.5 ip resistorp}
-    {res 20.5 in resistorn}
-}
-
-# ---------------------------------------------------------------- OTA and reset (follows their schematics)
-# Reset state: NAND of rstd and trkd and its inverter (init), the output short (two lvt pfets with
-# their well at the middle node, interleaved finger by finger, in the switch row), and the small
-# common-mode amplifier that holds the outputs at vcm through the CMFB control node while in reset.
-set resetn {
-    {mos nfet_01v8 0.42 0.15 {initb nandmid vss} {rstd trkd} vss}
-    {mos nfet_01v8 0.42 0.15 {init vss} {initb} vss}
-    {mos nfet_01v8 1 0.15 {net1 vss} {init} vss}
-}
-set resetp {
-    {mos pfet_01v8 0.42 0.15 {initb vdd initb} {rstd trkd} vdd}
-    {mos pfet_01v8 0.84 0.15 {init vdd} {initb} vdd}
-    {mos pfet_01v8 0.42 0.15 {auxbias vdd} {init} vdd}
-}
-# pfet half of C_eq's transmission gates (W=80 a side, L=0.35 as in the output short), in the switch row;
-# with the lvt nfets (W=40, at b15) about 180 ohm at vcm at ss_cold and 1.62 V
-set loadgate {
-    {mos pfet_01v8_lvt 10 0.35 {eqp outp eqp outp eqp outp eqp outp eqp} {rngb rngb rngb rngb rngb rngb rngb rngb} vdd}
-    {mos pfet_01v8_lvt 10 0.35 {eqn outn eqn outn eqn outn eqn outn eqn} {rngb rngb rngb rngb rngb rngb rngb rngb} vdd}
-}
-set resetshort {
-    {mos pfet_01v8_lvt 10 0.35 {outp shortmid outn shortmid outp shortmid outn shortmid outp}
-        {initb initb initb initb initb initb initb initb} shortmid}
-}
-set auxp {
-    {mos pfet_01v8 6 0.5 {auxbias vdd} {auxbias} vdd}
-    {mos pfet_01v8 1.5 0.5 {auxtail vdd} {auxbias} vdd}
-    {gap 1.4}
-    {mos pfet_01v8_lvt 4 1 {auxsense auxtail control auxtail auxsense} {outp vcm vcm outn} auxtail}
-}
-set auxn {
-    {mos nfet_01v8 3.3 2 {auxbias net1} {ib} vss}
-    {mos nfet_01v8 1 2 {auxsense vss control} {auxsense auxsense} vss}
-    {mos nfet_01v8 0.42 0.15 {auxsense vss} {initb} vss}
-}
-# pg_ota: folded cascode. Pairs interleaved finger by finger (A B B A), so each side has the same
-# centroid; the input pair sits in its own well tied to the tail.
-proc repeat {n list} {set out {}; for {set i 0} {$i < $n} {incr i} {lappend out {*}$list}; return $out}
-set otap [list \
-    {mos pfet_01v8 6 0.5 {biasp vdd cascoden} {biasp biasp} vdd} \
-    {mos pfet_01v8 1 0.5 {cascodep vdd} {cascodep} vdd} \
-    [list mos pfet_01v8 10 0.5 [concat [repeat 9 {tail vdd}] tail] [repeat 18 biasp] vdd] \
-    {mos pfet_01v8 9 0.5 {replicatail vdd replicatail} {biasp biasp} vdd} \
-    {mos pfet_01v8 10 0.5 {sourcen vdd sourcep vdd sourcen vdd sourcep} {control control control control control control} vdd} \
-    {mos pfet_01v8 7.5 0.25 {outn sourcen outn} {cascodep cascodep} vdd} \
-    {mos pfet_01v8 7.5 0.25 {outp sourcep outp} {cascodep cascodep} vdd} \
-    {mos pfet_01v8 3 0.25 {reference replicasource} {cascodep} vdd} \
-    {mos pfet_01v8 6 0.5 {replicasource vdd} {reference} vdd} \
-    {gap 1.4} \
-    [list mos pfet_01v8_lvt 10 0.35 [concat [repeat 20 {foldn tail foldp tail}] foldn] \
-         [repeat 20 {virtualp virtualn virtualn virtualp}] tail] \
-    {gap 1.4} \
-    {mos pfet_01v8_lvt 10 0.35 {replicafold replicatail replicafold replicatail replicafold replicatail replicafold replicatail replicafold} {vlo vlo vlo vlo vlo vlo vlo vlo} replicatail} \
-    {gap 1.4} \
-    {*}$auxp]
-set otan [list \
-    {mos nfet_01v8 3.3 2 {ib vss biasp} {ib ib} vss} \
-    {mos nfet_01v8 3.3 2 {cascodep vss} {ib} vss} \
-    [list mos nfet_01v8 8 2 [concat [repeat 4 {foldn vss foldp vss}] foldn] [repeat 16 ib] vss] \
-    {mos nfet_01v8 6.4 2 {replicafold vss replicafold} {ib ib} vss} \
-    {mos nfet_01v8 1 3 {cascoden vss} {cascoden} vss} \
-    {mos nfet_01v8 5 0.25 {outn foldn outn} {cascoden cascoden} vss} \
-    {mos nfet_01v8 5 0.25 {outp foldp outp} {cascoden cascoden} vss} \
-    {mos nfet_01v8 2 0.25 {reference replicafold} {cascoden} vss} \
-    {*}$auxn]
-
-# ---------------------------------------------------------------- the capacitor array
-# 20 rows of 16 units inside a ring of dummies. Row i holds its p units in one half and their n mirror
-# images in the other, p on the left in even rows and on the right in odd rows, so every array's p and
-# n sides share one centroid in x; every array's rows are symmetric about the middle, so all arrays
-# share the array's centre in y. Outermost: C_eq (96 per side); then the range array (32); then a row
-# pair of range (4) and feedback (4); the middle pair holds C_eq 1, C_f 1, CMFB 2, C_M 3 and one C_S.
-proc half {kind n} {
-    # {top bottom} of one unit of an array, side p or n
-    set t [dict create \
-        load  {{eqp vss} {eqn vss}} \
-        range {{rangep outn} {rangen outp}} \
-        cf    {{virtualp outn} {virtualn outp}} \
-        ctl   {{control outp} {control outn}} \
-        ref   {{refreshtopp refreshp} {refreshtopn refreshn}} \
-        cm    {{mp heldp} {mn heldn}} \
-        s0    {{held0p bottom0p} {held0n bottom0n}} \
-        s1    {{held1p bottom1p} {held1n bottom1n}}]
-    return [lindex [dict get $t $kind] $n]
-}
-# the eight units of a half row, from the array's outer edge to its middle
-set halfrows {
-    {load load load load load load load load}
-    {load load load load load load load load}
-    {load load load load load load load load}
-    {load load load load load load load load}
-    {load load load load load load load load}
-    {load load load load load load load load}
-    {range range range range range range range range}
-    {range range range range range range range range}
-    {range range range range cf cf cf cf}
-    {load cf ctl ref cm cm cm s0}
-    {load cf ctl ref cm cm cm s1}
-    {range range range range cf cf cf cf}
-    {range range range range range range range range}
-    {range range range range range range range range}
-    {load load load load load load load load}
-    {load load load load load load load load}
-    {load load load load load load load load}
-    {load load load load load load load load}
-    {load load load load load load load load}
-    {load load load load load load load load}
-}
-set dummyrow {}
-for {set j 0} {$j < 18} {incr j} {lappend dummyrow {cap vss vss}}
-set arrayrows [list $dummyrow]
-set i 0
-foreach hr $halfrows {
-    set left {}; set right {}
-    set pside [expr {$i % 2 == 0 ? 0 : 1}]
-    foreach kind $hr {
-        lappend left [list cap {*}[half $kind $pside]]
-        set right [linsert $right 0 [list cap {*}[half $kind [expr {1 - $pside}]]]]
-    }
-    lappend arrayrows [list {cap vss vss} {*}$left {*}$right {cap vss vss}]
-    incr i
-}
-lappend arrayrows $dummyrow
-
-# ---------------------------------------------------------------- floorplan
-# {name kind entries}; kind cap rows sit at the capacitor pitch
-# The upper half of the array sends its plates' stubs down, the lower half up, into a band between
-# them that holds the switches, the OTA and the bootstraps, so that the hold, subtraction and
-# summing nodes stay short. Drivers, the reset logic and the input resistors sit below the array.
-set rows {}
-set r 0
-set middle [expr {[llength $halfrows] / 2 + 1}]
-foreach ar $arrayrows {
-    if {$r == $middle} {
-        lappend rows [list switches mos [concat $switches [list {gap 1.4}] $resetshort [list {gap 1.4}] $loadgate]]
-        foreach br $bootrows {lappend rows [list boot[llength $rows] mos $br]}
-        lappend rows [list otap mos $otap] [list otan mos $otan]
-    }
-    lappend rows [list array$r [expr {$r < $middle ? "cap" : "capup"}] $ar]
-    incr r
-}
-lappend rows [list drvp mos [concat $drvp $resetp]]
-lappend rows [list drvn mos [concat $drvn $resetn]]
-lappend rows [list inputs mos $inputs]
-
-# At lengths under 0.3 um the generator staggers gate contacts above and below the fingers; such a
-# cell is drawn as one single-finger cell a finger, in the same order, so that gates leave upwards.
-proc split_fingers {entries} {
-    set out {}
-    foreach e $entries {
-        if {[lindex $e 0] eq "mos" && [lindex $e 3] < 0.3 && [llength [lindex $e 5]] > 1} {
-            lassign $e kind type w l strips gates bulk
-            for {set i 0} {$i < [llength $gates]} {incr i} {
-                lappend out [list mos $type $w $l [lrange $strips $i [expr {$i+1}]] [list [lindex $gates $i]] $bulk]
+            foreach p $pads gn $gates {
+                set xv [px $p]
+                set ln [expr {[info exists lineat(g:$gn)] ? "g:$gn" : $gn}]
+                v1 $xv $yp; vw metal2 $xv $yp $lineat($ln) 0.28; v2 $xv $lineat($ln)
+                touch $gn $lineat($ln) $xv
             }
-        } else {
-            lappend out $e
         }
     }
-    return $out
-}
-set rows [lmap row $rows {lreplace $row 2 2 [split_fingers [lindex $row 2]]}]
-
-# differential pairs: outermost tracks, p beside n, shielded by vss
-set pairs {
-    {sp sn} {virtualp virtualn} {resistorp resistorn} {ip in} {outp outn} {rangep rangen}
-    {eqp eqn} {mp mn} {heldp heldn} {held0p held0n} {held1p held1n} {bottom0p bottom0n}
-    {bottom1p bottom1n} {refreshp refreshn} {refreshtopp refreshtopn} {foldn foldp}
-    {sourcen sourcep} {gaterefreshp gaterefreshn} {gatecommonp gatecommonn} {gatetrackp gatetrackn}
-    {gatetrack0p gatetrack0n} {gatetrack1p gatetrack1n}
-}
-set ports {vdd vss ip in int rst trk trk0 trk1 move rd0 rd1 rng ib vcm vlo outp outn mp mn sp sn}
-
-# ---------------------------------------------------------------- engine: place, stub, track, bus
-proc entry_key {e} {
-    switch [lindex $e 0] {
-        gap - tag - at {return ""}
-        mos {lassign $e - type w l strips gates; return [mos_cell $type $w $l [llength $gates]]}
-        res {return [res_cell [lindex $e 1]]}
-        cap {return [cap_cell]}
+    if {$kind eq "p"} {
+        set wy0 [expr {$side eq "t" ? $ry0 - 0.25 : $gext - 0.25}]
+        set wy1 [expr {$side eq "t" ? $gext + 0.25 : $ry1 + 0.25}]
+        r nwell [expr {$x0 - 0.45}] $wy0 [expr {$x1 + 0.45}] $wy1
     }
-    return ""
+    return [list $x1 $ry0 $ry1 $gext]
 }
-proc well_of {e} {
-    switch [lindex $e 0] {
-        mos {if {[string match pfet* [lindex $e 1]]} {return "n:[lindex $e 6]"} {return p}}
-        res {return p}
-    }
-    return ""
+# m4 jumper joining two lines of a net at x
+proc jump {n x y0 y1} {
+    v3 $x $y0; v3 $x $y1; vw metal4 $x $y0 $y1 0.4
+    touch $n $y0 $x; touch $n $y1 $x
 }
-# nets of a cell's pins, in the order learn_cells lists them
-proc entry_nets {e key} {
-    global geo
-    switch [lindex $e 0] {
-        mos {
-            lassign $e - type w l strips gates bulk
-            if {[string match nfet* $type]} {set bulk vss}
-            return [concat $strips $gates [list $bulk]]
-        }
-        res {return [list [lindex $e 2] [lindex $e 3]]}
-        cap {return [list [lindex $e 1] [lindex $e 2]]}
+proc drawlines {} {
+    global span
+    foreach k [array names span] {
+        lassign [split $k @] n y
+        set xs $span($k)
+        hw metal3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.22}] [expr {[tcl::mathfunc::max {*}$xs] + 0.22}] 0.44
     }
 }
+# OTA: folded cascode, three rows. Bottom: nfet sinks and cascodes; middle: the input pair, interleaved
+# A B B A finger by finger in its own well (tail), and the replica; top: pfet sources and biases.
+proc rep {n l} {set o {}; for {set i 0} {$i < $n} {incr i} {lappend o {*}$l}; return $o}
+proc lines {y0 step nets} {global lineat; set k 0; foreach n $nets {set lineat($n) [expr {$y0 + $step*$k}]; incr k}}
+proc draw_ota {x y} {
+    global lineat
+    # bottom row
+    lines [expr {$y + 9.75}] 0.8 {foldn foldp outn outp replicafold reference biasp cascodep}
+    array unset ::lineat ib
+    lines [expr {$y - 1.2}] -0.8 {ib cascoden}
+    set c [row n b $x $y vss [list \
+        {oM1 nfet_01v8 3.3 2 1 {ib vss} ib} \
+        {oM2 nfet_01v8 3.3 2 1 {biasp vss} ib} \
+        {oM6 nfet_01v8 3.3 2 1 {cascodep vss} ib} \
+        {oM5 nfet_01v8 1 3 1 {cascoden vss} cascoden} \
+        {oM13a nfet_01v8 5 0.25 1 {outn foldn} cascoden} \
+        {oM14a nfet_01v8 5 0.25 1 {outp foldp} cascoden} \
+        [list oM11 nfet_01v8 8 2 16 [concat [rep 4 {foldn vss foldp vss}] foldn] ib] \
+        {oM14b nfet_01v8 5 0.25 1 {foldp outp} cascoden} \
+        {oM13b nfet_01v8 5 0.25 1 {foldn outn} cascoden} \
+        {oM21 nfet_01v8 6.4 2 2 {replicafold vss replicafold} ib} \
+        {oM22 nfet_01v8 2 0.25 1 {reference replicafold} cascoden}]]
+    set xc1 [lindex $c 0]
+    # input pair and replica
+    set yb [expr {$y + 18.7}]
+    lines [expr {$yb - 1.75}] -0.8 {foldn foldp}
+    set lineat(replicafold) [expr {$yb - 1.75}]
+    lines [expr {$yb + 11.2}] 0.8 {virtualp virtualn vlo}
+    set b [row p t $x $yb tail [list \
+        [list oM9 pfet_01v8_lvt 10 0.35 80 [concat [rep 20 {foldn tail foldp tail}] foldn] \
+             [rep 20 {virtualp virtualn virtualn virtualp}]]]]
+    set r [row p t [expr {[lindex $b 0] + 2.2}] $yb replicatail [list \
+        [list oM20 pfet_01v8_lvt 10 0.35 8 [concat [rep 4 {replicafold replicatail}] replicafold] vlo]]]
+    # top row
+    set ya [expr {$y + 35.7}]
+    lines [expr {$ya - 1.2}] -0.8 {control biasp cascodep}
+    lines [expr {$ya + 11.75}] 0.8 {sourcen sourcep tail cascoden replicatail replicasource reference outn outp}
+    set a [row p b $x $ya vdd [list \
+        {oM15a pfet_01v8 7.5 0.25 1 {outn sourcen} cascodep} \
+        {oM15b pfet_01v8 7.5 0.25 1 {sourcen outn} cascodep} \
+        {oM17 pfet_01v8 10 0.5 6 {sourcen vdd sourcep vdd sourcen vdd sourcep} control} \
+        {oM16a pfet_01v8 7.5 0.25 1 {outp sourcep} cascodep} \
+        {oM16b pfet_01v8 7.5 0.25 1 {sourcep outp} cascodep} \
+        {gap 1.0} \
+        [list oM8 pfet_01v8 10 0.5 18 [concat [rep 9 {tail vdd}] tail] biasp] \
+        {oM3 pfet_01v8 6 0.5 1 {biasp vdd} biasp} \
+        {oM4 pfet_01v8 6 0.5 1 {cascoden vdd} biasp} \
+        {oM19 pfet_01v8 9 0.5 2 {replicatail vdd replicatail} biasp} \
+        {oM7 pfet_01v8 1 0.5 1 {cascodep vdd} cascodep} \
+        {gap 1.0} \
+        {oM24 pfet_01v8 6 0.5 1 {replicasource vdd} -} \
+        {oM23 pfet_01v8 3 0.25 1 {reference replicasource} cascodep}]]
+    # jumpers between the rows' lines
+    proc railjump {n x yl yr} {
+        v3 $x $yl; vw metal4 $x $yl $yr 0.4; v3 $x $yr; v2 $x $yr; v1 $x $yr; touch $n $yl $x
+        r metal3 [expr {$x-0.25}] [expr {$yr-0.25}] [expr {$x+0.25}] [expr {$yr+0.25}]
+    }
+    set rb [expr {$yb - 0.96}]
+    jump foldn [expr {$x + 20.0}] $lineat(foldn) [expr {$y + 9.75}]
+    jump foldp [expr {$x + 21.0}] $lineat(foldp) [expr {$y + 10.55}]
+    jump replicafold [expr {$x + 57.0}] [expr {$yb - 1.75}] [expr {$y + 12.95}]
+    railjump tail [px oM9.37] $lineat(tail) $rb
+    railjump replicatail [px oM20.5] $lineat(replicatail) $rb
+    jump cascoden [expr {$x + 30.0}] $lineat(cascoden) [expr {$y - 2.0}]
+    jump outn [expr {$x + 12.6}] $lineat(outn) [expr {$y + 11.35}]
+    jump outp [expr {$x + 13.6}] $lineat(outp) [expr {$y + 12.15}]
+    jump biasp [expr {$x + 14.5}] $lineat(biasp) [expr {$y + 14.55}]
+    jump cascodep [expr {$x + 6.5}] $lineat(cascodep) [expr {$y + 15.35}]
+    jump reference [expr {$x + 45.0}] $lineat(reference) [expr {$y + 13.75}]
+    # replica source's gate: round the device to the reference line
+    global pin
+    lassign $pin(oM24.g0) a b0 c d
+    set xg [expr {$a - 0.75}]
+    r metal1 $xg $b0 $c $d
+    v1 [expr {$xg + 0.13}] [expr {$b0 + 0.02}]
+    vw metal2 [expr {$xg + 0.13}] [expr {$b0 + 0.02}] $lineat(reference) 0.28
+    v2 [expr {$xg + 0.13}] $lineat(reference); touch reference $lineat(reference) [expr {$xg + 0.13}]
+    return [list $xc1 [lindex $b 0] [lindex $r 0] [lindex $a 0]]
+}
+# CAPACITOR UNITS: one generated 4.85 um unit, placed one by one. A column's units share a metal4
+# strap on their top plates and one on their bottom plates' contact strips, both leaving downwards
+# to metal3 buses under the array.
+set capcell ""
+proc unit {x y} {
+    global capcell curcell
+    if {$capcell eq ""} {
+        set capcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.85 l 4.85]
+        load $curcell
+    }
+    box values 0 0 0 0
+    getcell $capcell child 0 0 parent [g5 $x]um [g5 $y]um
+}
+proc dummy {x y} {unit $x $y; r metal4 [expr {$x+1.4}] [expr {$y-0.5}] [expr {$x+2.95}] [expr {$y+0.5}]}
+# column of n units from y0 upwards at pitch py; buses at ytop and ybot (below the column)
+proc capcol {x y0 n py top ytop bot ybot} {
+    for {set i 0} {$i < $n} {incr i} {unit $x [expr {$y0 + $i*$py}]}
+    set yt [expr {$y0 + ($n-1)*$py}]
+    r metal4 [expr {$x-1.0}] $ytop [expr {$x-0.5}] $yt
+    v3 [expr {$x-0.75}] $ytop; touch $top $ytop [expr {$x-0.75}]
+    if {$bot ne ""} {
+        r metal4 [expr {$x+2.855}] $ybot [expr {$x+3.335}] [expr {$yt+2.565}]
+        v3 [expr {$x+3.095}] $ybot; touch $bot $ybot [expr {$x+3.095}]
+    }
+}
+# TOP LEVEL
+set PX 7.9; set PY 6.45         ;# unit pitch in the ratio arrays (bottom plates of other nets 1.34 um from each MIM)
+set EX 6.75; set EY 5.7          ;# unit pitch in C_eq, whose bottom plates are one vss sheet
+set range_cols {Rp Rn Rn Rp Fp Fn Rn Rp Rp Rn}
+set range_rows 10
+set hold_cols {Mp Mn S0p S1p S1n S0n Mn Mp}
+set hold_rows 3
+set eq_units 98
+set eq_cols 14
+array set kind {
+    Rp {rangep outn} Rn {rangen outp} Fp {virtualp outn} Fn {virtualn outp}
+    Mp {mp heldp} Mn {mn heldn} S0p {held0p bottom0p} S0n {held0n bottom0n}
+    S1p {held1p bottom1p} S1n {held1n bottom1n}
+    Kp {control outp} Kn {control outn} Qp {refreshtopp refreshp} Qn {refreshtopn refreshn}
+}
+set YA 108.0
+set XE 4.0
+set XR [expr {$XE + $EX*($eq_cols-1) + 3.4 + 1.2 + 3.4 + $PX}]
+set XH [expr {$XR + $PX*[llength $range_cols]}]
+# bus levels under the arrays, one a net
+set buslevels {outn outp rangep rangen virtualp virtualn eqp eqn vlo resistorp resistorn}
+set k 0
+foreach n $buslevels {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]; set bus($n) $lineat($n); incr k}
 
+proc draw_arrays {} {
+    global PX PY EX EY range_cols range_rows hold_cols hold_rows eq_units eq_cols kind YA XE XR XH bus lineat
+    # range array and its ring of dummies (none under it: the straps leave there)
+    set c 0
+    foreach t $range_cols {
+        lassign $kind($t) top bot
+        capcol [expr {$XR + $PX*$c}] $YA $range_rows $PY $top $bus($top) $bot $bus($bot)
+        incr c
+    }
+    for {set r 0} {$r <= $range_rows} {incr r} {
+        dummy [expr {$XR - $PX}] [expr {$YA + $PY*$r}]
+        dummy [expr {$XR + $PX*[llength $range_cols]}] [expr {$YA + $PY*$r}]
+    }
+    for {set c 0} {$c < [llength $range_cols]} {incr c} {dummy [expr {$XR + $PX*$c}] [expr {$YA + $PY*$range_rows}]}
+    # hold array: C_M in common centroid, each C_S at the bottom of its own column
+    set c 0
+    foreach t $hold_cols {
+        lassign $kind($t) top bot
+        set x [expr {$XH + $PX*($c+1)}]
+        set n [expr {[string match M* $t] ? $hold_rows : 1}]
+        capcol $x $YA $n $PY $top $lineat($top) $bot $lineat($bot)
+        for {set r $n} {$r <= $hold_rows} {incr r} {dummy $x [expr {$YA + $PY*$r}]}
+        incr c
+    }
+    for {set r 0} {$r <= $hold_rows} {incr r} {dummy [expr {$XH + $PX*([llength $hold_cols]+1)}] [expr {$YA + $PY*$r}]}
+    # C_eq: columns p n n p ..., units on one vss sheet of metal3
+    set rows [expr {int(ceil(2.0*$eq_units/$eq_cols))}]
+    set left(p) $eq_units; set left(n) $eq_units
+    for {set c 0} {$c < $eq_cols} {incr c} {
+        set s [expr {($c % 4 == 0 || $c % 4 == 3) ? "p" : "n"}]
+        set n [expr {min($rows, $left($s))}]
+        incr left($s) -$n
+        capcol [expr {$XE + $EX*$c}] $YA $n $EY eq$s $bus(eq$s) "" ""
+    }
+    r metal3 [expr {$XE - 3.355}] [expr {$YA - 2.625}] [expr {$XE + $EX*($eq_cols-1) + 3.355}] [expr {$YA + $EY*($rows-1) + 2.625}]
+    return [list $rows]
+}
+set holdlevels {outn outp heldp mp held0p held1p bottom0p bottom1p sp sn bottom1n bottom0n held1n held0n mn heldn vlo}
+
+# SWITCHES UNDER C_EQ: load gates, range, reset and integrate switches, mirrored p | n
+proc draw_left_switches {x y} {
+    global lineat
+    foreach {n k} {rngd 0 rngb 1 rng 2 rstd 3 intd 4 gateshort 5} {set lineat($n) [expr {$y - 1.2 - 0.8*$k}]}
+    set devs {}
+    foreach s {a b c d} {lappend devs [list M16$s nfet_01v8_lvt 10 0.15 1 {outp eqp} rngd]}
+    lappend devs {M59 nfet_01v8 1 0.15 1 {eqp vss} rngb}
+    foreach s {a b} {lappend devs [list M14$s nfet_01v8 10 0.15 1 {rangep virtualp} rng]}
+    lappend devs {M11 nfet_01v8 8 0.15 1 {vlo virtualp} rstd}
+    lappend devs {M1 nfet_01v8 10 0.15 1 {resistorp virtualp} intd}
+    lappend devs {M13 nfet_01v8 8 0.15 1 {outp outn} gateshort}
+    lappend devs {M2 nfet_01v8 10 0.15 1 {virtualn resistorn} intd}
+    lappend devs {M12 nfet_01v8 8 0.15 1 {virtualn vlo} rstd}
+    foreach s {a b} {lappend devs [list M15$s nfet_01v8 10 0.15 1 {virtualn rangen} rng]}
+    lappend devs {M61 nfet_01v8 1 0.15 1 {vss eqn} rngb}
+    foreach s {a b c d} {lappend devs [list M17$s nfet_01v8_lvt 10 0.15 1 {eqn outn} rngd]}
+    return [row n b $x $y vss $devs]
+}
+# pfet halves of the load gates, and the output short in its own well
+proc draw_left_pfets {x y} {
+    global lineat
+    set lineat(rngb) [expr {$y - 1.2}]
+    set lineat(initb) [expr {$y - 1.2}]
+    foreach {n k} {outp 0 eqp 1 outn 2 eqn 3} {set lineat($n) [expr {$y + 11.75 + 0.8*$k}]}
+    set a [row p b $x $y vdd [list \
+        [list M58 pfet_01v8_lvt 10 0.35 8 {eqp outp eqp outp eqp outp eqp outp eqp} rngb] \
+        {gap 0.6} \
+        [list M60 pfet_01v8_lvt 10 0.35 8 {outn eqn outn eqn outn eqn outn eqn outn} rngb]]]
+    set b [row p b [expr {[lindex $a 0] + 2.5}] $y shortmid [list \
+        [list M44 pfet_01v8_lvt 10 0.35 8 {outp shortmid outn shortmid outp shortmid outn shortmid outp} initb]]]
+    return [list $a $b]
+}
+# switches under the hold array: track, move, read and reset of C_M and both C_S, mirrored p | n
+proc draw_hold_switches {x y} {
+    global lineat
+    foreach {n k} {gatetrackp 0 moved 1 gatetrack0p 2 trk0d 3 rd0d 4 rd0late 5 gatetrack1p 6 trk1d 7 rd1d 8 rd1late 9
+                   gatetrackn 10 gatetrack0n 11 gatetrack1n 12} {set lineat($n) [expr {$y - 1.2 - 0.8*$k}]}
+    return [row n b $x $y vss {
+        {M18 nfet_01v8 6 0.15 1 {outp heldp} gatetrackp}
+        {M20 nfet_01v8 4 0.15 1 {heldp vlo} moved}
+        {M22 nfet_01v8 2 0.15 1 {outp held0p} gatetrack0p}
+        {M25 nfet_01v8 2 0.15 1 {held0p vlo} rd0late}
+        {M23 nfet_01v8 1 0.15 1 {vlo bottom0p} trk0d}
+        {M24 nfet_01v8 1 0.15 1 {bottom0p sp} rd0d}
+        {M30 nfet_01v8 2 0.15 1 {outp held1p} gatetrack1p}
+        {M33 nfet_01v8 2 0.15 1 {held1p vlo} rd1late}
+        {M31 nfet_01v8 1 0.15 1 {vlo bottom1p} trk1d}
+        {M32 nfet_01v8 1 0.15 1 {bottom1p sp} rd1d}
+        {gap 1.0}
+        {M36 nfet_01v8 1 0.15 1 {sn bottom1n} rd1d}
+        {M35 nfet_01v8 1 0.15 1 {bottom1n vlo} trk1d}
+        {M37 nfet_01v8 2 0.15 1 {vlo held1n} rd1late}
+        {M34 nfet_01v8 2 0.15 1 {held1n outn} gatetrack1n}
+        {M28 nfet_01v8 1 0.15 1 {sn bottom0n} rd0d}
+        {M27 nfet_01v8 1 0.15 1 {bottom0n vlo} trk0d}
+        {M29 nfet_01v8 2 0.15 1 {vlo held0n} rd0late}
+        {M26 nfet_01v8 2 0.15 1 {held0n outn} gatetrack0n}
+        {M21 nfet_01v8 4 0.15 1 {vlo heldn} moved}
+        {M19 nfet_01v8 6 0.15 1 {heldn outn} gatetrackn}
+    }]
+}
+
+# CMFB: sense and refresh units beside the hold array, their switches under them
+proc draw_cmfb {xc y} {
+    global lineat PX PY YA kind
+    foreach {n k} {control 2 refreshtopp 3 refreshtopn 4 refreshp 5 refreshn 6 vcm 7 reference 8} {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]}
+    set c 0
+    foreach t {Qp Kp Kn Qn} {
+        lassign $kind($t) top bot
+        capcol [expr {$xc + $PX*$c}] $YA 2 $PY $top $lineat($top) $bot $lineat($bot)
+        incr c
+    }
+    foreach {n k} {gaterefreshp 0 gatecommonp 1 rstb 2 rstd 3 gaterefreshn 4 gatecommonn 5} {set lineat($n) [expr {$y - 1.2 - 0.8*$k}]}
+    return [row n b [expr {$xc - 3.0}] $y vss {
+        {M3 nfet_01v8 1 0.15 1 {outp refreshp} gaterefreshp}
+        {M5 nfet_01v8 1 0.15 1 {refreshp vcm} gatecommonp}
+        {M9 nfet_01v8 1 0.15 1 {reference refreshtopp} rstb}
+        {M7 nfet_01v8 1 0.15 1 {refreshtopp control} rstd}
+        {gap 1.0}
+        {M8 nfet_01v8 1 0.15 1 {control refreshtopn} rstd}
+        {M10 nfet_01v8 1 0.15 1 {refreshtopn reference} rstb}
+        {M6 nfet_01v8 1 0.15 1 {vcm refreshn} gatecommonn}
+        {M4 nfet_01v8 1 0.15 1 {refreshn outn} gaterefreshn}
+    }]
+}
+# reset state: NAND of rstd and trkd, its inverter, and the small amplifier that holds the
+# outputs at vcm through control while in reset; both rows' gates share one band
+proc draw_aux {x y} {
+    global lineat
+    foreach {n k} {rstd 0 trkd 1 outp 2 outn 3 vcm 4 init 5 auxbias 6 initb 7} {
+        set lineat(g:$n) [expr {$y - 1.2 - 0.8*$k}]
+    }
+    foreach {n k} {auxbias 0 initb 1 init 2 auxtail 3} {set lineat($n) [expr {$y + 7.75 + 0.8*$k}]}
+    set a [row p b $x $y vdd {
+        {M46 pfet_01v8 6 0.5 1 {auxbias vdd} auxbias}
+        {M47 pfet_01v8 0.42 0.15 1 {vdd auxbias} init}
+        {M50 pfet_01v8 1.5 0.5 1 {auxtail vdd} auxbias}
+        {M38 pfet_01v8 0.42 0.15 1 {initb vdd} rstd}
+        {M39 pfet_01v8 0.42 0.15 1 {vdd initb} trkd}
+        {M42 pfet_01v8 0.84 0.15 1 {init vdd} initb}
+    }]
+    set top(auxbias) $lineat(auxbias); set top(initb) $lineat(initb); set top(init) $lineat(init); set top(auxtail) $lineat(auxtail)
+    set lineat(auxsense) [expr {$y + 5.75}]; set lineat(control) [expr {$y + 6.55}]
+    set b [row p b [expr {[lindex $a 0] + 2.5}] $y auxtail {
+        {M51 pfet_01v8_lvt 4 1 4 {auxsense auxtail control auxtail auxsense} {outp vcm vcm outn}}
+    }]
+    set top(auxsense) $lineat(auxsense); set top(control) $lineat(control)
+    set yn [expr {$y - 16.1}]
+    foreach n {rstd trkd init initb} {set gp($n) $lineat(g:$n)}
+    foreach {n k} {rstd 0 trkd 1 init 2 initb 3 ib 4 auxsense 5} {set lineat(g:$n) [expr {$y - 7.6 - 0.8*$k}]}
+    foreach {n k} {net1 0 auxsense 1 control 2 auxbias 3 initb 4 nandmid 5 init 6} {set lineat($n) [expr {$yn - 1.75 - 0.8*$k}]}
+    set c [row n t $x $yn vss {
+        {M40 nfet_01v8 0.42 0.15 1 {initb nandmid} rstd}
+        {M41 nfet_01v8 0.42 0.15 1 {nandmid vss} trkd}
+        {M48 nfet_01v8 3.3 2 1 {auxbias net1} ib}
+        {M49 nfet_01v8 1 0.15 1 {net1 vss} init}
+        {M54 nfet_01v8 1 2 1 {auxsense vss} auxsense}
+        {M55 nfet_01v8 1 2 1 {vss control} auxsense}
+        {M56 nfet_01v8 0.42 0.15 1 {auxsense vss} initb}
+        {M43 nfet_01v8 0.42 0.15 1 {vss init} initb}
+    }]
+    foreach n {rstd trkd outp outn vcm init auxbias initb ib auxsense} {set gl($n) $lineat(g:$n); unset lineat(g:$n)}
+    foreach n {rstd trkd init initb} {set gl(n$n) $gl($n); set gl($n) $gp($n)}
+    foreach n {outp outn vcm auxbias} {set gl($n) [expr {$y - 1.2 - 0.8*[lsearch {rstd trkd outp outn vcm init auxbias initb} $n]}]}
+    return [list $a $b $c [array get top] [array get gl]]
+}
+set drvw [draw_driver]
+set bootw [draw_bootstrap]
+edit pg_integrator
+
+# ARRAYS
+set k 0
+foreach n $holdlevels {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]; incr k}
+set hold_lines [array get lineat]
+set zone arr
+draw_arrays
+set XC [expr {$XH + $PX*10}]
+
+# ROWS
+foreach n $buslevels {set lineat($n) $bus($n)}
+set yS1 [expr {$YA - 23.75}]
+set zone s1
+set s1 [draw_left_switches [expr {$XE - 3.0}] $yS1]
+array set ls1 [array get lineat]
+set yS2 [expr {$yS1 - 20.3}]
+set zone s2
+set s2 [draw_left_pfets [expr {$XE - 3.0}] $yS2]
+array set ls2 [array get lineat]
+set yO [expr {$YA - 66.65}]
+set zone ota
+set ota [draw_ota [expr {$XR + 2.0}] $yO]
+array set lota [array get lineat]
+set lota(ib) [expr {$yO - 1.2}]
+set lota(outn) [expr {$yO + 35.7 + 11.75 + 0.8*7}]; set lota(outp) [expr {$yO + 35.7 + 11.75 + 0.8*8}]
+array set lineat $hold_lines
+set yH [expr {$YA - 24.55}]
+set zone h
+set h [draw_hold_switches [expr {$XH + 6.0}] $yH]
+array set lh [array get lineat]
+set yK [expr {$YA - 13.15}]
+set zone cm
+set cm [draw_cmfb $XC $yK]
+array set lcm [array get lineat]
+set yX [expr {$YA - 29.3}]
+set zone aux
+set aux [draw_aux [expr {$XC - 3.0}] $yX]
+array set laux [array get lineat]
+
+set zone ""
+# SUB-BLOCKS: switch drivers and bootstraps along the bottom
+set drivers {x26 rng rngd rngb  x1 int intd intb  x2 rst rstd rstb  x3 trk trkd trkb  x4 trkd trklate trklateb
+    x9 move moved moveb  x5 trk0 trk0d trk0b  x6 trk0d trk0late trk0lateb  x10 rd0 rd0d rd0b
+    x11 rd0d rd0late rd0lateb  x7 trk1 trk1d trk1b  x8 trk1d trk1late trk1lateb  x12 rd1 rd1d rd1b
+    x13 rd1d rd1late rd1lateb}
+set boots {x19 rstd outn gateshort  x20 trklate outp gatetrackp  x22 trk0late outp gatetrack0p
+    x24 trk1late outp gatetrack1p  x25 trk1late outn gatetrack1n  x23 trk0late outn gatetrack0n
+    x21 trklate outn gatetrackn  x15 rstd outp gaterefreshp  x17 rstb vcm gatecommonp
+    x18 rstb vcm gatecommonn  x16 rstd outn gaterefreshn}
+# corridor of control lines over the sub-blocks, and one east of the OTA
+set k 0
+foreach n {rngd rngb rng intd rstd rstb trkd trklate moved trk0d trk0late rd0d rd0late trk1d trk1late rd1d rd1late
+           gateshort gatetrackp gatetrackn gatetrack0p gatetrack0n gatetrack1p gatetrack1n initb outp outn} {
+    set c2($n) [expr {17.8 + 0.8*$k}]; incr k
+}
+set k 0
+foreach n {control reference ib vcm outp outn rstd rstb trkd initb gaterefreshp gatecommonp} {set c1($n) [expr {42.0 + 0.8*$k}]; incr k}
+proc portstack {x y} {v2 $x $y; v3 $x $y; r metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]}
+proc riser {n x y0 y1} {vw metal4 $x $y0 $y1 0.4; v3 $x $y1; touch $n $y1 $x}
+set yd 2.0
+set x 3.0
+foreach {inst a y yb} $drivers {
+    box values 0 0 0 0
+    getcell pg_switch_driver child 0 0 parent [g5 $x]um [g5 $yd]um
+    identify $inst
+    set drv($inst) $x
+    set outs($inst) [list $y [expr {$x + 3.02}] $yb [expr {$x + 4.72}]]
+    # input: a port of the core, or the output of the driver before it
+    set xa [expr {$x + 0.25}]; set ya [expr {$yd + 3.85}]
+    v2 $xa $ya; r metal3 [expr {$xa-0.25}] [expr {$ya-0.3}] [expr {$xa+0.25}] [expr {$ya+0.3}]
+    if {$a in {int rst trk trk0 trk1 move rd0 rd1 rng}} {
+        box values [g5 [expr {$xa-0.1}]]um [g5 [expr {$ya-0.1}]]um [g5 [expr {$xa+0.1}]]um [g5 [expr {$ya+0.1}]]um
+        label $a c metal3; port make
+    }
+    if {[info exists c2($a)]} {v3 $xa $ya; riser $a $xa $ya $c2($a)}
+    foreach {n xo} $outs($inst) {
+        if {![info exists c2($n)]} continue
+        portstack $xo [expr {$yd + 5.0}]; riser $n $xo [expr {$yd + 5.0}] $c2($n)
+    }
+    set x [expr {$x + $drvw + 2.6}]
+}
+set yb 1.5
+set xdend $x
+set bx [expr {$x + 1.5}]
+foreach {inst on a g} $boots {
+    box values 0 0 0 0
+    getcell pg_bootstrap child 0 0 parent [g5 $bx]um [g5 $yb]um
+    identify $inst
+    set boot($inst) $bx
+    # on, from the left gap
+    v2 [expr {$bx+0.25}] [expr {$yb+3.85}]; hw metal3 [expr {$yb+3.85}] [expr {$bx+0.25}] [expr {$bx-0.4}] 0.4
+    v3 [expr {$bx-0.4}] [expr {$yb+3.85}]; riser $on [expr {$bx-0.4}] [expr {$yb+3.85}] $c2($on)
+    # g, from the pull-down's drain line
+    v2 [expr {$bx+8.12}] [expr {$yb+1.3}]; hw metal3 [expr {$yb+1.3}] [expr {$bx+8.12}] [expr {$bx-1.2}] 0.4
+    v3 [expr {$bx-1.2}] [expr {$yb+1.3}]
+    set gat($inst) [list $g [expr {$bx-1.2}] [expr {$yb+1.3}]]
+    # a: the switched node, beside the first capacitor unit
+    hw metal3 [expr {$yb+2.1}] [expr {$bx+9.38}] [expr {$bx+1.4}] 0.4
+    v3 [expr {$bx+1.4}] [expr {$yb+2.1}]
+    set aat($inst) [list $a [expr {$bx+1.4}] [expr {$yb+2.1}]]
+    set bx [expr {$bx + $bootw + 2.3}]
+}
+# RESISTORS: both in one generated pair, inside one guard ring
+set rc [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 20.5 nx 2 guard 1]
 load pg_integrator
-cellname rename pg_integrator pg_integrator
-snap internal
-# make every cell first, so that each can be read back
-foreach row $rows {foreach e [lindex $row 2] {entry_key $e}}
-writeall force
-learn_cells
-
-# pass 1: x placement and pins, y relative to the row's centre line. Capacitor rows of kind "capup"
-# send their plates' stubs upwards; a capacitor in a transistor row sends them down.
-set rowinfo {}
-set tags {}
-set order {}
-foreach row $rows {if {[string match boot* [lindex $row 0]]} {lappend order $row}}
-foreach row $rows {if {![string match boot* [lindex $row 0]]} {lappend order $row}}
-foreach row $order {
-    lassign $row name kind entries
-    set x 0.0; set prev ""; set placed {}; set pins {}
-    set top -1e9; set bot 1e9
-    foreach e $entries {
-        if {[lindex $e 0] eq "gap"} {set x [expr {$x + [lindex $e 1]}]; set prev ""; continue}
-        if {[lindex $e 0] eq "tag"} {dict set tags [lindex $e 1] $x; continue}
-        if {[lindex $e 0] eq "at"} {
-            set x [expr {max($x + 1.4, [dict get $tags [lindex $e 1]])}]; set prev ""; continue
-        }
-        set key [entry_key $e]
-        lassign [dict get $geo($key) bbox] bx0 by0 bx1 by1
-        set w [well_of $e]
-        if {$kind in {cap capup}} {
-            set ox [g [expr {$x + $cap_px / 2.0}]]
-            set x [expr {$x + $cap_px}]
-        } else {
-            if {$prev eq ""} {set gap 0.0} elseif {$w eq $prev && [string match n:* $w]} {
-                set gap 0.0 } elseif {$w eq "p" && $prev eq "p"} {set gap 0.3} else {set gap 1.4}
-            set ox [g [expr {$x + $gap - $bx0}]]
-            set x [expr {$ox + $bx1}]
-        }
-        set prev $w
-        set oy [g [expr {-($by0 + $by1) / 2.0}]]
-        set up [expr {$kind eq "capup"}]
-        lappend placed [list $key $ox $oy $up]
-        set top [expr {max($top, $oy + $by1)}]; set bot [expr {min($bot, $oy + $by0)}]
-        if {[lindex $e 0] eq "cap"} {
-            # metal3 of other nets keeps 1.34 um from the MIM (capm.11): the far side gets 1.2 um
-            # of margin, the side of the stubs their via3 and 1.7 um
-            if {$up} {
-                set top [expr {max($top, $oy + $by1 + 1.7)}]; set bot [expr {min($bot, $oy + $by0 - 1.2)}]
-            } else {
-                set top [expr {max($top, $oy + $by1 + 1.2)}]; set bot [expr {min($bot, $oy + $by0 - 1.7)}]
-            }
-            set layer m3
-        } else {set layer m1}
-        foreach p [dict get $geo($key) [expr {$up ? "pinsup" : "pins"}]] net [entry_nets $e $key] {
-            lassign $p - px0 px1 py dir
-            lappend pins [list $net [expr {$ox + $px0}] [expr {$ox + $px1}] [expr {$oy + $py}] $dir $layer]
-        }
-    }
-    dict set rowdone $name [list $name $kind $placed $pins $top $bot $x]
+box values 0 0 0 0
+getcell $rc child 0 0 parent 40um 82um
+foreach {n xo} {resistorp -0.945 resistorn 0.945} {
+    set xp [expr {40 + $xo}]
+    v1 $xp 93.5; vw metal2 $xp 93.5 $bus($n) 0.28; v2 $xp $bus($n); touch $n $bus($n) $xp
 }
-foreach row $rows {lappend rowinfo [dict get $rowdone [lindex $row 0]]}
-
-# pass 2: tracks of each channel. Nearest the row: vss, then single nets by name, then the pairs,
-# each p and each n between vss shields.
-proc pair_of {net} {
-    global pairs
-    foreach p $pairs {if {$net in $p} {return $p}}
-    return ""
-}
-proc order_tracks {nets} {
-    set singles {}; set prs {}
-    foreach n [lsort $nets] {
-        if {$n eq "vss"} continue
-        set p [pair_of $n]
-        if {$p eq ""} {lappend singles $n} elseif {$p ni $prs} {lappend prs $p}
-    }
-    # the virtual-ground pair nearest the row, the outputs next: short stubs beside other nets' stubs
-    foreach vg {{outp outn} {virtualp virtualn}} {
-        if {$vg in $prs} {set prs [linsert [lsearch -all -inline -not -exact $prs $vg] 0 $vg]}
-    }
-    set out {}
-    if {"vss" in $nets} {lappend out vss}
-    lappend out {*}$singles
-    # the outputs keep a free track from their shields: less load on the OTA
-    foreach p $prs {
-        foreach n $p {
-            if {$n ni $nets} continue
-            if {$n in {outp outn}} {lappend out shield gap $n gap} {lappend out shield $n}
-        }
-    }
-    if {[llength $prs]} {lappend out shield}
-    return $out
-}
-set chans {}
-foreach ri $rowinfo {
-    lassign $ri name kind placed pins top bot
-    foreach dir {up dn} {
-        set nets {}
-        foreach p $pins {if {[lindex $p 4] eq $dir && [lindex $p 0] ni $nets} {lappend nets [lindex $p 0]}}
-        dict set chans $name/$dir [order_tracks $nets]
-    }
-}
-proc chan_height {tracks} {
-    global pitch_track
-    if {[llength $tracks] == 0} {return 0.6}
-    return [expr {0.6 + [llength $tracks] * $pitch_track + 0.4}]
+foreach {n xo} {ip -0.945 in 0.945} {
+    box values [g5 [expr {40 + $xo - 0.2}]]um 70.5um [g5 [expr {40 + $xo + 0.2}]]um 70.9um
+    label $n c metal1; port make
 }
 
-# pass 3: rows from the top down
-set y 0.0
-set rowy {}
-foreach ri $rowinfo {
-    lassign $ri name kind placed pins top bot
-    set y [expr {$y - [chan_height [dict get $chans $name/up]]}]
-    set cy [g [expr {$y - $top}]]
-    dict set rowy $name $cy
-    set y [expr {$cy + $bot - [chan_height [dict get $chans $name/dn]]}]
+# ROUTES between the blocks
+proc vias {n x args} {foreach y $args {v3 $x $y; touch $n $y $x}}
+proc run {n x y0 y1 args} {
+    set ys [concat $y0 $y1 $args]
+    vw metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4; vias $n $x {*}$ys
 }
-set ybottom $y
+# bootstraps: gate to the corridor (or straight up to the CMFB switches), switched node
+foreach inst [array names gat] {
+    lassign $gat($inst) g x y
+    if {[info exists c2($g)]} {riser $g $x $y $c2($g)} else {set gfar($g) [list $x $y]}
+    lassign $aat($inst) a x y
+    if {$a eq "vcm"} {riser vcm $x $y $c1(vcm)} elseif {$x > 230} {riser $a $x $y $c1($a)} else {riser $a $x $y $c2($a)}
+}
+foreach {g yl} [list gatecommonn $lineat(gatecommonn) gaterefreshn $lineat(gaterefreshn)] {lassign $gfar($g) x y; riser $g $x $y $yl}
+foreach g {gaterefreshp gatecommonp} {lassign $gfar($g) x y; riser $g $x $y $c1($g)}
+# west: the corridor up to the switches under C_eq
+set k 0
+foreach n {rngd rngb rng rstd intd gateshort} {run $n [expr {24.6 + 0.8*$k}] $c2($n) $ls1($n); incr k}
+run rngb 15.5 $c2(rngb) $ls2(rngb)
+run initb 22.4 $c2(initb) $ls2(initb)
+set k 0
+foreach n {outp outn eqp eqn} {run $n [expr {31.2 + 0.8*$k}] $ls2($n) $bus($n); incr k}
+# OTA to the array buses and the east corridor
+run virtualp [expr {$XR + 28.0}] $lota(virtualp) $bus(virtualp)
+run virtualn [expr {$XR + 29.0}] $lota(virtualn) $bus(virtualn)
+run outn [expr {$XR + 4.35}] $lota(outn) $bus(outn)
+run outp [expr {$XR + 5.35}] $lota(outp) $bus(outp)
+run vlo [expr {$XR + 60.85}] $lota(vlo) $bus(vlo)
+run ib 170.1 $lota(ib) $c1(ib)
+run reference 170.9 $c1(reference) $lota(reference)
+run control 171.8 $c1(control) $lota(control)
+# the gap east of the OTA: one column a net
+set slots {172.6 173.35 174.1 174.85 175.6 176.35 177.1 177.85 178.6 179.35 180.1 184.5 185.25 186.0 186.75 187.5 188.25 189.0 189.75 190.5}
+set k 0
+foreach {n y0 y1 extra} [list \
+    outp $c2(outp) $lota(outp) $c1(outp)  outn $c2(outn) $lota(outn) $c1(outn) \
+    initb $c2(initb) $c1(initb) {}  rstd $c2(rstd) $c1(rstd) {}  rstb $c2(rstb) $c1(rstb) {}  trkd $c2(trkd) $c1(trkd) {} \
+    moved $c2(moved) $lh(moved) {}  trk0d $c2(trk0d) $lh(trk0d) {}  rd0d $c2(rd0d) $lh(rd0d) {} \
+    rd0late $c2(rd0late) $lh(rd0late) {}  trk1d $c2(trk1d) $lh(trk1d) {}  rd1d $c2(rd1d) $lh(rd1d) {} \
+    rd1late $c2(rd1late) $lh(rd1late) {}  gatetrackp $c2(gatetrackp) $lh(gatetrackp) {} \
+    gatetrackn $c2(gatetrackn) $lh(gatetrackn) {}  gatetrack0p $c2(gatetrack0p) $lh(gatetrack0p) {} \
+    gatetrack0n $c2(gatetrack0n) $lh(gatetrack0n) {}  gatetrack1p $c2(gatetrack1p) $lh(gatetrack1p) {} \
+    gatetrack1n $c2(gatetrack1n) $lh(gatetrack1n) {}  vlo $lh(vlo) $bus(vlo) {}] {
+    run $n [lindex $slots $k] $y0 $y1 {*}$extra; incr k
+}
+# east: corridor up to the CMFB switches and the reset amplifier
+array set ga [lindex $aux 4]; array set ta [lindex $aux 3]
+run rstd 282.7 $c1(rstd) $lcm(rstd) $ga(rstd) $ga(nrstd)
+run rstb 283.5 $c1(rstb) $lcm(rstb)
+run control 284.3 $c1(control) $lcm(control) $ta(control) $laux(control)
+run reference 285.1 $c1(reference) $lcm(reference)
+run ib 285.9 $c1(ib) $ga(ib)
+run vcm 286.7 $c1(vcm) $lcm(vcm) $ga(vcm)
+run outp 287.5 $c1(outp) $ga(outp)
+run outn 288.3 $c1(outn) $ga(outn)
+run trkd 289.1 $c1(trkd) $ga(trkd) $ga(ntrkd)
+run initb 289.9 $c1(initb) $ga(initb) $ga(ninitb) $ta(initb) $laux(initb)
+run gaterefreshp 290.7 $c1(gaterefreshp) $lcm(gaterefreshp)
+run gatecommonp 291.5 $c1(gatecommonp) $lcm(gatecommonp)
+# reset amplifier's own lines
+run init 260.5 $laux(init) $ga(init) $ga(ninit) $ta(init)
+run auxbias 259.7 $laux(auxbias) $ga(auxbias) $ta(auxbias)
+run auxsense 258.9 $laux(auxsense) $ga(auxsense) $ta(auxsense)
+set yt [expr {$yX + 4.96}]
+vw metal4 273.9 $ta(auxtail) $yt 0.4
+v3 273.9 $ta(auxtail); touch auxtail $ta(auxtail) 273.9
+v3 273.9 $yt; v2 273.9 $yt; v1 273.9 $yt
+r metal3 273.65 [expr {$yt-0.25}] 274.15 [expr {$yt+0.25}]
+r metal1 273.6 [expr {$yt-0.24}] 274.6 [expr {$yt+0.24}]
 
-# track y of (channel, index)
-proc track_y {name dir k} {
-    global rowy rowinfo pitch_track
-    foreach ri $rowinfo {if {[lindex $ri 0] eq $name} break}
-    set cy [dict get $rowy $name]
-    if {$dir eq "up"} {return [g [expr {$cy + [lindex $ri 4] + 0.6 + $k * $pitch_track}]]}
-    return [g [expr {$cy + [lindex $ri 5] - 0.6 - $k * $pitch_track}]]
-}
+# C_eq's vss sheet to the rail of the switches under it
+r metal3 -0.6 [expr {$YA - 2.625}] 0.7 [expr {$YA - 1.6}]
+r metal1 -0.6 [expr {$yS1 + 10.97}] 1.2 [expr {$yS1 + 11.45}]
+set yr [expr {$yS1 + 11.21}]
+v1 -0.2 $yr; v2 -0.2 $yr; v3 -0.2 $yr; r metal3 -0.45 [expr {$yr-0.25}] 0.05 [expr {$yr+0.25}]
+vw metal4 -0.2 $yr [expr {$YA - 2.1}] 0.4; v3 -0.2 [expr {$YA - 2.1}]
 
-# pass 4: cells, stubs and vias; collect each track's span
-set spans {}      ;# channel/index -> {net xmin xmax}
-set m3used {}     ;# metal3 that a bus keeps clear of (plates grown so that it stays 1.34 um from the MIM)
-set netchans {}   ;# net -> list of channel/index
-set maxx 0.0
-foreach ri $rowinfo {
-    lassign $ri name kind placed pins top bot xend
-    set maxx [expr {max($maxx, $xend)}]
-    set cy [dict get $rowy $name]
-    foreach pl $placed {
-        lassign $pl key ox oy up
-        getcell [dict get $geo($key) cell] child 0 0 parent [u $ox] [u [expr {$cy + $oy}]]
-        if {[dict get $geo($key) kind] eq "cap"} {
-            # top plate: metal4 stub to a via3 beyond the bottom plate, then metal3
-            lassign [dict get $geo($key) plate] a0 b0 a1 b1
-            set x0 [expr {$ox - 2.01}]; set x1 [expr {$ox - 1.59}]
-            if {$up} {
-                set yb [expr {$cy + $oy + $b1}]
-                rect metal4 $x0 [expr {$cy + $oy + 2.0}] $x1 [expr {$yb + 1.6}]
-                rect via3 [expr {$x0 + 0.05}] [expr {$yb + 1.23}] [expr {$x1 - 0.05}] [expr {$yb + 1.55}]
-            } else {
-                set yb [expr {$cy + $oy + $b0}]
-                rect metal4 $x0 [expr {$yb - 1.6}] $x1 [expr {$cy + $oy - 2.0}]
-                rect via3 [expr {$x0 + 0.05}] [expr {$yb - 1.55}] [expr {$x1 - 0.05}] [expr {$yb - 1.23}]
-            }
-            lappend m3used [list [expr {$ox + $a0 - 0.6}] [expr {$cy + $oy + $b0 - 0.6}] \
-                                [expr {$ox + $a1 + 0.6}] [expr {$cy + $oy + $b1 + 0.6}]]
-        }
-    }
-    foreach p $pins {
-        lassign $p net px0 px1 py dir layer
-        set tracks [dict get $chans $name/$dir]
-        set k [lsearch -exact $tracks $net]
-        set ty [track_y $name $dir $k]
-        set xc [expr {($px0 + $px1) / 2.0}]
-        set yp [expr {$cy + $py}]
-        if {$layer eq "m3"} {
-            if {$dir eq "up"} {set s0 $yp; set s1 [expr {$ty + 0.19}]} {set s0 [expr {$ty - 0.19}]; set s1 $yp}
-            rect metal3 $px0 $s0 $px1 $s1
-            rect via2 [expr {$xc - 0.14}] [expr {$ty - 0.14}] [expr {$xc + 0.14}] [expr {$ty + 0.14}]
-            lappend m3used [list $px0 $s0 $px1 $s1 $net]
-        } else {
-            if {$dir eq "up"} {
-                rect metal1 [expr {$xc - 0.13}] [expr {$yp - 0.05}] [expr {$xc + 0.13}] [expr {$ty + 0.18}]
-            } else {
-                rect metal1 [expr {$xc - 0.13}] [expr {$ty - 0.18}] [expr {$xc + 0.13}] [expr {$yp + 0.05}]
-            }
-            rect via1 [expr {$xc - 0.13}] [expr {$ty - 0.13}] [expr {$xc + 0.13}] [expr {$ty + 0.13}]
-        }
-        set ck $name/$dir/$k
-        if {[dict exists $spans $ck]} {
-            lassign [dict get $spans $ck] - a b
-            dict set spans $ck [list $net [expr {min($a, $xc)}] [expr {max($b, $xc)}]]
-        } else {
-            dict set spans $ck [list $net $xc $xc]
-            dict lappend netchans $net $ck
-        }
-    }
-    # a shield spans the tracks beside it
-    foreach dir {up dn} {
-        set tracks [dict get $chans $name/$dir]
-        for {set k 0} {$k < [llength $tracks]} {incr k} {
-            if {[lindex $tracks $k] ne "shield"} continue
-            set a 1e9; set b -1e9
-            foreach j [list [expr {$k-1}] [expr {$k+1}]] {
-                if {[lindex $tracks $j] eq "gap"} {set j [expr {2 * $j - $k}]}
-                if {[dict exists $spans $name/$dir/$j] && [lindex $tracks $j] ne "shield"} {
-                    lassign [dict get $spans $name/$dir/$j] - a1 b1
-                    set a [expr {min($a, $a1)}]; set b [expr {max($b, $b1)}]
-                }
-            }
-            dict set spans $name/$dir/$k [list vss [expr {$a - 0.5}] [expr {$b + 0.5}]]
-            dict lappend netchans vss $name/$dir/$k
-        }
-    }
+# SUPPLIES: vss on the rail under the sub-blocks, up to every row's rail; vdd on one metal3 line over them
+proc vssup {x y0 y1 {x1 ""}} {
+    foreach y [list $y0 $y1] {v1 $x $y; v2 $x $y; v3 $x $y; r metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]}
+    vw metal4 $x $y0 $y1 0.4
+    if {$x1 ne ""} {r metal1 [expr {min($x,$x1)-0.3}] [expr {$y1-0.24}] [expr {max($x,$x1)+0.3}] [expr {$y1+0.24}]}
 }
+r metal1 [expr {$xdend}] 1.5 300 1.98
+r metal1 -0.6 1.5 3.2 2.48
+vssup -0.2 1.74 [expr {$yS1 + 11.21}]
+vssup 111.0 2.24 [expr {$yO + 8.96}]
+set yr [expr {$yO + 8.96}]
+r metal1 171.0 [expr {$yr-0.24}] 191.9 [expr {$yr+0.24}]
+vssup 191.4 $yr [expr {$yH + 6.96}] 192.6
+r metal1 191.5 [expr {$yr-0.24}] 191.9 53.24
+r metal1 191.5 52.76 262.0 53.24
+vssup 261.75 53.0 [expr {$yX - 16.1 - 0.96}] 262.6
+vssup 261.75 [expr {$yX - 16.1 - 0.96}] [expr {$yK + 1.96}] 262.6
 
-# pass 5: buses. Ports at the left edge, sp and sn innermost, then the pairs; every other net of
-# several channels on a bus beside its pins, or at the array's edge where the plates are in the way.
-# each side of a pair has quiet neighbours: a supply or a reference
-set globals {sp vlo sn vcm mp vss mn vdd outp ib outn}
-foreach n $ports {if {$n ni $globals} {lappend globals $n}}
-
-# m3bus holds {x0 y0 x1 y1 kind}: a bus, a vss shield, or a pair's inner line. Shields stand between
-# an inner line and the other buses, so shields and inner lines keep only shield_clear from them.
-# The stubs of the plates whose charge reaches a sum node (the sum nodes and C_S's bottom plates)
-# keep every other net's bus bus_clear away, as a bus keeps it from another bus.
-set sumside {sp sn mp mn bottom0p bottom0n bottom1p bottom1n}
-proc bus_free {x y0 y1 {quiet 0} {nets {}}} {
-    global m3used m3bus bus_clear shield_clear sumside
-    foreach r $m3used {
-        lassign $r a0 b0 a1 b1 net
-        set c [expr {$net in $sumside && $net ni $nets ? $bus_clear : 0.6}]
-        if {$x + 0.2 + $c > $a0 && $x - 0.2 - $c < $a1 && $y1 + 0.6 > $b0 && $y0 - 0.6 < $b1} {return 0}
-    }
-    foreach r $m3bus {
-        lassign $r a0 b0 a1 b1 kind
-        set c [expr {$quiet || $kind ne "bus" ? $shield_clear : $bus_clear}]
-        if {$x + 0.2 + $c > $a0 && $x - 0.2 - $c < $a1 && $y1 > $b0 && $y0 < $b1} {return 0}
-    }
-    return 1
+r metal1 3.0 2.0 [expr {$xdend - 2.6 + 0.1}] 2.48
+r metal1 3.0 9.2 [expr {$xdend - 2.6 + 0.1}] 9.68
+r metal1 [expr {$xdend - 2.7}] 1.5 [expr {$xdend + 1.6}] 2.48
+set yv 17.0
+foreach inst [array names boot] {
+    set b $boot($inst)
+    v1 [expr {$b + 1.0}] 8.94; vw metal2 [expr {$b + 1.0}] 8.94 $yv 0.28; v2 [expr {$b + 1.0}] $yv; touch vdd $yv [expr {$b + 1.0}]
 }
-set m3bus {}
-proc bus_span {n} {
-    global netchans ports
-    set ys {}
-    foreach ck [dict get $netchans $n] {lappend ys [track_y {*}[split $ck /]]}
-    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]; set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    if {$n in $ports} {set y1 [expr {max($y1, $y0 + 1.0)}]}
-    return [list $y0 $y1]
-}
-set busx {}
-set i 0
-foreach n $globals {
-    if {![dict exists $netchans $n]} {error "port $n has no pin"}
-    set bx [g [expr {-2.0 - $i * $pitch_bus}]]
-    dict set busx $n $bx
-    lassign [bus_span $n] y0 y1
-    lappend m3bus [list [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1 bus]
-    incr i
-}
-set xleft [expr {-2.0 - $i * $pitch_bus}]
-# The two buses of a pair are one unit of five lines: vss shield, p, vss shield, n, vss shield, so
-# that p and n each run between grounded neighbours and no other net's bus lies beside one side only.
-# The bootstrapped gates are the exception: a shield's capacitance on them costs the track switches
-# their gate drive at ss_cold, so each keeps a single bus placed first, beside its bootstrap.
-proc bus_xs {nets} {
-    global netchans spans
-    set xs {}
-    foreach n $nets {foreach ck [dict get $netchans $n] {lassign [dict get $spans $ck] - a b; lappend xs $a $b}}
-    set xs [lsort -real $xs]
-    return [g [lindex $xs [expr {[llength $xs] / 2}]]]
-}
-set shields {}    ;# {x y0 y1} of each shield line
-# Placing order: the bootstraps' own nets and the gates they drive first, so that they stay beside
-# their pins (their capacitance costs gate drive), then the virtual-ground pair (its capacitance
-# costs loop gain), then C_S's bottom plates (their capacitance to ground divides the subtracted charge),
-# then the others in the order of their pins. C_eq's plate and its gate lines come last.
-proc bus_rank {n} {
-    if {[regexp {^(gate.*|(gatepass|off|top|bottom|pulldown)[0-9]+)$} $n]} {return 0}
-    if {$n in {virtualp virtualn}} {return 1}
-    if {[regexp {^bottom[01][pn]$} $n]} {return 2}
-    if {$n in {eqp eqn rngd rngb}} {return 4}
-    return 3
-}
-set local {}
-foreach rank {0 1 2 3 4} {
-    dict for {n cks} $netchans {
-        if {[dict exists $busx $n] || [llength $cks] < 2} continue
-        if {[bus_rank $n] == $rank} {lappend local $n}
-    }
-}
-foreach n $local {
-    if {[dict exists $busx $n]} continue
-    set cks [dict get $netchans $n]
-    set pr [pair_of $n]
-    set unit [expr {$pr ne "" && ![string match gate* $n]}]
-    if {$unit} {
-        foreach m $pr {
-            if {![dict exists $netchans $m] || [llength [dict get $netchans $m]] < 2 || [dict exists $busx $m]} {
-                set unit 0
-            }
-        }
-    }
-    if {$unit} {
-        lassign [bus_span [lindex $pr 0]] y0 y1
-        lassign [bus_span [lindex $pr 1]] z0 z1
-        set u0 [expr {min($y0, $z0)}]; set u1 [expr {max($y1, $z1)}]
-        set x0 [bus_xs $pr]
-        set found ""
-        for {set s 0} {$s < 4000} {incr s} {
-            set x [g [expr {$x0 + ($s % 2 ? 1 : -1) * (($s + 1) / 2) * 0.4}]]
-            if {$x - 2 * $pitch_pair < $xleft + 1.0} continue
-            set ok 1
-            foreach k {-2 -1 0 1 2} {
-                if {![bus_free [expr {$x + $k * $pitch_pair}] $u0 $u1 1 $pr]} {set ok 0; break}
-            }
-            if {$ok} {set found $x; break}
-        }
-        if {$found eq ""} {error "no room for the buses of $pr"}
-        foreach k {-2 0 2} {
-            set sx [g [expr {$found + $k * $pitch_pair}]]
-            lappend shields [list $sx $u0 $u1]
-            lappend m3bus [list [expr {$sx - 0.2}] $u0 [expr {$sx + 0.2}] $u1 shield]
-        }
-        foreach m $pr k {-1 1} {
-            set bx [g [expr {$found + $k * $pitch_pair}]]
-            dict set busx $m $bx
-            lassign [bus_span $m] y0 y1
-            lappend m3bus [list [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1 inner]
-        }
-        continue
-    }
-    lassign [bus_span $n] y0 y1
-    set x0 [bus_xs [list $n]]
-    set found ""
-    for {set s 0} {$s < 2000} {incr s} {
-        set x [g [expr {$x0 + ($s % 2 ? 1 : -1) * (($s + 1) / 2) * 0.4}]]
-        if {$x > $xleft + 1.0 && [bus_free $x $y0 $y1 0 [list $n]]} {set found $x; break}
-    }
-    if {$found eq ""} {error "no room for the bus of $n"}
-    dict set busx $n $found
-    lappend m3bus [list [expr {$found - 0.2}] $y0 [expr {$found + 0.2}] $y1 bus]
-}
-# each shield meets the vss track nearest to it in x among those it crosses
-set shieldvias {}  ;# channel/index -> shield x's
-foreach sh $shields {
-    lassign $sh sx u0 u1
-    set best ""; set bd 1e9
-    foreach ck [dict get $netchans vss] {
-        set ty [track_y {*}[split $ck /]]
-        if {$ty < $u0 + 0.2 || $ty > $u1 - 0.2} continue
-        lassign [dict get $spans $ck] - a b
-        set d [expr {$sx < $a ? $a - $sx : ($sx > $b ? $sx - $b : 0)}]
-        if {$d < $bd} {set bd $d; set best $ck}
-    }
-    if {$best eq ""} {error "shield at $sx crosses no vss track"}
-    dict lappend shieldvias $best $sx
+v1 5.0 9.44; vw metal2 5.0 9.44 $yv 0.28; v2 5.0 $yv; touch vdd $yv 5.0
+proc vddrail {x y x1} {r metal1 [expr {min($x,$x1)-0.3}] [expr {$y-0.24}] [expr {max($x,$x1)+0.3}] [expr {$y+0.24}]; v1 $x $y; v2 $x $y; v3 $x $y
+    r metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]}
+foreach {x yr x1} [list 152.0 [expr {$yO + 35.7 + 10.96}] 150.8  14.75 [expr {$yS2 + 10.96}] 13.6  258.1 [expr {$yX + 6.96}] 262.4] {
+    vddrail $x $yr $x1; vw metal4 $x $yv $yr 0.4; v3 $x $yv; touch vdd $yv $x
 }
 
-# tracks, buses and the vias between them. Each track runs from its pins to its bus. For the sum
-# nodes and both plates of C_S, the two sides of a pair in one channel run over the union of their
-# two extents, so that every stub crossing one side crosses the other (the n units sit in the other
-# half of the array, so a single extent would cross the p half's stubs on one side only); other pairs
-# keep their own extents, which saves load on the outputs. A shield runs over the tracks beside it.
-set ext {}
-dict for {ck sp} $spans {
-    lassign $sp net a b
-    if {$net eq "vss"} continue
-    if {[dict exists $busx $net]} {
-        set a [expr {min($a, [dict get $busx $net])}]; set b [expr {max($b, [dict get $busx $net])}]
-    }
-    dict set ext $ck [list $a $b]
+drawlines
+# PORTS AND NAMED INNER NETS, on their metal3 lines
+proc labelnet {n y {as ""}} {
+    global span
+    set k $n@[g5 $y]
+    if {![info exists span($k)]} {error "no line $k"}
+    set x [tcl::mathfunc::min {*}$span($k)]
+    box values [g5 [expr {$x - 0.1}]]um [g5 [expr {$y - 0.1}]]um [g5 [expr {$x + 0.1}]]um [g5 [expr {$y + 0.1}]]um
+    if {$as eq ""} {label $n c metal3; port make} else {label $as c metal3}
 }
-dict for {ck sp} $spans {
-    set net [lindex $sp 0]
-    set pr [pair_of $net]
-    if {$net ni [concat $sumside {held0p held0n held1p held1n}]} continue
-    lassign [split $ck /] name dir k
-    set tracks [dict get $chans $name/$dir]
-    set m [lindex $pr [expr {1 - [lsearch -exact $pr $net]}]]
-    set j [lsearch -exact $tracks $m]
-    if {$j < 0} continue
-    lassign [dict get $ext $ck] a b
-    lassign [dict get $ext $name/$dir/$j] c d
-    dict set ext $ck [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
-}
-dict for {ck sp} $spans {
-    lassign $sp net a b
-    if {$net ne "vss"} continue
-    lassign [split $ck /] name dir k
-    set tracks [dict get $chans $name/$dir]
-    if {[lindex $tracks $k] eq "shield"} {
-        set a 1e9; set b -1e9
-        foreach j [list [expr {$k-1}] [expr {$k+1}]] {
-            if {[lindex $tracks $j] eq "gap"} {set j [expr {2 * $j - $k}]}
-            if {[dict exists $ext $name/$dir/$j]} {
-                lassign [dict get $ext $name/$dir/$j] a1 b1
-                set a [expr {min($a, $a1 - 0.5)}]; set b [expr {max($b, $b1 + 0.5)}]
-            }
-        }
-    }
-    set bx [dict get $busx vss]
-    set a [expr {min($a, $bx)}]; set b [expr {max($b, $bx)}]
-    if {[dict exists $shieldvias $ck]} {
-        foreach sx [dict get $shieldvias $ck] {set a [expr {min($a, $sx)}]; set b [expr {max($b, $sx)}]}
-    }
-    dict set ext $ck [list $a $b]
-}
-dict for {ck sp} $spans {
-    set net [lindex $sp 0]
-    lassign [split $ck /] name dir k
-    set ty [track_y $name $dir $k]
-    lassign [dict get $ext $ck] a b
-    set vx {}
-    if {[dict exists $busx $net]} {lappend vx [dict get $busx $net]}
-    if {[dict exists $shieldvias $ck]} {lappend vx {*}[dict get $shieldvias $ck]}
-    foreach x $vx {rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]}
-    rect metal2 [expr {$a - 0.2}] [expr {$ty - 0.14}] [expr {$b + 0.2}] [expr {$ty + 0.14}]
-}
-foreach sh $shields {
-    lassign $sh sx u0 u1
-    rect metal3 [expr {$sx - 0.2}] $u0 [expr {$sx + 0.2}] $u1
-}
-dict for {n bx} $busx {
-    lassign [bus_span $n] y0 y1
-    rect metal3 [expr {$bx - 0.2}] $y0 [expr {$bx + 0.2}] $y1
-    if {$n in $ports} {
-        box values [u [expr {$bx - 0.2}]] [u [expr {$y1 - 0.4}]] [u [expr {$bx + 0.2}]] [u $y1]
-        label $n c metal3
-        port make
-    }
-}
-
-# inner nets that benches set or probe by name (the CMFB control node and the replica bias)
-foreach n {control reference} {
-    set ck [lindex [dict get $netchans $n] 0]
-    lassign [dict get $spans $ck] - a b
-    set ty [track_y {*}[split $ck /]]
-    box values [u $a] [u [expr {$ty - 0.14}]] [u [expr {$a + 0.2}]] [u [expr {$ty + 0.14}]]
-    label $n c metal2
-}
-
-# route report beside the GDS: every track and bus, for reading the neighbours of each net
-set f [open pg_integrator.routes w]
-dict for {ck sp} $spans {
-    lassign $sp net a b
-    lassign [split $ck /] name dir k
-    lassign [dict get $ext $ck] a b
-    puts $f "track $net $name $dir $k [g [track_y $name $dir $k]] [g $a] [g $b]"
-}
-dict for {n bx} $busx {puts $f "bus $n $bx [bus_span $n]"}
-foreach sh $shields {puts $f "bus shield [lindex $sh 0] [lrange $sh 1 2]"}
-close $f
-
+foreach n {outp outn vlo} {labelnet $n $bus($n)}
+foreach n {mp mn sp sn} {labelnet $n $lh($n)}
+labelnet ib $c1(ib); labelnet vcm $c1(vcm); labelnet vdd $yv
+box values 3.4um 2.14um 3.6um 2.34um; label vss c metal1; port make
+labelnet control $c1(control) control
+labelnet reference $c1(reference) reference
+labelnet tail $lota(tail) x14_tail
+labelnet foldp $lota(foldp) x14_foldp
+labelnet foldn $lota(foldn) x14_foldn
 select top cell
-# the buses at the right may reach beyond the rows
-dict for {n bx} $busx {set maxx [expr {max($maxx, $bx + 0.2)}]}
-foreach sh $shields {set maxx [expr {max($maxx, [lindex $sh 0] + 0.2)}]}
-puts "pg_integrator: [format %.1f [expr {$maxx - $xleft}]] um by [format %.1f [expr {-$ybottom}]] um"
+lassign [box values] bx0 by0 bx1 by1
+puts "pg_integrator: [format %.1f [expr {($bx1-$bx0)*0.005}]] um by [format %.1f [expr {($by1-$by0)*0.005}]] um"
 writeall force
 gds write pg_integrator.gds
 quit -noprompt
