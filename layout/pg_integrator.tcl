@@ -347,9 +347,10 @@ proc lines {y0 step nets} {global lineat; set k 0; foreach n $nets {set lineat($
 proc draw_ota {x y} {
     global lineat
     # bottom row
-    lines [expr {$y + 9.75}] 0.8 {foldn foldp outn outp replicafold reference biasp cascodep}
+    lines [expr {$y + 9.75}] 0.8 {foldn foldp outn outp replicafold reference biasp cascodep replicaout vdd}
     array unset ::lineat ib
     lines [expr {$y - 1.2}] -0.8 {ib cascoden}
+    set lineat(g:replicaout) [expr {$y - 2.8}]
     set c [row n b $x $y vss [list \
         {oM1 nfet_01v8 3.3 2 1 {ib vss} ib} \
         {oM2 nfet_01v8 3.3 2 1 {biasp vss} ib} \
@@ -361,22 +362,26 @@ proc draw_ota {x y} {
         {oM14b nfet_01v8 5 0.25 1 {foldp outp} cascoden} \
         {oM13b nfet_01v8 5 0.25 1 {foldn outn} cascoden} \
         {oM21 nfet_01v8 6.4 2 2 {replicafold vss replicafold} ib} \
-        {oM22 nfet_01v8 2 0.25 1 {reference replicafold} cascoden}]]
+        {oM22 nfet_01v8 2 0.25 1 {replicaout replicafold} cascoden} \
+        {gap 0.6} \
+        {oM25 nfet_01v8_lvt 8 0.5 1 {reference vdd} replicaout} \
+        {gap 0.6} \
+        {oM26 nfet_01v8 3.3 2 1 {reference vss} ib}]]
     set xc1 [lindex $c 0]
     # input pair and replica
-    set yb [expr {$y + 18.7}]
+    set yb [expr {$y + 20.3}]
     lines [expr {$yb - 1.75}] -0.8 {foldn foldp}
     set lineat(replicafold) [expr {$yb - 1.75}]
-    lines [expr {$yb + 11.2}] 0.8 {virtualp virtualn vlo}
+    lines [expr {$yb + 10.95}] 0.8 {virtualp virtualn vlo}
     set b [row p t $x $yb tail [list \
         [list oM9 pfet_01v8_lvt 10 0.35 80 [concat [rep 20 {foldn tail foldp tail}] foldn] \
              [rep 20 {virtualp virtualn virtualn virtualp}]]]]
     set r [row p t [expr {[lindex $b 0] + 2.2}] $yb replicatail [list \
         [list oM20 pfet_01v8_lvt 10 0.35 8 [concat [rep 4 {replicafold replicatail}] replicafold] vlo]]]
     # top row
-    set ya [expr {$y + 35.7}]
-    lines [expr {$ya - 1.2}] -0.8 {control biasp cascodep}
-    lines [expr {$ya + 11.75}] 0.8 {sourcen sourcep tail cascoden replicatail replicasource reference outn outp}
+    set ya [expr {$y + 36.2}]
+    lines [expr {$ya - 1.0}] -0.8 {control biasp cascodep}
+    lines [expr {$ya + 11.75}] 0.8 {sourcen sourcep tail cascoden replicatail replicasource reference replicaout outn outp}
     set a [row p b $x $ya vdd [list \
         {oM15a pfet_01v8 7.5 0.25 1 {outn sourcen} cascodep} \
         {oM15b pfet_01v8 7.5 0.25 1 {sourcen outn} cascodep} \
@@ -391,7 +396,7 @@ proc draw_ota {x y} {
         {oM7 pfet_01v8 1 0.5 1 {cascodep vdd} cascodep} \
         {gap 1.0} \
         {oM24 pfet_01v8 6 0.5 1 {replicasource vdd} -} \
-        {oM23 pfet_01v8 3 0.25 1 {reference replicasource} cascodep}]]
+        {oM23 pfet_01v8 3 0.25 1 {replicaout replicasource} cascodep}]]
     # jumpers between the rows' lines
     proc railjump {n x yl yr} {
         v3 $x $yl; vw metal4 $x $yl $yr 0.4; v3 $x $yr; v2 $x $yr; v1 $x $yr; touch $n $yl $x
@@ -409,6 +414,11 @@ proc draw_ota {x y} {
     jump biasp [expr {$x + 14.5}] $lineat(biasp) [expr {$y + 14.55}]
     jump cascodep [expr {$x + 6.5}] $lineat(cascodep) [expr {$y + 15.35}]
     jump reference [expr {$x + 45.0}] $lineat(reference) [expr {$y + 13.75}]
+    jump replicaout [expr {$x + 46.0}] $lineat(replicaout) [expr {$y - 2.8}]
+    v3 [expr {$x + 46.0}] [expr {$y + 16.15}]; touch replicaout [expr {$y + 16.15}] [expr {$x + 46.0}]
+    unset lineat(g:replicaout)
+    railjump vdd [expr {$x + 47.0}] [expr {$y + 16.95}] [expr {$ya + 10.96}]
+    r metal1 [expr {$x + 41.0}] [expr {$ya + 10.72}] [expr {$x + 47.3}] [expr {$ya + 11.2}]
     # replica source's gate: round the device to the reference line
     global pin
     lassign $pin(oM24.g0) a b0 c d
@@ -459,14 +469,14 @@ array set kind {
     S1p {held1p bottom1p} S1n {held1n bottom1n}
     Kp {control outp} Kn {control outn} Qp {refreshtopp refreshp} Qn {refreshtopn refreshn}
 }
-set YA 108.0
+set YA 116.0
 set XE 4.0
 set XR [expr {$XE + $EX*($eq_cols-1) + 3.4 + 1.2 + 3.4 + $PX}]
 set XH [expr {$XR + $PX*[llength $range_cols]}]
 # bus levels under the arrays, one a net
-set buslevels {outn outp rangep rangen virtualp virtualn eqp eqn vlo resistorp resistorn}
+set buslevels {outn - outp rangep rangen virtualp virtualn eqp eqn vlo resistorp resistorn}
 set k 0
-foreach n $buslevels {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]; set bus($n) $lineat($n); incr k}
+foreach n $buslevels {if {$n ne "-"} {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]; set bus($n) $lineat($n)}; incr k}
 
 proc draw_arrays {} {
     global PX PY EX EY range_cols range_rows hold_cols hold_rows eq_units eq_cols kind YA XE XR XH bus lineat
@@ -505,19 +515,21 @@ proc draw_arrays {} {
     r metal3 [expr {$XE - 3.355}] [expr {$YA - 2.625}] [expr {$XE + $EX*($eq_cols-1) + 3.355}] [expr {$YA + $EY*($rows-1) + 2.625}]
     return [list $rows]
 }
-set holdlevels {outn outp heldp mp held0p held1p bottom0p bottom1p sp sn bottom1n bottom0n held1n held0n mn heldn vlo}
+set holdlevels {outn - outp heldp mp held0p held1p bottom0p bottom1p sp sn bottom1n bottom0n held1n held0n mn heldn vlo vcm}
 
 # SWITCHES UNDER C_EQ: load gates, range, reset and integrate switches, mirrored p | n
 proc draw_left_switches {x y} {
     global lineat
-    foreach {n k} {rngd 0 rngb 1 rng 2 rstd 3 intd 4 gateshort 5} {set lineat($n) [expr {$y - 1.2 - 0.8*$k}]}
+    foreach {n k} {rngd 0 rngb 1 rng 2 rstd 3 intd 4 gateshort 5 gateeq 6} {set lineat($n) [expr {$y - 1.2 - 0.8*$k}]}
     set devs {}
     foreach s {a b c d} {lappend devs [list M16$s nfet_01v8_lvt 10 0.15 1 {outp eqp} rngd]}
     lappend devs {M59 nfet_01v8 1 0.15 1 {eqp vss} rngb}
     foreach s {a b} {lappend devs [list M14$s nfet_01v8 10 0.15 1 {rangep virtualp} rng]}
     lappend devs {M11 nfet_01v8 8 0.15 1 {vlo virtualp} rstd}
     lappend devs {M1 nfet_01v8 10 0.15 1 {resistorp virtualp} intd}
+    lappend devs {M62a nfet_01v8 10 0.15 1 {eqp eqn} gateeq}
     lappend devs {M13 nfet_01v8 8 0.15 1 {outp outn} gateshort}
+    lappend devs {M62b nfet_01v8 10 0.15 1 {eqn eqp} gateeq}
     lappend devs {M2 nfet_01v8 10 0.15 1 {virtualn resistorn} intd}
     lappend devs {M12 nfet_01v8 8 0.15 1 {virtualn vlo} rstd}
     foreach s {a b} {lappend devs [list M15$s nfet_01v8 10 0.15 1 {virtualn rangen} rng]}
@@ -542,29 +554,29 @@ proc draw_left_pfets {x y} {
 # switches under the hold array: track, move, read and reset of C_M and both C_S, mirrored p | n
 proc draw_hold_switches {x y} {
     global lineat
-    foreach {n k} {gatetrackp 0 moved 1 gatetrack0p 2 trk0d 3 rd0d 4 rd0late 5 gatetrack1p 6 trk1d 7 rd1d 8 rd1late 9
+    foreach {n k} {gatetrackp 0 gatepark 1 gatetrack0p 2 trk0d 3 rd0d 4 gateread0 5 gatetrack1p 6 trk1d 7 rd1d 8 gateread1 9
                    gatetrackn 10 gatetrack0n 11 gatetrack1n 12} {set lineat($n) [expr {$y - 1.2 - 0.8*$k}]}
     return [row n b $x $y vss {
         {M18 nfet_01v8 6 0.15 1 {outp heldp} gatetrackp}
-        {M20 nfet_01v8 4 0.15 1 {heldp vlo} moved}
+        {M20 nfet_01v8 4 0.15 1 {heldp vcm} gatepark}
         {M22 nfet_01v8 2 0.15 1 {outp held0p} gatetrack0p}
-        {M25 nfet_01v8 2 0.15 1 {held0p vlo} rd0late}
+        {M25 nfet_01v8 2 0.15 1 {held0p vcm} gateread0}
         {M23 nfet_01v8 1 0.15 1 {vlo bottom0p} trk0d}
         {M24 nfet_01v8 1 0.15 1 {bottom0p sp} rd0d}
         {M30 nfet_01v8 2 0.15 1 {outp held1p} gatetrack1p}
-        {M33 nfet_01v8 2 0.15 1 {held1p vlo} rd1late}
+        {M33 nfet_01v8 2 0.15 1 {held1p vcm} gateread1}
         {M31 nfet_01v8 1 0.15 1 {vlo bottom1p} trk1d}
         {M32 nfet_01v8 1 0.15 1 {bottom1p sp} rd1d}
         {gap 1.0}
         {M36 nfet_01v8 1 0.15 1 {sn bottom1n} rd1d}
         {M35 nfet_01v8 1 0.15 1 {bottom1n vlo} trk1d}
-        {M37 nfet_01v8 2 0.15 1 {vlo held1n} rd1late}
+        {M37 nfet_01v8 2 0.15 1 {vcm held1n} gateread1}
         {M34 nfet_01v8 2 0.15 1 {held1n outn} gatetrack1n}
         {M28 nfet_01v8 1 0.15 1 {sn bottom0n} rd0d}
         {M27 nfet_01v8 1 0.15 1 {bottom0n vlo} trk0d}
-        {M29 nfet_01v8 2 0.15 1 {vlo held0n} rd0late}
+        {M29 nfet_01v8 2 0.15 1 {vcm held0n} gateread0}
         {M26 nfet_01v8 2 0.15 1 {held0n outn} gatetrack0n}
-        {M21 nfet_01v8 4 0.15 1 {vlo heldn} moved}
+        {M21 nfet_01v8 4 0.15 1 {vcm heldn} gatepark}
         {M19 nfet_01v8 6 0.15 1 {heldn outn} gatetrackn}
     }]
 }
@@ -572,7 +584,7 @@ proc draw_hold_switches {x y} {
 # CMFB: sense and refresh units beside the hold array, their switches under them
 proc draw_cmfb {xc y} {
     global lineat PX PY YA kind
-    foreach {n k} {control 2 refreshtopp 3 refreshtopn 4 refreshp 5 refreshn 6 vcm 7 reference 8} {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]}
+    foreach {n k} {control 3 refreshtopp 4 refreshtopn 5 refreshp 6 refreshn 7 vcm 8 reference 9} {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]}
     set c 0
     foreach t {Qp Kp Kn Qn} {
         lassign $kind($t) top bot
@@ -633,47 +645,77 @@ proc draw_aux {x y} {
     foreach n {outp outn vcm auxbias} {set gl($n) [expr {$y - 1.2 - 0.8*[lsearch {rstd trkd outp outn vcm init auxbias initb} $n]}]}
     return [list $a $b $c [array get top] [array get gl]]
 }
+
+# park: moved, or rstd while trk is low (AOI21 and an inverter)
+proc draw_park {x y} {
+    global lineat
+    foreach {n k} {moved 0 rstd 1 trkb 2 parkb 3} {set lineat(g:$n) [expr {$y - 1.2 - 0.8*$k}]}
+    foreach {n k} {parkmid 0 parkb 1 park 2} {set lineat($n) [expr {$y + 3.75 + 0.8*$k}]}
+    set a [row p b $x $y vdd {
+        {M63 pfet_01v8 1 0.15 1 {vdd parkmid} moved}
+        {M64 pfet_01v8 1 0.15 1 {parkmid parkb} rstd}
+        {M65 pfet_01v8 1 0.15 1 {parkb parkmid} trkb}
+        {M69 pfet_01v8 2 0.15 1 {vdd park} parkb}
+    }]
+    foreach n {moved rstd trkb parkb} {set gp($n) $lineat(g:$n)}
+    set yn [expr {$y - 8.8}]
+    foreach {n k} {moved 0 rstd 1 trkb 2 parkb 3} {set lineat(g:$n) [expr {$yn + 2.0 + 0.8*$k}]; set gn($n) $lineat(g:$n)}
+    foreach {n k} {parknand 0 parkb 1 park 2} {set lineat($n) [expr {$yn - 1.75 - 0.8*$k}]}
+    set b [row n t $x $yn vss {
+        {M66 nfet_01v8 0.42 0.15 1 {parkb vss} moved}
+        {M67 nfet_01v8 0.84 0.15 1 {parkb parknand} rstd}
+        {M68 nfet_01v8 0.84 0.15 1 {parknand vss} trkb}
+        {M70 nfet_01v8 1 0.15 1 {vss park} parkb}
+    }]
+    foreach n {moved rstd trkb parkb} {unset lineat(g:$n)}
+    return [list $a $b [array get gp] [array get gn]]
+}
 set drvw [draw_driver]
 set bootw [draw_bootstrap]
 edit pg_integrator
 
 # ARRAYS
 set k 0
-foreach n $holdlevels {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]; incr k}
+foreach n $holdlevels {if {$n ne "-"} {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]}; incr k}
 set hold_lines [array get lineat]
 set zone arr
 draw_arrays
 set XC [expr {$XH + $PX*10}]
 
 # ROWS
-foreach n $buslevels {set lineat($n) $bus($n)}
-set yS1 [expr {$YA - 23.75}]
+foreach n $buslevels {if {$n ne "-"} {set lineat($n) $bus($n)}}
+set yS1 [expr {$YA - 24.55}]
 set zone s1
 set s1 [draw_left_switches [expr {$XE - 3.0}] $yS1]
 array set ls1 [array get lineat]
-set yS2 [expr {$yS1 - 20.3}]
+set yS2 [expr {$yS1 - 21.0}]
 set zone s2
 set s2 [draw_left_pfets [expr {$XE - 3.0}] $yS2]
 array set ls2 [array get lineat]
-set yO [expr {$YA - 66.65}]
+set yO [expr {$YA - 67.15}]
 set zone ota
-set ota [draw_ota [expr {$XR + 2.0}] $yO]
+set ota [draw_ota [expr {$XR - 2.0}] $yO]
 array set lota [array get lineat]
 set lota(ib) [expr {$yO - 1.2}]
-set lota(outn) [expr {$yO + 35.7 + 11.75 + 0.8*7}]; set lota(outp) [expr {$yO + 35.7 + 11.75 + 0.8*8}]
+set lota(outn) [expr {$yO + 36.2 + 11.75 + 0.8*8}]; set lota(outp) [expr {$yO + 36.2 + 11.75 + 0.8*9}]
 array set lineat $hold_lines
-set yH [expr {$YA - 24.55}]
+set yH [expr {$YA - 26.15}]
 set zone h
 set h [draw_hold_switches [expr {$XH + 6.0}] $yH]
 array set lh [array get lineat]
-set yK [expr {$YA - 13.15}]
+set yK [expr {$YA - 13.95}]
 set zone cm
 set cm [draw_cmfb $XC $yK]
 array set lcm [array get lineat]
-set yX [expr {$YA - 29.3}]
+set yX [expr {$YA - 30.1}]
 set zone aux
 set aux [draw_aux [expr {$XC - 3.0}] $yX]
 array set laux [array get lineat]
+set zone park
+set pY [expr {$yO + 8.96 + 0.96 + 8.8}]
+set park [draw_park 62.0 $pY]
+array set lpark [array get lineat]
+array set gpark [lindex $park 2]; array set gnpark [lindex $park 3]
 
 set zone ""
 # SUB-BLOCKS: switch drivers and bootstraps along the bottom
@@ -681,23 +723,27 @@ set drivers {x26 rng rngd rngb  x1 int intd intb  x2 rst rstd rstb  x3 trk trkd 
     x9 move moved moveb  x5 trk0 trk0d trk0b  x6 trk0d trk0late trk0lateb  x10 rd0 rd0d rd0b
     x11 rd0d rd0late rd0lateb  x7 trk1 trk1d trk1b  x8 trk1d trk1late trk1lateb  x12 rd1 rd1d rd1b
     x13 rd1d rd1late rd1lateb}
-set boots {x19 rstd outn gateshort  x20 trklate outp gatetrackp  x22 trk0late outp gatetrack0p
+set boots {x19 rstd outn gateshort  x30 rstd eqn gateeq  x28 rd0late vcm gateread0  x29 rd1late vcm gateread1
+    x27 park vcm gatepark  x20 trklate outp gatetrackp  x22 trk0late outp gatetrack0p
     x24 trk1late outp gatetrack1p  x25 trk1late outn gatetrack1n  x23 trk0late outn gatetrack0n
     x21 trklate outn gatetrackn  x15 rstd outp gaterefreshp  x17 rstb vcm gatecommonp
     x18 rstb vcm gatecommonn  x16 rstd outn gaterefreshn}
 # corridor of control lines over the sub-blocks, and one east of the OTA
 set k 0
-foreach n {rngd rngb rng intd rstd rstb trkd trklate moved trk0d trk0late rd0d rd0late trk1d trk1late rd1d rd1late
-           gateshort gatetrackp gatetrackn gatetrack0p gatetrack0n gatetrack1p gatetrack1n initb outp outn} {
-    set c2($n) [expr {17.8 + 0.8*$k}]; incr k
+foreach n {rngd rngb rng intd rstd rstb trkd trkb trklate moved trk0d trk0late rd0d rd0late trk1d trk1late rd1d rd1late
+           gateshort gatetrackp gatetrackn gatetrack0p gatetrack0n gatetrack1p gatetrack1n gatepark gateread0 gateread1
+           gateeq park vcm initb outp outn} {
+    set c2($n) [expr {18.6 + 0.8*$k}]; incr k
 }
 set k 0
-foreach n {control reference ib vcm outp outn rstd rstb trkd initb gaterefreshp gatecommonp} {set c1($n) [expr {42.0 + 0.8*$k}]; incr k}
+foreach n {control reference ib vcm outp outn rstd rstb trkd initb gaterefreshp gatecommonp} {set c1($n) [expr {45.8 + 0.8*$k}]; incr k}
 proc portstack {x y} {v2 $x $y; v3 $x $y; r metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]}
 proc riser {n x y0 y1} {vw metal4 $x $y0 $y1 0.4; v3 $x $y1; touch $n $y1 $x}
-set yd 2.0
-set x 3.0
+set i 0
 foreach {inst a y yb} $drivers {
+    set yd [expr {$i < 7 ? 2.0 : 10.3}]
+    set x [expr {3.0 + ($i % 7)*($drvw + 2.6) + ($i < 7 ? 0 : 0.85)}]
+    incr i
     box values 0 0 0 0
     getcell pg_switch_driver child 0 0 parent [g5 $x]um [g5 $yd]um
     identify $inst
@@ -715,11 +761,10 @@ foreach {inst a y yb} $drivers {
         if {![info exists c2($n)]} continue
         portstack $xo [expr {$yd + 5.0}]; riser $n $xo [expr {$yd + 5.0}] $c2($n)
     }
-    set x [expr {$x + $drvw + 2.6}]
 }
 set yb 1.5
-set xdend $x
-set bx [expr {$x + 1.5}]
+set xdend [expr {3.0 + 7*($drvw + 2.6) + 1.3}]
+set bx [expr {$xdend + 1.5}]
 foreach {inst on a g} $boots {
     box values 0 0 0 0
     getcell pg_bootstrap child 0 0 parent [g5 $bx]um [g5 $yb]um
@@ -736,7 +781,7 @@ foreach {inst on a g} $boots {
     hw metal3 [expr {$yb+2.1}] [expr {$bx+9.38}] [expr {$bx+1.4}] 0.4
     v3 [expr {$bx+1.4}] [expr {$yb+2.1}]
     set aat($inst) [list $a [expr {$bx+1.4}] [expr {$yb+2.1}]]
-    set bx [expr {$bx + $bootw + 2.3}]
+    set bx [expr {$bx + $bootw + 1.8}]
 }
 # RESISTORS: both in one generated pair, inside one guard ring
 set rc [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 20.5 nx 2 guard 1]
@@ -763,54 +808,59 @@ foreach inst [array names gat] {
     lassign $gat($inst) g x y
     if {[info exists c2($g)]} {riser $g $x $y $c2($g)} else {set gfar($g) [list $x $y]}
     lassign $aat($inst) a x y
-    if {$a eq "vcm"} {riser vcm $x $y $c1(vcm)} elseif {$x > 230} {riser $a $x $y $c1($a)} else {riser $a $x $y $c2($a)}
+    if {$a eq "eqn"} {riser eqn $x $y $bus(eqn)} elseif {$x > 230} {riser $a $x $y $c1($a)} else {riser $a $x $y $c2($a)}
 }
-foreach {g yl} [list gatecommonn $lineat(gatecommonn) gaterefreshn $lineat(gaterefreshn)] {lassign $gfar($g) x y; riser $g $x $y $yl}
+foreach {g yl} [list gatecommonn $lcm(gatecommonn) gaterefreshn $lcm(gaterefreshn)] {lassign $gfar($g) x y; riser $g $x $y $yl}
 foreach g {gaterefreshp gatecommonp} {lassign $gfar($g) x y; riser $g $x $y $c1($g)}
 # west: the corridor up to the switches under C_eq
 set k 0
-foreach n {rngd rngb rng rstd intd gateshort} {run $n [expr {24.6 + 0.8*$k}] $c2($n) $ls1($n); incr k}
-run rngb 15.5 $c2(rngb) $ls2(rngb)
+foreach n {rngd rngb rng rstd intd gateshort gateeq} {run $n [expr {24.6 + 0.8*$k}] $c2($n) $ls1($n); incr k}
+run rngb 16.0 $c2(rngb) $ls2(rngb)
 run initb 22.4 $c2(initb) $ls2(initb)
 set k 0
 foreach n {outp outn eqp eqn} {run $n [expr {31.2 + 0.8*$k}] $ls2($n) $bus($n); incr k}
 # OTA to the array buses and the east corridor
-run virtualp [expr {$XR + 28.0}] $lota(virtualp) $bus(virtualp)
-run virtualn [expr {$XR + 29.0}] $lota(virtualn) $bus(virtualn)
-run outn [expr {$XR + 4.35}] $lota(outn) $bus(outn)
-run outp [expr {$XR + 5.35}] $lota(outp) $bus(outp)
-run vlo [expr {$XR + 60.85}] $lota(vlo) $bus(vlo)
-run ib 170.1 $lota(ib) $c1(ib)
-run reference 170.9 $c1(reference) $lota(reference)
-run control 171.8 $c1(control) $lota(control)
+run virtualp [expr {$XR + 24.0}] $lota(virtualp) $bus(virtualp)
+run virtualn [expr {$XR + 25.0}] $lota(virtualn) $bus(virtualn)
+run outn [expr {$XR + 0.35}] $lota(outn) $bus(outn)
+run outp [expr {$XR + 1.35}] $lota(outp) $bus(outp)
+run vlo [expr {$XR + 56.85}] $lota(vlo) $bus(vlo)
+run ib 172.6 $lota(ib) $c1(ib)
+run reference 173.4 $c1(reference) $lota(reference)
+run control 174.2 $c1(control) $lota(control)
 # the gap east of the OTA: one column a net
-set slots {172.6 173.35 174.1 174.85 175.6 176.35 177.1 177.85 178.6 179.35 180.1 184.5 185.25 186.0 186.75 187.5 188.25 189.0 189.75 190.5}
+# the gaps east of the OTA and inside the hold switches: one column a net
+set slots {}
+for {set k 0} {$k < 16} {incr k} {lappend slots [expr {176.4 + 0.75*$k}]}
+for {set k 0} {$k < 8} {incr k} {lappend slots [expr {209.0 + 0.75*$k}]}
 set k 0
 foreach {n y0 y1 extra} [list \
     outp $c2(outp) $lota(outp) $c1(outp)  outn $c2(outn) $lota(outn) $c1(outn) \
     initb $c2(initb) $c1(initb) {}  rstd $c2(rstd) $c1(rstd) {}  rstb $c2(rstb) $c1(rstb) {}  trkd $c2(trkd) $c1(trkd) {} \
-    moved $c2(moved) $lh(moved) {}  trk0d $c2(trk0d) $lh(trk0d) {}  rd0d $c2(rd0d) $lh(rd0d) {} \
-    rd0late $c2(rd0late) $lh(rd0late) {}  trk1d $c2(trk1d) $lh(trk1d) {}  rd1d $c2(rd1d) $lh(rd1d) {} \
-    rd1late $c2(rd1late) $lh(rd1late) {}  gatetrackp $c2(gatetrackp) $lh(gatetrackp) {} \
-    gatetrackn $c2(gatetrackn) $lh(gatetrackn) {}  gatetrack0p $c2(gatetrack0p) $lh(gatetrack0p) {} \
-    gatetrack0n $c2(gatetrack0n) $lh(gatetrack0n) {}  gatetrack1p $c2(gatetrack1p) $lh(gatetrack1p) {} \
-    gatetrack1n $c2(gatetrack1n) $lh(gatetrack1n) {}  vlo $lh(vlo) $bus(vlo) {}] {
+    vcm $c2(vcm) $lh(vcm) $c1(vcm)  vlo $lh(vlo) $bus(vlo) {} \
+    gatetrackp $c2(gatetrackp) $lh(gatetrackp) {}  gatetrackn $c2(gatetrackn) $lh(gatetrackn) {} \
+    gatetrack0p $c2(gatetrack0p) $lh(gatetrack0p) {}  gatetrack0n $c2(gatetrack0n) $lh(gatetrack0n) {} \
+    gatetrack1p $c2(gatetrack1p) $lh(gatetrack1p) {}  gatetrack1n $c2(gatetrack1n) $lh(gatetrack1n) {} \
+    gatepark $c2(gatepark) $lh(gatepark) {}  gateread0 $c2(gateread0) $lh(gateread0) {} \
+    gateread1 $c2(gateread1) $lh(gateread1) {}  trk0d $c2(trk0d) $lh(trk0d) {}  rd0d $c2(rd0d) $lh(rd0d) {} \
+    trk1d $c2(trk1d) $lh(trk1d) {}  rd1d $c2(rd1d) $lh(rd1d) {}] {
     run $n [lindex $slots $k] $y0 $y1 {*}$extra; incr k
 }
-# east: corridor up to the CMFB switches and the reset amplifier
+# park logic: its own lines, the corridor, and the bootstrap it drives
+set pn [expr {$pY - 8.8}]
+run parkb 68.5 [expr {$pY + 4.55}] $gpark(parkb) [expr {$pn - 2.55}] $gnpark(parkb)
+run park 69.3 $c2(park) [expr {$pY + 5.35}] [expr {$pn - 3.35}]
+foreach {n xr} {moved 70.1 rstd 70.9 trkb 71.7} {run $n $xr $c2($n) $gpark($n) $gnpark($n)}
+# east: corridor up to the CMFB switches and the reset amplifier, beyond the bootstraps
 array set ga [lindex $aux 4]; array set ta [lindex $aux 3]
-run rstd 282.7 $c1(rstd) $lcm(rstd) $ga(rstd) $ga(nrstd)
-run rstb 283.5 $c1(rstb) $lcm(rstb)
-run control 284.3 $c1(control) $lcm(control) $ta(control) $laux(control)
-run reference 285.1 $c1(reference) $lcm(reference)
-run ib 285.9 $c1(ib) $ga(ib)
-run vcm 286.7 $c1(vcm) $lcm(vcm) $ga(vcm)
-run outp 287.5 $c1(outp) $ga(outp)
-run outn 288.3 $c1(outn) $ga(outn)
-run trkd 289.1 $c1(trkd) $ga(trkd) $ga(ntrkd)
-run initb 289.9 $c1(initb) $ga(initb) $ga(ninitb) $ta(initb) $laux(initb)
-run gaterefreshp 290.7 $c1(gaterefreshp) $lcm(gaterefreshp)
-run gatecommonp 291.5 $c1(gatecommonp) $lcm(gatecommonp)
+set k 0
+foreach {n ys} [list rstd [list $lcm(rstd) $ga(rstd) $ga(nrstd)]  rstb [list $lcm(rstb)] \
+    control [list $lcm(control) $ta(control) $laux(control)]  reference [list $lcm(reference)] \
+    ib [list $ga(ib)]  vcm [list $lcm(vcm) $ga(vcm)]  outp [list $ga(outp)]  outn [list $ga(outn)] \
+    trkd [list $ga(trkd) $ga(ntrkd)]  initb [list $ga(initb) $ga(ninitb) $ta(initb) $laux(initb)] \
+    gaterefreshp [list $lcm(gaterefreshp)]  gatecommonp [list $lcm(gatecommonp)]] {
+    run $n [expr {302.0 + 0.8*$k}] $c1($n) {*}$ys; incr k
+}
 # reset amplifier's own lines
 run init 260.5 $laux(init) $ga(init) $ga(ninit) $ta(init)
 run auxbias 259.7 $laux(auxbias) $ga(auxbias) $ta(auxbias)
@@ -838,27 +888,33 @@ proc vssup {x y0 y1 {x1 ""}} {
 r metal1 [expr {$xdend}] 1.5 300 1.98
 r metal1 -0.6 1.5 3.2 2.48
 vssup -0.2 1.74 [expr {$yS1 + 11.21}]
-vssup 111.0 2.24 [expr {$yO + 8.96}]
 set yr [expr {$yO + 8.96}]
-r metal1 171.0 [expr {$yr-0.24}] 191.9 [expr {$yr+0.24}]
+r metal1 171.0 [expr {$yr-0.24}] 262.0 [expr {$yr+0.24}]
+r metal1 -0.2 [expr {$yr-0.24}] 62.0 [expr {$yr+0.24}]
+r metal1 63.0 [expr {$yr-0.24}] 106.0 [expr {$yr+0.24}]
+v1 -0.2 $yr; v2 -0.2 $yr; v3 -0.2 $yr; r metal3 -0.45 [expr {$yr-0.25}] 0.05 [expr {$yr+0.25}]
 vssup 191.4 $yr [expr {$yH + 6.96}] 192.6
-r metal1 191.5 [expr {$yr-0.24}] 191.9 53.24
-r metal1 191.5 52.76 262.0 53.24
-vssup 261.75 53.0 [expr {$yX - 16.1 - 0.96}] 262.6
+vssup 261.75 $yr [expr {$yX - 16.1 - 0.96}] 262.6
 vssup 261.75 [expr {$yX - 16.1 - 0.96}] [expr {$yK + 1.96}] 262.6
 
-r metal1 3.0 2.0 [expr {$xdend - 2.6 + 0.1}] 2.48
-r metal1 3.0 9.2 [expr {$xdend - 2.6 + 0.1}] 9.68
+r metal1 -0.6 2.0 [expr {$xdend - 1.2}] 2.48
+r metal1 3.0 9.2 [expr {$xdend - 1.2}] 9.68
+r metal1 -0.6 10.3 0.5 10.78; r metal1 1.6 10.3 [expr {$xdend}] 10.78
+r metal1 -0.6 10.3 -0.1 10.78
+v1 0.2 10.54; v2 0.2 10.54; v1 2.0 10.54; v2 2.0 10.54; hw metal3 10.54 0.2 2.0 0.4
+r metal1 4.3 17.5 [expr {$xdend}] 17.98
+r metal1 -0.6 2.0 -0.1 10.78
 r metal1 [expr {$xdend - 2.7}] 1.5 [expr {$xdend + 1.6}] 2.48
-set yv 17.0
+set yv 17.74
 foreach inst [array names boot] {
     set b $boot($inst)
     v1 [expr {$b + 1.0}] 8.94; vw metal2 [expr {$b + 1.0}] 8.94 $yv 0.28; v2 [expr {$b + 1.0}] $yv; touch vdd $yv [expr {$b + 1.0}]
 }
-v1 5.0 9.44; vw metal2 5.0 9.44 $yv 0.28; v2 5.0 $yv; touch vdd $yv 5.0
+r metal1 0.8 9.2 3.2 9.68; r metal1 0.8 17.5 4.4 17.98
+v1 1.1 9.44; vw metal2 1.1 9.44 $yv 0.28; v2 1.1 $yv; v1 1.1 $yv; touch vdd $yv 1.1
 proc vddrail {x y x1} {r metal1 [expr {min($x,$x1)-0.3}] [expr {$y-0.24}] [expr {max($x,$x1)+0.3}] [expr {$y+0.24}]; v1 $x $y; v2 $x $y; v3 $x $y
     r metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]}
-foreach {x yr x1} [list 152.0 [expr {$yO + 35.7 + 10.96}] 150.8  14.75 [expr {$yS2 + 10.96}] 13.6  258.1 [expr {$yX + 6.96}] 262.4] {
+foreach {x yr x1} [list 148.0 [expr {$yO + 36.2 + 10.96}] 146.5  0.6 [expr {$yS2 + 10.96}] 1.0  258.1 [expr {$yX + 6.96}] 262.4  59.0 [expr {$pY + 2.96}] 62.0] {
     vddrail $x $yr $x1; vw metal4 $x $yv $yr 0.4; v3 $x $yv; touch vdd $yv $x
 }
 
@@ -882,6 +938,7 @@ labelnet tail $lota(tail) x14_tail
 labelnet foldp $lota(foldp) x14_foldp
 labelnet foldn $lota(foldn) x14_foldn
 select top cell
+foreach p {oM22.0 oM22.1 oM25.0 oM25.1 oM26.0 oM26.1 oM21.2} {puts "P $p [lmap v $pin($p) {format %.2f $v}]"}
 lassign [box values] bx0 by0 bx1 by1
 puts "pg_integrator: [format %.1f [expr {($bx1-$bx0)*0.005}]] um by [format %.1f [expr {($by1-$by0)*0.005}]] um"
 writeall force
