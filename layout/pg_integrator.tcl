@@ -442,7 +442,22 @@ proc unit {x y} {
     box values 0 0 0 0
     getcell $capcell child 0 0 parent [g5 $x]um [g5 $y]um
 }
-proc dummy {x y} {unit $x $y; r metal4 [expr {$x+1.4}] [expr {$y-0.5}] [expr {$x+2.95}] [expr {$y+0.5}]}
+set dummies {}
+proc dummy {x y} {
+    global dummies
+    unit $x $y; r metal4 [expr {$x+1.4}] [expr {$y-0.5}] [expr {$x+2.95}] [expr {$y+0.5}]
+    lappend dummies [list [g5 $x] [g5 $y]]
+}
+# dummies' plates joined into one vss ring: metal3 across the gaps between neighbours
+proc join_dummies {px py} {
+    global dummies
+    foreach d $dummies {set at($d) 1}
+    foreach d $dummies {
+        lassign $d x y
+        if {[info exists at([list [g5 [expr {$x+$px}]] $y])]} {r metal3 [expr {$x+3.3}] [expr {$y-2.625}] [expr {$x+$px-3.3}] [expr {$y+2.625}]}
+        if {[info exists at([list $x [g5 [expr {$y+$py}]]])]} {r metal3 [expr {$x-3.355}] [expr {$y+2.6}] [expr {$x+3.355}] [expr {$y+$py-2.6}]}
+    }
+}
 # column of n units from y0 upwards at pitch py; buses at ytop and ybot (below the column)
 proc capcol {x y0 n py top ytop bot ybot} {
     for {set i 0} {$i < $n} {incr i} {unit $x [expr {$y0 + $i*$py}]}
@@ -513,6 +528,9 @@ proc draw_arrays {} {
         capcol [expr {$XE + $EX*$c}] $YA $n $EY eq$s $bus(eq$s) "" ""
     }
     r metal3 [expr {$XE - 3.355}] [expr {$YA - 2.625}] [expr {$XE + $EX*($eq_cols-1) + 3.355}] [expr {$YA + $EY*($rows-1) + 2.625}]
+    # the ring of dummies joins the C_eq sheet, so every dummy sits at vss
+    join_dummies $PX $PY
+    r metal3 [expr {$XE + $EX*($eq_cols-1) + 3.3}] [expr {$YA - 2.625}] [expr {$XR - $PX - 3.3}] [expr {$YA + $PY*$range_rows + 2.625}]
     return [list $rows]
 }
 set holdlevels {outn - outp heldp mp held0p held1p bottom0p bottom1p sp sn bottom1n bottom0n held1n held0n mn heldn vlo vcm}
