@@ -1,3 +1,4 @@
+# PAINT AND CONTACTS, in um
 proc g5 {v} {return [expr {round($v * 200.0) / 200.0}]}
 proc r {layer x0 y0 x1 y1} {
     box values [g5 $x0]um [g5 $y0]um [g5 $x1]um [g5 $y1]um
@@ -237,16 +238,8 @@ proc draw_bootstrap {} {
 # net for all fingers or one a finger, or {gap UM}. Each net's line y is set before (lineat).
 array set lineat {}
 array set span {}
-set zone ""
-proc touch {n y x} {
-    global span zone zones
-    set k $n@[g5 $y]
-    lappend span($k) $x
-    if {$zone ne ""} {
-        if {[info exists zones($k)] && $zones($k) ne $zone} {puts "COLLIDE $k $zones($k) $zone"}
-        set zones($k) $zone
-    }
-}
+# a net's line is known by its y: every touch of net@y widens that one line
+proc touch {n y x} {global span; lappend span($n@[g5 $y]) $x}
 proc row {kind side x y rail devs {wellnet ""}} {
     global pin lineat geo
     set s [expr {$side eq "t" ? -1 : 1}]
@@ -476,6 +469,7 @@ set range_cols {Rp Rn Rn Rp Fp Fn Rn Rp Rp Rn}
 set range_rows 10
 set hold_cols {Mp Mn S0p S1p S1n S0n Mn Mp}
 set hold_rows 3
+set cm_units 6                   ;# C_M, a side
 set eq_units 98
 set eq_cols 14
 array set kind {
@@ -494,7 +488,7 @@ set k 0
 foreach n $buslevels {if {$n ne "-"} {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]; set bus($n) $lineat($n)}; incr k}
 
 proc draw_arrays {} {
-    global PX PY EX EY range_cols range_rows hold_cols hold_rows eq_units eq_cols kind YA XE XR XH bus lineat
+    global PX PY EX EY range_cols range_rows hold_cols hold_rows cm_units eq_units eq_cols kind YA XE XR XH bus lineat
     # range array and its ring of dummies (none under it: the straps leave there)
     set c 0
     foreach t $range_cols {
@@ -509,10 +503,11 @@ proc draw_arrays {} {
     for {set c 0} {$c < [llength $range_cols]} {incr c} {dummy [expr {$XR + $PX*$c}] [expr {$YA + $PY*$range_rows}]}
     # hold array: C_M in common centroid, each C_S at the bottom of its own column
     set c 0
+    set left(Mp) $cm_units; set left(Mn) $cm_units
     foreach t $hold_cols {
         lassign $kind($t) top bot
         set x [expr {$XH + $PX*($c+1)}]
-        set n [expr {[string match M* $t] ? $hold_rows : 1}]
+        if {[string match M* $t]} {set n [expr {min($hold_rows, $left($t))}]; incr left($t) -$n} else {set n 1}
         capcol $x $YA $n $PY $top $lineat($top) $bot $lineat($bot)
         for {set r $n} {$r <= $hold_rows} {incr r} {dummy $x [expr {$YA + $PY*$r}]}
         incr c
@@ -696,46 +691,37 @@ edit pg_integrator
 set k 0
 foreach n $holdlevels {if {$n ne "-"} {set lineat($n) [expr {$YA - 4.0 - 0.8*$k}]}; incr k}
 set hold_lines [array get lineat]
-set zone arr
 draw_arrays
 set XC [expr {$XH + $PX*10}]
 
 # ROWS
 foreach n $buslevels {if {$n ne "-"} {set lineat($n) $bus($n)}}
 set yS1 [expr {$YA - 24.55}]
-set zone s1
 set s1 [draw_left_switches [expr {$XE - 3.0}] $yS1]
 array set ls1 [array get lineat]
 set yS2 [expr {$yS1 - 21.0}]
-set zone s2
 set s2 [draw_left_pfets [expr {$XE - 3.0}] $yS2]
 array set ls2 [array get lineat]
 set yO [expr {$YA - 67.15}]
-set zone ota
 set ota [draw_ota [expr {$XR - 2.0}] $yO]
 array set lota [array get lineat]
 set lota(ib) [expr {$yO - 1.2}]
 set lota(outn) [expr {$yO + 36.2 + 11.75 + 0.8*8}]; set lota(outp) [expr {$yO + 36.2 + 11.75 + 0.8*9}]
 array set lineat $hold_lines
 set yH [expr {$YA - 26.15}]
-set zone h
 set h [draw_hold_switches [expr {$XH + 6.0}] $yH]
 array set lh [array get lineat]
 set yK [expr {$YA - 13.95}]
-set zone cm
 set cm [draw_cmfb $XC $yK]
 array set lcm [array get lineat]
 set yX [expr {$YA - 30.1}]
-set zone aux
 set aux [draw_aux [expr {$XC - 3.0}] $yX]
 array set laux [array get lineat]
-set zone park
 set pY [expr {$yO + 8.96 + 0.96 + 8.8}]
 set park [draw_park 62.0 $pY]
 array set lpark [array get lineat]
 array set gpark [lindex $park 2]; array set gnpark [lindex $park 3]
 
-set zone ""
 # SUB-BLOCKS: switch drivers and bootstraps along the bottom
 set drivers {x26 rng rngd rngb  x1 int intd intb  x2 rst rstd rstb  x3 trk trkd trkb  x4 trkd trklate trklateb
     x9 move moved moveb  x5 trk0 trk0d trk0b  x6 trk0d trk0late trk0lateb  x10 rd0 rd0d rd0b
