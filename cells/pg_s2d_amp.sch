@@ -381,4 +381,3 @@ T {FEEDBACK PAIR} -340 -560 0 0 0.4 0.4 {}
 T {FOLDED CASCODE} 180 -560 0 0 0.4 0.4 {}
 T {OUTPUT STAGES} 980 -560 0 0 0.4 0.4 {}
 T {COMMON-MODE FEEDBACK} 1800 -560 0 0 0.4 0.4 {}
-T {Placement and wires written by flow/draw_s2d_amp.py from the first-cut drawing; edit this drawing in xschem.} -1620 -620 0 0 0.25 0.25 {}

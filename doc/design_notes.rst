@@ -512,8 +512,7 @@ Schematic drawn with wires
    the sources, the folded cascode with its sinks and their degeneration at
    the bottom, the two output stages with their Miller networks, and the
    common-mode feedback on the right, vdd along the top and vss along the
-   bottom. flow/draw_s2d_amp.py wrote the placement and the wires once from
-   the first-cut drawing; the schematic is edited in xschem from here on.
+   bottom. It is edited in xschem.
    ``make netlists`` gives the same pg_s2d netlist as before the redraw
    (compared with diff).
 

@@ -153,7 +153,7 @@ decided a whole window.
 | cells | xschem leaf cells and sub-blocks |
 | spice | pg_channel and pecgate above the leaves |
 | layout | the Magic Tcl script that draws pg_integrator |
-| rtl, flow | sequencer SystemVerilog, its yosys script and SPICE writer, the switch table writer, the script that placed the pg_s2d_amp drawing |
+| rtl, flow | sequencer SystemVerilog, its yosys script and SPICE writer, the switch table writer |
 | benches | ngspice decks, one per row, the shared channel fixture and the crossing corners |
 | signoff | sign-off configurations of the channel and the drawn core, locked limits, pending list |
 | tests | tcltest suite, Icarus reset test, planted faults, test inputs in cases |
