@@ -233,6 +233,60 @@ proc draw_bootstrap {} {
     save pg_bootstrap
     return $xr
 }
+# TRACK EXTEND: NOR2 latch set by set and cleared by track, then ext = track or (q and enable);
+# two rows with their own gate bands, joined by metal4 columns at the right, the ports leaving down
+proc draw_track_extend {} {
+    global lineat span pin
+    edit pg_track_extend
+    set yn 0.96; set yp [expr {$yn + 12.0}]
+    foreach {n k} {q 0 qn 1 extb 2 net4 3 ext 4} {set lineat($n) [expr {$yn - 1.75 - 0.8*$k}]}
+    foreach {n k} {track 0 qn 1 set 2 q 3 enable 4 extb 5} {set lineat(g:$n) [expr {$yn + 2.0 + 0.8*$k}]; set gn($n) $lineat(g:$n)}
+    set a [row n t 0 $yn vss {
+        {tM3 nfet_01v8 0.42 0.15 1 {q vss} track}
+        {tM4 nfet_01v8 0.42 0.15 1 {vss q} qn}
+        {tM7 nfet_01v8 0.42 0.15 1 {qn vss} set}
+        {tM8 nfet_01v8 0.42 0.15 1 {vss qn} q}
+        {tM12 nfet_01v8 0.42 0.15 1 {extb vss} track}
+        {tM13 nfet_01v8 0.84 0.15 1 {extb net4} q}
+        {tM14 nfet_01v8 0.84 0.15 1 {net4 vss} enable}
+        {tM16 nfet_01v8 1 0.15 1 {vss ext} extb}
+    }]
+    foreach n {q qn extb ext} {set sn($n) $lineat($n)}
+    foreach {n k} {net1 0 q 1 net2 2 qn 3 net3 4 extb 5 ext 6} {set lineat($n) [expr {$yp + 3.75 + 0.8*$k}]}
+    foreach {n k} {track 0 qn 1 set 2 q 3 enable 4 extb 5} {set lineat(g:$n) [expr {$yp - 1.0 - 0.8*$k}]; set gp($n) $lineat(g:$n)}
+    set b [row p b 0 $yp vdd {
+        {tM1 pfet_01v8 1 0.15 1 {vdd net1} track}
+        {tM2 pfet_01v8 1 0.15 1 {net1 q} qn}
+        {tM5 pfet_01v8 1 0.15 1 {vdd net2} set}
+        {tM6 pfet_01v8 1 0.15 1 {net2 qn} q}
+        {tM9 pfet_01v8 1 0.15 1 {vdd net3} track}
+        {tM10 pfet_01v8 1 0.15 1 {net3 extb} q}
+        {tM11 pfet_01v8 1 0.15 1 {extb net3} enable}
+        {tM15 pfet_01v8 2 0.15 1 {vdd ext} extb}
+    }]
+    foreach n {track qn set q enable extb} {unset lineat(g:$n)}
+    set x [expr {max([lindex $a 0], [lindex $b 0]) + 1.0}]
+    set ybot [expr {$yn - 5.6}]
+    set ports {}
+    foreach n {q qn extb ext track set enable} {
+        set ys {}
+        if {$n in {q qn extb ext}} {lappend ys $lineat($n) $sn($n)}
+        if {[info exists gp($n)]} {lappend ys $gp($n) $gn($n)}
+        if {$n in {ext track set enable}} {
+            vw metal4 $x $ybot [tcl::mathfunc::max {*}$ys] 0.4
+            dict set ports $n $x
+        } else {
+            vw metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+        }
+        foreach y $ys {v3 $x $y; touch $n $y $x}
+        set x [expr {$x + 0.8}]
+    }
+    drawlines
+    array unset span
+    save pg_track_extend
+    return [list [expr {$x - 0.4}] $ybot $ports]
+}
+
 # A row of devices along one tap rail. side t: gates on top, strips down to the rail and the net
 # lines under it; side b: mirrored. A device: {name type W L nf {strip nets} {gate nets}}, one gate
 # net for all fingers or one a finger, or {gap UM}. Each net's line y is set before (lineat).
@@ -470,7 +524,7 @@ set range_rows 10
 set hold_cols {Mp Mn S0p S1p S1n S0n Mn Mp}
 set hold_rows 3
 set cm_units 6                   ;# C_M, a side
-set eq_units 98
+set eq_units 70
 set eq_cols 14
 array set kind {
     Rp {rangep outn} Rn {rangen outp} Fp {virtualp outn} Fn {virtualn outp}
@@ -478,7 +532,7 @@ array set kind {
     S1p {held1p bottom1p} S1n {held1n bottom1n}
     Kp {control outp} Kn {control outn} Qp {refreshtopp refreshp} Qn {refreshtopn refreshn}
 }
-set YA 116.0
+set YA 118.4
 set XE 4.0
 set XR [expr {$XE + $EX*($eq_cols-1) + 3.4 + 1.2 + 3.4 + $PX}]
 set XH [expr {$XR + $PX*[llength $range_cols]}]
@@ -659,32 +713,9 @@ proc draw_aux {x y} {
     return [list $a $b $c [array get top] [array get gl]]
 }
 
-# park: moved, or rstd while trk is low (AOI21 and an inverter)
-proc draw_park {x y} {
-    global lineat
-    foreach {n k} {moved 0 rstd 1 trkb 2 parkb 3} {set lineat(g:$n) [expr {$y - 1.2 - 0.8*$k}]}
-    foreach {n k} {parkmid 0 parkb 1 park 2} {set lineat($n) [expr {$y + 3.75 + 0.8*$k}]}
-    set a [row p b $x $y vdd {
-        {M63 pfet_01v8 1 0.15 1 {vdd parkmid} moved}
-        {M64 pfet_01v8 1 0.15 1 {parkmid parkb} rstd}
-        {M65 pfet_01v8 1 0.15 1 {parkb parkmid} trkb}
-        {M69 pfet_01v8 2 0.15 1 {vdd park} parkb}
-    }]
-    foreach n {moved rstd trkb parkb} {set gp($n) $lineat(g:$n)}
-    set yn [expr {$y - 8.8}]
-    foreach {n k} {moved 0 rstd 1 trkb 2 parkb 3} {set lineat(g:$n) [expr {$yn + 2.0 + 0.8*$k}]; set gn($n) $lineat(g:$n)}
-    foreach {n k} {parknand 0 parkb 1 park 2} {set lineat($n) [expr {$yn - 1.75 - 0.8*$k}]}
-    set b [row n t $x $yn vss {
-        {M66 nfet_01v8 0.42 0.15 1 {parkb vss} moved}
-        {M67 nfet_01v8 0.84 0.15 1 {parkb parknand} rstd}
-        {M68 nfet_01v8 0.84 0.15 1 {parknand vss} trkb}
-        {M70 nfet_01v8 1 0.15 1 {vss park} parkb}
-    }]
-    foreach n {moved rstd trkb parkb} {unset lineat(g:$n)}
-    return [list $a $b [array get gp] [array get gn]]
-}
 set drvw [draw_driver]
 set bootw [draw_bootstrap]
+set trkx [draw_track_extend]
 edit pg_integrator
 
 # ARRAYS
@@ -717,18 +748,14 @@ array set lcm [array get lineat]
 set yX [expr {$YA - 30.1}]
 set aux [draw_aux [expr {$XC - 3.0}] $yX]
 array set laux [array get lineat]
-set pY [expr {$yO + 8.96 + 0.96 + 8.8}]
-set park [draw_park 62.0 $pY]
-array set lpark [array get lineat]
-array set gpark [lindex $park 2]; array set gnpark [lindex $park 3]
 
 # SUB-BLOCKS: switch drivers and bootstraps along the bottom
-set drivers {x26 rng rngd rngb  x1 int intd intb  x2 rst rstd rstb  x3 trk trkd trkb  x4 trkd trklate trklateb
-    x9 move moved moveb  x5 trk0 trk0d trk0b  x6 trk0d trk0late trk0lateb  x10 rd0 rd0d rd0b
-    x11 rd0d rd0late rd0lateb  x7 trk1 trk1d trk1b  x8 trk1d trk1late trk1lateb  x12 rd1 rd1d rd1b
+set drivers {x26 rng rngd rngb  x1 int intd intb  x2 rst rstd rstb  x3 trk trkd trkb  x4 trackm trklate trklateb
+    x9 move moved moveb  x5 trk0 trk0d trk0b  x6 track0 trk0late trk0lateb  x10 rd0 rd0d rd0b
+    x11 rd0d rd0late rd0lateb  x7 trk1 trk1d trk1b  x8 track1 trk1late trk1lateb  x12 rd1 rd1d rd1b
     x13 rd1d rd1late rd1lateb}
 set boots {x19 rstd outn gateshort  x30 rstd eqn gateeq  x28 rd0late vcm gateread0  x29 rd1late vcm gateread1
-    x27 park vcm gatepark  x20 trklate outp gatetrackp  x22 trk0late outp gatetrack0p
+    x27 moved vcm gatepark  x20 trklate outp gatetrackp  x22 trk0late outp gatetrack0p
     x24 trk1late outp gatetrack1p  x25 trk1late outn gatetrack1n  x23 trk0late outn gatetrack0n
     x21 trklate outn gatetrackn  x15 rstd outp gaterefreshp  x17 rstb vcm gatecommonp
     x18 rstb vcm gatecommonn  x16 rstd outn gaterefreshn}
@@ -736,11 +763,11 @@ set boots {x19 rstd outn gateshort  x30 rstd eqn gateeq  x28 rd0late vcm gaterea
 set k 0
 foreach n {rngd rngb rng intd rstd rstb trkd trkb trklate moved trk0d trk0late rd0d rd0late trk1d trk1late rd1d rd1late
            gateshort gatetrackp gatetrackn gatetrack0p gatetrack0n gatetrack1p gatetrack1n gatepark gateread0 gateread1
-           gateeq park vcm initb outp outn} {
+           gateeq moveb trackm track0 track1 vcm initb outp outn} {
     set c2($n) [expr {18.6 + 0.8*$k}]; incr k
 }
 set k 0
-foreach n {control reference ib vcm outp outn rstd rstb trkd initb gaterefreshp gatecommonp} {set c1($n) [expr {45.8 + 0.8*$k}]; incr k}
+foreach n {control reference ib vcm outp outn rstd rstb trkd initb gaterefreshp gatecommonp} {set c1($n) [expr {48.2 + 0.8*$k}]; incr k}
 proc portstack {x y} {v2 $x $y; v3 $x $y; r metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]}
 proc riser {n x y0 y1} {vw metal4 $x $y0 $y1 0.4; v3 $x $y1; touch $n $y1 $x}
 set i 0
@@ -791,13 +818,13 @@ foreach {inst on a g} $boots {
 set rc [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 20.5 nx 2 guard 1]
 load pg_integrator
 box values 0 0 0 0
-getcell $rc child 0 0 parent 40um 82um
+getcell $rc child 0 0 parent 102um 86um
 foreach {n xo} {resistorp -0.945 resistorn 0.945} {
-    set xp [expr {40 + $xo}]
-    v1 $xp 93.5; vw metal2 $xp 93.5 $bus($n) 0.28; v2 $xp $bus($n); touch $n $bus($n) $xp
+    set xp [expr {102 + $xo}]
+    v1 $xp 97.5; vw metal2 $xp 97.5 $bus($n) 0.28; v2 $xp $bus($n); touch $n $bus($n) $xp
 }
 foreach {n xo} {ip -0.945 in 0.945} {
-    box values [g5 [expr {40 + $xo - 0.2}]]um 70.5um [g5 [expr {40 + $xo + 0.2}]]um 70.9um
+    box values [g5 [expr {102 + $xo - 0.2}]]um 74.5um [g5 [expr {102 + $xo + 0.2}]]um 74.9um
     label $n c metal1; port make
 }
 
@@ -850,11 +877,22 @@ foreach {n y0 y1 extra} [list \
     trk1d $c2(trk1d) $lh(trk1d) {}  rd1d $c2(rd1d) $lh(rd1d) {}] {
     run $n [lindex $slots $k] $y0 $y1 {*}$extra; incr k
 }
-# park logic: its own lines, the corridor, and the bootstrap it drives
-set pn [expr {$pY - 8.8}]
-run parkb 68.5 [expr {$pY + 4.55}] $gpark(parkb) [expr {$pn - 2.55}] $gnpark(parkb)
-run park 69.3 $c2(park) [expr {$pY + 5.35}] [expr {$pn - 3.35}]
-foreach {n xr} {moved 70.1 rstd 70.9 trkb 71.7} {run $n $xr $c2($n) $gpark($n) $gnpark($n)}
+# track extension cells between the resistors and the OTA, on the vss line, their ports down to the corridor
+lassign $trkx tw tybot tports
+set yr [expr {$yO + 8.96}]
+set k 0
+foreach {inst set track enable ext} {x31 moved trkd moveb trackm  x32 rd0d trk0d rstd track0  x33 rd1d trk1d rstd track1} {
+    set tx [lindex {33.25 54.75 73.85} $k]; incr k
+    box values 0 0 0 0
+    getcell pg_track_extend child 0 0 parent [g5 $tx]um [g5 $yr]um
+    identify $inst
+    foreach {port n} [list set $set track $track enable $enable ext $ext] {
+        set xp [expr {$tx + [dict get $tports $port]}]
+        vw metal4 $xp $c2($n) [expr {$yr + $tybot}] 0.4; v3 $xp $c2($n); touch $n $c2($n) $xp
+    }
+    r metal1 [expr {$tx - 0.5}] [expr {$yr + 15.68}] [expr {$tx + $tw + 0.5}] [expr {$yr + 16.16}]
+}
+r metal1 33.0 [expr {$yr + 15.68}] 92.0 [expr {$yr + 16.16}]
 # east: corridor up to the CMFB switches and the reset amplifier, beyond the bootstraps
 array set ga [lindex $aux 4]; array set ta [lindex $aux 3]
 set k 0
@@ -894,8 +932,7 @@ r metal1 -0.6 1.5 3.2 2.48
 vssup -0.2 1.74 [expr {$yS1 + 11.21}]
 set yr [expr {$yO + 8.96}]
 r metal1 171.0 [expr {$yr-0.24}] 262.0 [expr {$yr+0.24}]
-r metal1 -0.2 [expr {$yr-0.24}] 62.0 [expr {$yr+0.24}]
-r metal1 63.0 [expr {$yr-0.24}] 106.0 [expr {$yr+0.24}]
+r metal1 -0.2 [expr {$yr-0.24}] 106.0 [expr {$yr+0.24}]
 v1 -0.2 $yr; v2 -0.2 $yr; v3 -0.2 $yr; r metal3 -0.45 [expr {$yr-0.25}] 0.05 [expr {$yr+0.25}]
 vssup 191.4 $yr [expr {$yH + 6.96}] 192.6
 vssup 261.75 $yr [expr {$yX - 16.1 - 0.96}] 262.6
@@ -918,7 +955,7 @@ r metal1 0.8 9.2 3.2 9.68; r metal1 0.8 17.5 4.4 17.98
 v1 1.1 9.44; vw metal2 1.1 9.44 $yv 0.28; v2 1.1 $yv; v1 1.1 $yv; touch vdd $yv 1.1
 proc vddrail {x y x1} {r metal1 [expr {min($x,$x1)-0.3}] [expr {$y-0.24}] [expr {max($x,$x1)+0.3}] [expr {$y+0.24}]; v1 $x $y; v2 $x $y; v3 $x $y
     r metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]}
-foreach {x yr x1} [list 148.0 [expr {$yO + 36.2 + 10.96}] 146.5  0.6 [expr {$yS2 + 10.96}] 1.0  258.1 [expr {$yX + 6.96}] 262.4  59.0 [expr {$pY + 2.96}] 62.0] {
+foreach {x yr x1} [list 148.0 [expr {$yO + 36.2 + 10.96}] 146.5  0.6 [expr {$yS2 + 10.96}] 1.0  258.1 [expr {$yX + 6.96}] 262.4  52.9 [expr {$yO + 8.96 + 15.92}] 54.0] {
     vddrail $x $yr $x1; vw metal4 $x $yv $yr 0.4; v3 $x $yv; touch vdd $yv $x
 }
 
