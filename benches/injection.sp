@@ -36,9 +36,11 @@ vrst rstsource 0 pulse({vdd} 0 10n 0.1n 0.1n 39.9n 50n)
 rrst rstsource rst 100
 vtrk trksource 0 pulse(0 {vdd} 10n 0.1n 0.1n 34.9n 50n)
 rtrk trksource trk 100
-vtrk0 trk0source 0 pulse(0 {vdd} 10n 0.1n 0.1n 34.9n 100n)
+* both C_S tracks high for the first 2 ns, as in the sequencer's reset state, so that the
+* track-extension latches start cleared and their bootstraps charge before frame 0
+vtrk0 trk0source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd} 45n {vdd} 45.1n 0 110n 0 110.1n {vdd} 145n {vdd} 145.1n 0)
 rtrk0 trk0source trk0 100
-vtrk1 trk1source 0 pulse(0 {vdd} 60n 0.1n 0.1n 34.9n 100n)
+vtrk1 trk1source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0 160n 0 160.1n {vdd} 195n {vdd} 195.1n 0)
 rtrk1 trk1source trk1 100
 vmove movesource 0 pulse({vdd} 0 5n 0.1n 0.1n 42.4n 50n)
 rmove movesource move 100

@@ -54,9 +54,9 @@ xcsp outp heldsp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 xcsn outn heldsn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 rcsp heldsp vlo 660
 rcsn heldsn vlo 660
-* C_eq, 98 units a side to vss, joins the output through its transmission gate (180 ohm at ss_cold)
-xcep loadp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=98 m=98
-xcen loadn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=98 m=98
+* C_eq, 70 units a side to vss, joins the output through its transmission gate (180 ohm at ss_cold)
+xcep loadp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=70 m=70
+xcen loadn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=70 m=70
 rcep outp loadp {loadswitch}
 rcen outn loadn {loadswitch}
 xccp networkcontrol outp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=2 m=2
@@ -64,22 +64,22 @@ xccn networkcontrol outn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=2 m=2
 
 * EXTRACTED WIRING
 * Net capacitances of the drawn core in fF, summed per net and per pair of nets from the
-* extraction of commit a74668d (`signoff extract signoff/pg_integrator.toml pg_integrator`,
-* build/extracted/pg_integrator.spice, 23 December 2026). To update, copy each net's total
+* extraction of the compact core of commit 960e8c0 (`signoff extract signoff/pg_integrator.toml
+* pg_integrator`, build/extracted/pg_integrator.spice, 23 December 2026). To update, copy each net's total
 * (w_) and each listed pair (k_) from a new extraction. Pairs inside the loop stay where
 * they are; the rest of each total goes to vss. C_M's and C_S1's track plates sit behind
 * closed switches while int is high and count on the outputs.
-.param w_virtualp=270.5 w_virtualn=277.8 w_outp=588.3 w_outn=642.2 w_control=165.9
-.param w_rangep=390.1 w_rangen=390.7 w_eqp=937.2 w_eqn=959.8
-.param w_heldp=166.4 w_heldn=167.9 w_held1p=80.6 w_held1n=79.9
-.param w_tail=323.7 w_foldn=162.5 w_foldp=157.2 w_cascoden=23.1 w_cascodep=21.0
-.param w_sourcen=23.7 w_sourcep=23.8 w_biasp=35.0 w_reference=52.9
-.param w_replicatail=53.4 w_replicafold=38.2
-.param k_virtualp_outn=29.8 k_virtualn_outp=29.8 k_virtual=25.2 k_output=21.4
-.param k_outn_rangep=122.5 k_outp_rangen=118.6 k_outp_eqp=26.8 k_outn_eqn=29.5
-.param k_control_outp=6.0 k_control_outn=6.0
-.param k_tail_foldn=79.0 k_tail_foldp=76.2 k_fold=13.1
-.param k_tail_virtualp=17.0 k_tail_virtualn=16.9 k_foldn_virtualp=10.9 k_foldp_virtualn=10.9
+.param w_virtualp=126.3 w_virtualn=124.6 w_outp=461.3 w_outn=470.0 w_control=87.2
+.param w_rangep=167.0 w_rangen=164.2 w_eqp=306.3 w_eqn=319.4
+.param w_heldp=46.0 w_heldn=39.3 w_held1p=12.3 w_held1n=11.8
+.param w_tail=241.4 w_foldn=103.3 w_foldp=100.8 w_cascoden=21.4 w_cascodep=14.8
+.param w_sourcen=10.6 w_sourcep=10.9 w_biasp=34.6 w_reference=75.5
+.param w_replicatail=34.8 w_replicafold=23.9
+.param k_virtualp_outn=29.9 k_virtualn_outp=27.1 k_virtual=27.8 k_output=80.0
+.param k_outn_rangep=110.2 k_outp_rangen=112.7 k_outp_eqp=28.5 k_outn_eqn=29.0
+.param k_control_outp=8.9 k_control_outn=11.2
+.param k_tail_foldn=55.0 k_tail_foldp=53.4 k_fold=15.8
+.param k_tail_virtualp=16.8 k_tail_virtualn=15.5 k_foldn_virtualp=11.7 k_foldp_virtualn=10.9
 
 * loop pairs
 ckvpon networkp outn {k_virtualp_outn*1f}

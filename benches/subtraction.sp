@@ -34,9 +34,12 @@ vtrk trksource 0 pulse(0 {vdd} 10n 0.1n 0.1n 34.9n 50n)
 rtrk trksource trk 100
 * The capacitor under test tracks frame 0 and is read in frame 1; the other one tracks
 * frame 1 and is never read.
-vtrk0 trk0source 0 pulse(0 {vdd} {10n + 50n*store} 0.1n 0.1n 34.9n 100n)
+* Both C_S tracks are high for the first 2 ns, as in the sequencer's reset state, so that
+* the track-extension latches start cleared and their bootstraps charge before frame 0.
+.param start0={10n + 50n*store} start1={60n - 50n*store}
+vtrk0 trk0source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 {start0} 0 {start0 + 0.1n} {vdd} {start0 + 35n} {vdd} {start0 + 35.1n} 0)
 rtrk0 trk0source trk0 100
-vtrk1 trk1source 0 pulse(0 {vdd} {60n - 50n*store} 0.1n 0.1n 34.9n 100n)
+vtrk1 trk1source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 {start1} 0 {start1 + 0.1n} {vdd} {start1 + 35n} {vdd} {start1 + 35.1n} 0)
 rtrk1 trk1source trk1 100
 vmove movesource 0 pulse({vdd} 0 5n 0.1n 0.1n 42.4n 50n)
 rmove movesource move 100
