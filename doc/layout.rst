@@ -2,142 +2,285 @@ Layout of the core
 ==================
 
 One path's pg_integrator is drawn by ``layout/pg_integrator.tcl``, a Magic
-script that ``make layout`` runs in ``build/layout`` with the kit's
-magicrc. Every device comes from Magic's own sky130 generators
-(``magic::gencell_makecell``); the script places them in rows and draws
-its wires in loops, from a device table written by hand beside each block.
-The GDS, the .mag files and every extraction stay in ``build/``.
-``make layout-plot`` draws ``doc/plots/pg_integrator_layout.png``.
+script that ``make layout`` runs in ``build/layout`` with the kit's magicrc.
+Every device comes from Magic's own sky130 generators
+(``magic::gencell_makecell``): MOS cells without a guard ring, single
+cap_mim_m3_1 units of 4.85 um, and the two res_high_po_1p41 resistors in one
+generated pair inside one ring. The unit counts and every row of devices
+are tables in the script, so a changed count or an added switch is one
+line. The GDS, the .mag files and the extractions stay in ``build/``, and
+``make layout-plot`` draws ``doc/plots/pg_integrator_layout.png`` from the
+GDS.
 
 .. image:: plots/pg_integrator_layout.png
-   :width: 200
+   :width: 600
 
 Floorplan
 ---------
 
-- Top and bottom: the capacitor array, 20 rows of 16 units of one size
-  (cap_mim_m3_1, 4.85 um square) in a ring of 76 dummies (both plates at
-  vss). The upper half sends its plates' stubs down, the lower half up.
-- Between the halves, a band with, top down: the switch row (hold,
-  subtraction, reset and range switches, C_eq's lvt transmission gates,
-  the lvt output short), three
-  rows of bootstraps, each beside its two capacitor units and under the
-  switch it drives, and the OTA (pfets, then nfets, with the reset
-  common-mode amplifier).
-- Below the array: the switch drivers and reset logic (pfets, nfets), and
-  the input resistors.
-- 268,383 um2 as signoff reports it (313.5 um by 863.8 um).
+The core is 311.8 um by 184.0 um, 57,425 um2 as signoff reports it, against
+the specification's 60,000 um2 (268,383 um2 at commit a74668d).
+
+- Top, left to right: C_eq (70 units a side on one vss sheet of metal3,
+  6.75 um by 5.7 um pitch), the range array (C_f and range units, 10 rows of
+  10 columns in a ring of dummies), the hold array (C_M and both C_S, 3 rows
+  of 8 columns under a row of dummies) and the four CMFB columns (sense and
+  refresh, 2 units each). Units whose bottom plates are other nets sit
+  7.9 um by 6.45 um apart, so that every MIM keeps 1.34 um from unrelated
+  metal3.
+- Under the arrays, one band of metal3 buses, one level a net, that are at
+  the same time the source/drain lines of the switch rows beneath them: the
+  load gates, range, reset, integrate and C_eq-short switches under C_eq,
+  the OTA under the range array, the track, move and read switches under the
+  hold array, and the CMFB switches under their units.
+- The OTA in three rows: the nfet sinks and cascodes with the interleaved
+  fold sinks (16 fingers, foldn and foldp alternating), the input pair as
+  one 80-finger cell in its own well, gates A B B A, with the replica in its
+  own well beside it, and the pfet sources, cascodes and biases on vdd.
+- Left of the OTA, the transmission-gate pfets and the output short in its
+  own well, the three track-extension cells on the vss line and the input
+  resistors; right of the hold switches, the reset amplifier and the init
+  gate.
+- Bottom: the 14 switch drivers in two rows and the 15 bootstraps in one
+  row, each bootstrap with its two units over its own devices' edge, and one
+  corridor of metal3 control lines above them. Every other net that joins
+  two blocks is one metal4 column from one line to the other.
+
+The switch driver, the bootstrap and the track-extension block are placed
+cells (pg_switch_driver, pg_bootstrap, pg_track_extend), drawn once; every
+other device is drawn in the top cell.
 
 Centroid pattern
 ----------------
 
-Row i holds its p units in one half of the row and their n mirror images in
-the other, p on the left in even rows and on the right in odd rows, so every
-array's p and n sides share one centroid in x; each array's rows are
-symmetric about the array's middle, so all arrays share its centre in y.
-Outermost: C_eq (6 rows on each side, 96 units a side); then the range
-array (2 rows); then a row of 4 range and 4 feedback units; the middle pair
-of rows holds one C_eq,
-one C_f, the CMFB sense and refresh units, C_M (3 per row) and C_S0 (upper)
-or C_S1 (lower), with C_S next to the centre line. The single C_S units
-cannot share a centroid with their partner; they sit side by side at the
-centre of the array.
+The range array's columns are, left to right, Rp Rn Rn Rp Fp Fn Rn Rp Rp
+Rn (R range, F C_f, p and n the two sides), every column 10 units tall. The
+range units of both sides share the array's centre; each side is the other's
+mirror image, so C_f's two columns sit one either side of the centre line.
+The hold array's columns are Mp Mn S0p S1p S1n S0n Mn Mp: C_M's two sides
+share one centroid, and each C_S is one unit at the bottom of its column,
+S0p opposite S0n and S1p opposite S1n about the centre. Every column leaves
+downwards, its top plates on one metal4 strap and its bottom plates on
+another, to its two buses. The dummies (a column at each side, a row on top
+and the places above C_S) have their plates shorted and joined in metal3 to
+C_eq's vss sheet, so no plate floats.
 
-Routing
--------
+Wiring capacitance
+------------------
 
-- Every row has a gate channel above it and a source/drain channel below
-  it, with one metal2 track a net. A pin reaches its track by a metal1 stub
-  (metal3 from a capacitor plate; a top plate leaves by metal4 to a via3
-  1.2 um clear of the MIM, as capm.11 asks).
-- In every channel the differential pairs take the outermost tracks, and
-  each side of a pair lies between two vss shields, so no control stub
-  crosses a pair and each side sees the same neighbours. The virtual-ground
-  pair takes the pair tracks nearest the row, so its stubs stay short beside
-  the range switch's, and the output pair the next ones; outp and outn
-  keep a free track from their shields.
-- A net in several channels is joined by one vertical metal3 bus: the
-  ports at the left edge, with sp and sn innermost and each side of a pair
-  between quiet neighbours (vlo, vcm, vss, vdd, ib); every other net beside
-  its pins, 3 um from any other bus, or at the array's edge where the plates
-  are in the way.
-- The two buses of every other pair are one unit of five metal3 lines, vss
-  shield, p, shield, n, shield, 2 um apart, each shield tied to the nearest
-  vss track it crosses; another bus keeps 1 um from the unit. So no control
-  bus runs beside one side of a pair only. The bootstrapped gates are the
-  exception: a shield's capacitance would cost their switches gate drive, so
-  each keeps a single bus beside its bootstrap.
-- For the sum nodes (sp, sn, mp, mn) and both plates of C_S, the two tracks
-  of a pair in one channel run over one extent, the union of the two, so
-  that every stub that crosses one side crosses the other (the n units sit
-  in the other half of the array). No other bus passes within 3 um of a
-  stub of the sum nodes or of C_S's bottom plates.
-- Buses are placed in order: the bootstraps' own nets and their gates
-  first, so that they stay beside their pins, then the virtual-ground pair,
-  then C_S's bottom plates (their capacitance to ground divides the
-  subtracted charge), then the rest in the order of their pins, and C_eq's
-  plate and gate lines last. ``make layout`` writes
-  ``build/layout/pg_integrator.routes``, every track and bus with its
-  place, for reading the neighbours of a net.
-- Each switch pair is one generator cell or a row of single-finger cells,
-  mirror-symmetric about its middle strip (for example sp, bottom0p, vlo,
-  bottom0n, sn with gates rd0d, trk0d, trk0d, rd0d), and the OTA's pairs are
-  interleaved finger by finger (A B B A).
+Per-net wiring capacitance is the sum of the extracted Cw elements that
+touch the net, in ``build/extracted/pg_integrator.spice`` from ``signoff
+extract signoff/pg_integrator.toml pg_integrator``, working tree of branch
+layout at commit 960e8c0, 2026-12-23. The budget is half of the commit
+a74668d figure.
 
-What is not enforced: the metal1 stubs and device cells are mirrored only
-where a pair's cell is, so a few capacitances from one net to the two sides
-of a pair still differ, by at most 0.65 fF for sp, sn and C_S's bottom
-plates. The injection bench measures what is left.
+.. list-table::
+   :header-rows: 1
 
-Why the injection row
----------------------
+   * - Net
+     - Extracted (fF)
+     - Budget (fF)
+     - a74668d (fF)
+     - Within budget
+   * - virtualp
+     - 126.3
+     - 135.2
+     - 270.5
+     - yes
+   * - virtualn
+     - 124.6
+     - 138.9
+     - 277.8
+     - yes
+   * - outp
+     - 461.3
+     - 294.1
+     - 588.3
+     - no
+   * - outn
+     - 470.0
+     - 321.1
+     - 642.2
+     - no
+   * - x14_tail
+     - 241.4
+     - 161.8
+     - 323.7
+     - no
+   * - x14_foldp
+     - 100.8
+     - 78.6
+     - 157.2
+     - no
+   * - x14_foldn
+     - 103.3
+     - 81.2
+     - 162.5
+     - no
+   * - control
+     - 87.2
+     - 83.0
+     - 165.9
+     - no
+   * - eqp
+     - 306.3
+     - 468.6
+     - 937.2
+     - yes
+   * - eqn
+     - 319.4
+     - 479.9
+     - 959.8
+     - yes
+   * - rangep
+     - 167.0
+     - 195.1
+     - 390.1
+     - yes
+   * - rangen
+     - 164.2
+     - 195.3
+     - 390.7
+     - yes
+   * - heldp
+     - 46.0
+     - 83.2
+     - 166.4
+     - yes
+   * - heldn
+     - 39.3
+     - 84.0
+     - 167.9
+     - yes
+   * - held0p
+     - 11.5
+     - 21.3
+     - 42.6
+     - yes
+   * - held0n
+     - 12.0
+     - 21.4
+     - 42.9
+     - yes
+   * - held1p
+     - 12.3
+     - 40.3
+     - 80.6
+     - yes
+   * - held1n
+     - 11.8
+     - 40.0
+     - 79.9
+     - yes
+   * - bottom0p
+     - 13.1
+     - 17.2
+     - 34.5
+     - yes
+   * - bottom0n
+     - 14.4
+     - 17.6
+     - 35.1
+     - yes
+   * - bottom1p
+     - 12.8
+     - 31.6
+     - 63.3
+     - yes
+   * - bottom1n
+     - 13.5
+     - 31.8
+     - 63.6
+     - yes
+   * - mp
+     - 30.2
+     - 55.4
+     - 110.7
+     - yes
+   * - mn
+     - 29.4
+     - 53.9
+     - 107.8
+     - yes
+   * - sp
+     - 7.0
+     - 22.2
+     - 44.4
+     - yes
+   * - sn
+     - 6.8
+     - 22.2
+     - 44.4
+     - yes
+   * - resistorp
+     - 25.1
+     - 57.3
+     - 114.6
+     - yes
+   * - resistorn
+     - 19.0
+     - 57.4
+     - 114.8
+     - yes
+   * - refreshp
+     - 12.2
+     - 56.0
+     - 112.1
+     - yes
+   * - refreshn
+     - 14.2
+     - 55.3
+     - 110.6
+     - yes
 
-Every capacitance from a control line to sp must equal the one to sn
-within about 1 fF. An 8 fF imbalance from rd0 to sp puts about 14 fC onto
-the other path's sum node at a 1.8 V swing, or about 6 mV equivalent, after
-even windows only. One threshold code cannot trim a path- and
-parity-dependent error, and it exceeds the 4.6 mV margin.
-``benches/injection.sp`` runs pg_integrator alone with no input through two
-frames of the sequencer's timing, and prints the sp-sn difference that each
-C_S read leaves, divided by the sum-node volts per mV of input pulse through
-C_M measured in the same bench (a second run with a 10 mV pulse), which is
-how the other path's own window reaches that sum node.
+The six nets over their budget are the outputs, the OTA's tail and fold
+nodes and the CMFB control. Most of the outputs' figure is fixed by the
+units on them: each output is the bottom plate of 52 units, whose
+top-to-bottom fringe (about 2.7 fF a unit) and plate-to-substrate
+capacitance (about 1.3 fF a unit) give about 205 fF before any wire; the
+rest is mostly the outp and outn buses, which run side by side across the
+core from the load gates to the CMFB units, and the interleaved strips of
+the load gates. Of the tail's 241 fF, about 68 fF is the input pair's own
+well to the substrate and about 108 fF the fold strips beside the tail
+strips inside the 80-finger pair.
 
-Runs on the extracted core
---------------------------
+Sign-off runs
+-------------
 
-``signoff/pecgate.toml`` holds pg_integrator's layout key, so every bench
-that holds pg_integrator simulates the drawn core, extracted with
-capacitances, at every corner. On commit fd7e581's sources (``signoff sim
-signoff/pecgate.toml BENCH --corner tt,ss_cold,ff_hot``, 23 December 2026):
+``signoff run signoff/pg_integrator.toml`` on 2026-12-23, working tree of
+branch layout at commit 960e8c0 (schematic of commit d6ee7d2): DRC clean in
+the kit's KLayout deck and in Magic's rules, LVS match (528 devices), area
+57,425 um2 (goal met).
 
-- subtraction_ratio 0.16344 (tt), 0.16357 (ss_cold), 0.16336 (ff_hot);
-- range_gain_ratio 5.041, 4.970, 4.987, met since C_eq joins the output
-  through its transmission gate (before: 4.248 to 4.481; the attempts
-  record of range_gain_ratio);
-- inl_low at most 0.067 %, inl_high at most 1.19 % (ss_cold), the
-  reset_state rows at most 19.5 mV and 0.98 mV, injection_imbalance at
-  most 0.431 mV, integrator_dm_margin 89.0 deg at tt;
-- the channel misses no case at ff_hot in either range and at tt in the
-  low range, 1 case at tt in the high range, and 2 (low) and 7 (high) at
-  ss_cold, with a tail residue of 10.5 mV; one channel run took 8 to 10
-  CPU minutes with KLU (the design notes, section Reset-state common mode
-  on the extracted load, give what was found, and signoff/pending the
-  rows left open);
-- the offset bench reads a typical gain of 5.55 mV/mV against 8.8 on the
-  schematic (design notes, section Gain of the extracted core), and the
-  outputs in the reset state 42.7 mV below vcm at tt.
+.. list-table::
+   :header-rows: 1
 
-``signoff run signoff/pg_integrator.toml`` runs DRC in the kit's KLayout
-deck and in Magic's full rules, LVS, the capacitance-only extraction, and
-the subtraction and injection benches on the drawn core alone; the CI run
-named in the README gives its figures.
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - subtraction_ratio_drawn (0.16 to 0.18)
+     - 0.1725
+     - -0.0008 (missed)
+     - 0.1717
+   * - injection_imbalance_drawn (at most 1 mV)
+     - 0.139 mV
+     - 1.231 mV (missed)
+     - 0.151 mV
 
-The planted fault ``unshielded_bottom_plates``, in
-``signoff/pg_integrator.toml``, places C_S's bottom-plate buses in pin
-order with the other nets and drops the two outer shields of their pair
-units; it passes DRC and LVS, and rd1d then runs 2.2 um from bottom1p, which
-puts 18.9 mV (tt) on the injection row. The planted fault
-``short_hold_array`` draws its short C_M array in the layout script as well
-as in the schematic, so that it stays a slip that LVS would not see; in
-``signoff/pecgate.toml`` it is now judged on the extracted core.
+The misses at ss_cold come from the schematic of commit d6ee7d2: the
+subtraction bench on the schematic alone at ss, 1.62 V and -20 C (by hand
+with ngspice) reads a ratio of 0.029. On the schematic of commit 2c5171e
+the same layout script signed off (commit c9cf2b6): ratio 0.1684 to 0.1688
+and imbalance 0.040 to 0.060 mV over the three corners.
+
+Planted faults
+--------------
+
+``sp_strap_over_read_lines`` (``signoff/pg_integrator.toml``) takes sp to
+the edge of the hold switch row by a metal4 strap over that row's gate
+band, across the rd0d and gateread0 lines, while sn keeps its plain line.
+It passes DRC and LVS, and the injection row reads 1.32 mV (tt), 2.32 mV
+(ss_cold) and 1.36 mV (ff_hot). ``short_hold_array`` (``signoff/pecgate.toml``)
+draws C_M with five units a side in the schematic and, by the table entry
+``cm_units``, in the layout script alike.

@@ -24,5 +24,5 @@ for (layer, datatype), colour in layers:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 500, 1400)
+view.save_image(png, 900, 560)
 print(f"wrote {png}")
