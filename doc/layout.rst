@@ -271,7 +271,7 @@ the kit's KLayout deck and in Magic's rules, LVS match (528 devices), area
 The misses at ss_cold come from the schematic of commit d6ee7d2: the
 subtraction bench on the schematic alone at ss, 1.62 V and -20 C (by hand
 with ngspice) reads a ratio of 0.029. On the schematic of commit 2c5171e
-the same layout script signed off (commit c9cf2b6): ratio 0.1684 to 0.1688
+the same layout script signed off (commit d237089, SIGNOFF PASS with its layout fault caught at 1.36 to 1.47 mV): ratio 0.1684 to 0.1688
 and imbalance 0.040 to 0.060 mV over the three corners.
 
 Planted faults
