@@ -10,6 +10,13 @@ from those two targets, run again on 2026-12-23 at commit fbe0716 on the
 schematic, with the references on their own divider and decoupling, each
 path's first reset at its own step and the OTA pair at W=400.
 
+Neither target has been rerun on the compact drawn core (circuit of commit
+d6ee7d2, layout of commit 960e8c0), so no figure here describes it. The
+nearest record for that core is the range ratio on its schematic with
+estimated wire loads at the layout's budget: 4.738 at ss_lowrc and 5.132
+at ff_highrc (doc/design_notes.rst, load equalisation), so
+crossings_range_gain_ratio stays pending.
+
 The corners are:
 
 .. list-table::

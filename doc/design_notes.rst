@@ -977,3 +977,37 @@ in the run. It now reads 144 mV at that opening (144 to 183 mV over all of
 them) and 42.7 mV at release at tt, the channel's figure (``signoff sim signoff/pecgate.toml reset_state``
 and a hand run of the channel deck to 242 ns, 23 December 2026, commit
 a74668d's circuit). The sequencer about doubles the bench's CPU time.
+
+Benches that start with the C_S tracks low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the compact core the subtraction bench read a ratio of -0.0008 at
+ss_cold (0.029 on the schematic) and the injection bench 1.23 mV, while
+the channel subtracted at the same corner. Both benches began at step 7 of
+a frame with trk0 and trk1 low, so the track-extension latches
+(pg_track_extend) came up in whatever state the operating point gave
+them. At ss_cold a latch came up set, its track bootstrap was switched on
+before it had ever charged, and the C_S under test never tracked. In the
+channel every run begins in the sequencer's reset state, where every track
+is high and clears the latches. Fix: both benches hold trk0 and trk1 high
+for their first 2 ns. They now read 0.1648 and 0.144 mV at ss_cold on the
+extracted core (``signoff sim signoff/pecgate.toml subtraction injection
+--corner ss_cold,tt``, 2026-12-23). A core powered up with its phases
+anywhere but the reset state would show the same fault until its first
+full track, which the sequencer's reset rules out.
+
+The compact core in the channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the compact core extracted (circuit of commit d6ee7d2, layout of
+commit 960e8c0) the channel misses no case at tt or ff_hot in either
+range, so function_typical is met. At ss_cold it misses 4 cases in the low
+range and 7 in the high range, and the reference error there reads 10.26
+and 10.36 mV against 10 mV (``signoff sim signoff/pecgate.toml channel
+--corner tt,ss_cold,ff_hot --at rng=0,1``, 2026-12-23). The reset_state
+bench on the same core reads the outputs 62 to 94 mV from vcm at the
+window openings, against 21 to 30 mV on the same schematic, so the common
+mode still depends on the outputs' wiring, which is 461 and 470 fF against
+a budget of 321 fF. The move and read switches now take their plate charge
+from vcm every frame, which is what moves vcm past 10 mV at ss_cold. The
+next circuit step (the reset-state common-mode amplifier kept on until the
+first move, and the reset bootstraps charged from vcm) has been tried on
+the schematic but is not drawn yet, so it is not part of this core.

@@ -249,6 +249,50 @@ in its bench, and each has its own row or run.
        bench also read A while it integrated).
      - integrator_release row on the offset bench (30 samples), the four
        reset_state rows
+
+Review of the drawn core
+------------------------
+
+The first drawn core was read by hand and its faults checked against
+whole-channel runs on the same netlists: the schematic core decided every
+case at tt and ss_cold in both ranges, and the extracted core missed cases
+at tt in the high range and at ss_cold. Findings W1 to W10 follow, with
+the figures of the compact core that answers them (circuit of commit
+d6ee7d2, layout of commit 960e8c0, ``signoff sim signoff/pecgate.toml
+BENCH --corner tt,ss_cold,ff_hot``, 2026-12-23). The input stage's
+findings I1 to I3 are not taken up yet and their rows stay pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - A track start joined C_M's and C_S's top plates, left at vlo by the
+       move and read switches, to outputs near vcm, and the track
+       bootstraps took their gate charge from the outputs too. On the
+       first drawn core the outputs stood 152 to 183 mV from vcm at the
+       window openings.
+     - degrades margin, blocks function at ss_cold with the rest of the
+       wiring
+     - The move and read switches take the plates to vcm through
+       bootstrapped nfets, and the tracks start inside rst once the move
+       or read is done (pg_track_extend), so the CMFB has the rest of the
+       reset. The compact core reads 62.4 to 94.4 mV (20.8 to 29.9 mV on
+       its schematic), so the row is still open.
+     - integrator_window_common on reset_state (every corner), pending
+   * - W2
+     - After a full-scale high-range window C_eq kept the window's output
+       difference through the reset, and the next window read it.
+     - blocks function in the high range
+     - A bootstrapped nfet (W=20) shorts C_eq's plates during rst. The
+       compact core reads 0.97 to 1.27 % (0.05 to 0.12 % on its
+       schematic, 2.3 to 46.3 % on the first drawn core).
+     - integrator_window_memory on reset_state (every corner), pending
    * - W3
      - The reset-state bench read the integrator's release with ideal
        references, no track start before the reading and no window before
@@ -280,19 +324,37 @@ in its bench, and each has its own row or run.
        rows are open, and so are integrator_release_common at ss_cold and
        its mismatch row (30 samples at tt read 32.8 to 61.4 mV, 2 over
        50 mV)
-   * - W9
-     - The subtraction bench read C_S0 alone, so the binding row was judged
-       on one of the two hold capacitors, while C_S1's plates carry about
-       twice C_S0's wiring on the drawn core.
-     - measurement
-     - The bench runs twice, the second time with trk1 and rd1 in place of
-       trk0 and rd0, and prints ratio_cs0, ratio_cs1 and, as ratio, the one
-       farther from 0.17. On commit a74668d's extracted core
-       (``signoff sim signoff/pecgate.toml subtraction --corner
-       tt,ss_cold,ff_hot``, 2026-12-23) C_S0 reads 0.16336 to 0.16357 and
-       C_S1 0.16326 to 0.16628, so ratio reads 0.16326 to 0.16344; the
-       drawn core's own configuration reads the same.
-     - subtraction_ratio and subtraction_ratio_drawn rows
+   * - W4
+     - The first drawn core measured 268,383 um2, with its own routing
+       channels for every row and its own guard ring for every device, and
+       270 fF on each virtual ground.
+     - blocks function, area
+     - The core is redrawn with the arrays as one common-centroid block,
+       the OTA in three rows and the drivers and bootstraps as placed
+       cells: 57,425 um2, and 24 of the 30 budgeted nets within half of
+       their earlier wiring (doc/layout.rst). The outputs, tail, fold nodes
+       and CMFB control are still over their budgets.
+     - area goal in signoff/pg_integrator.toml, the net table in
+       doc/layout.rst, channel rows on the extracted core
+   * - W5
+     - C_eq was sized against one extraction, so the schematic read a range
+       ratio of 5.53 and two crossings missed.
+     - degrades margin
+     - C_eq is four times the low-range output load at the layout's budget,
+       70 units a side. The extracted compact core reads 4.962 to 5.020 at
+       the three corners, with e about 0.19 in both ranges at tt. On the
+       schematic with the budget's wire loads ss_lowrc reads 4.738, so the
+       crossings stay open.
+     - range_gain_ratio on the extracted core, crossings_range_gain_ratio
+       (pending)
+   * - W6
+     - The layout script was a per-row channel router, and a script wrote a
+       schematic.
+     - rule
+     - The schematic writer is removed and pg_s2d_amp.sch stays a drawn
+       source. The new layout script places and wires by hand with no
+       router, but it is still 987 lines.
+     - pending row layout_script
    * - W7
      - ``make channel`` printed one line of figures, not the window table
        and decisions that the README promises.
@@ -315,17 +377,32 @@ in its bench, and each has its own row or run.
        after the trim apart. The record in doc/crossings.rst is split the
        same way, from the same run.
      - ``make channel-mismatch``, doc/crossings.rst
+   * - W9
+     - The subtraction bench read C_S0 alone, so the binding row was judged
+       on one of the two hold capacitors, while C_S1's plates carry about
+       twice C_S0's wiring on the drawn core.
+     - measurement
+     - The bench runs twice, the second time with trk1 and rd1 in place of
+       trk0 and rd0, and prints ratio_cs0, ratio_cs1 and, as ratio, the one
+       farther from 0.17. On commit a74668d's extracted core
+       (``signoff sim signoff/pecgate.toml subtraction --corner
+       tt,ss_cold,ff_hot``, 2026-12-23) C_S0 reads 0.16336 to 0.16357 and
+       C_S1 0.16326 to 0.16628, so ratio reads 0.16326 to 0.16344; the
+       drawn core's own configuration reads the same.
+     - subtraction_ratio and subtraction_ratio_drawn rows
    * - W10
      - The integrator's loop margins were read on pg_ota with stand-in
        loads, so they never saw the drawn core.
      - measurement
      - The loop bench loads the OTA with the drawn core's wiring, one block
-       of net totals and loop couplings from the extraction of commit
-       a74668d (``signoff extract signoff/pg_integrator.toml
-       pg_integrator``), reaching the OTA's inner nets by name. At tt the
-       low-range differential crossover falls from 315 to 107 MHz, and the
-       margins read at least 94.1 deg (differential) and 93.9 deg (common
-       mode) over the three corners, against 88.3 and 100.5 deg with the
-       stand-ins (``signoff sim signoff/pecgate.toml integrator_loop
-       --corner tt,ss_cold,ff_hot``, 2026-12-23).
+       of net totals and loop couplings from an extraction
+       (``signoff extract signoff/pg_integrator.toml pg_integrator``),
+       reaching the OTA's inner nets by name. With the first drawn core's
+       loads the low-range differential crossover at tt fell from 315 to
+       107 MHz and the margins read at least 94.1 deg (differential) and
+       93.9 deg (common mode). With the compact core's loads (layout of
+       commit 960e8c0) and C_eq at 70 units they read at least 89.9 deg
+       and 100.4 deg over the three corners, against 88.3 and 100.5 deg
+       with the old stand-ins (``signoff sim signoff/pecgate.toml
+       integrator_loop --corner tt,ss_cold,ff_hot``, 2026-12-23).
      - integrator_dm_margin and integrator_cm_margin rows

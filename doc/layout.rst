@@ -250,7 +250,14 @@ Sign-off runs
 ``signoff run signoff/pg_integrator.toml`` on 2026-12-23, working tree of
 branch layout at commit 960e8c0 (schematic of commit d6ee7d2): DRC clean in
 the kit's KLayout deck and in Magic's rules, LVS match (528 devices), area
-57,425 um2 (goal met).
+57,425 um2 (goal met). That run read subtraction_ratio_drawn at -0.0008
+and injection_imbalance_drawn at 1.231 mV at ss_cold. The cause was the
+benches, not the core: they began with both C_S tracks low, so a
+track-extension latch could power up set and hold its bootstrap on before
+it had charged. The benches now begin with both tracks high for 2 ns, as
+the sequencer's reset state does. On the same extracted core
+(``signoff sim signoff/pecgate.toml subtraction injection range --corner
+tt,ss_cold,ff_hot``, 2026-12-23, main after the merge of 960e8c0):
 
 .. list-table::
    :header-rows: 1
@@ -259,20 +266,18 @@ the kit's KLayout deck and in Magic's rules, LVS match (528 devices), area
      - tt
      - ss_cold
      - ff_hot
-   * - subtraction_ratio_drawn (0.16 to 0.18)
+   * - subtraction_ratio (0.16 to 0.18), worse C_S
      - 0.1725
-     - -0.0008 (missed)
+     - 0.1648
      - 0.1717
-   * - injection_imbalance_drawn (at most 1 mV)
-     - 0.139 mV
-     - 1.231 mV (missed)
-     - 0.151 mV
-
-The misses at ss_cold come from the schematic of commit d6ee7d2: the
-subtraction bench on the schematic alone at ss, 1.62 V and -20 C (by hand
-with ngspice) reads a ratio of 0.029. On the schematic of commit 2c5171e
-the same layout script signed off (commit d237089, SIGNOFF PASS with its layout fault caught at 1.36 to 1.47 mV): ratio 0.1684 to 0.1688
-and imbalance 0.040 to 0.060 mV over the three corners.
+   * - injection_imbalance (at most 1 mV)
+     - 0.060 mV
+     - 0.144 mV
+     - 0.151 mV, read before the benches' change
+   * - range_gain_ratio (4.8 to 5.2)
+     - 4.995
+     - 5.020
+     - 4.962
 
 Planted faults
 --------------

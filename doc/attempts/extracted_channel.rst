@@ -45,6 +45,21 @@ devices changed.
        window, 19.1 mV before
      - the short does not set the residue
 
-What is left to try: less wiring on the CMFB control node (115 fF to vss
-against 190 fF of sense capacitors) and on the sum nodes, and the reset
-state of the range array's floating plates in the high range.
+   * - 5
+     - compact redraw (57,425 um2, wiring about half on most nets),
+       plates moved and read to vcm, tracks started inside rst, C_eq
+       shorted in rst and cut to 70 units a side (circuit of commit
+       d6ee7d2, layout of commit 960e8c0)
+     - tt 0 and 0, ff_hot 0 and 0, ss_cold 4 (low) and 7 (high), codes
+       A 31 and B 35 at ss_cold; reference error 10.26 and 10.36 mV at
+       ss_cold (``signoff sim signoff/pecgate.toml channel --corner
+       tt,ss_cold,ff_hot --at rng=0,1``, 2026-12-23)
+     - function_typical met; at ss_cold the outputs still stand up to
+       94 mV from vcm at the openings on the extracted core (30 mV on its
+       schematic), with the outputs' wiring at 461 and 470 fF
+
+What is left to try: the circuit step tried on the schematic after this
+core (the reset-state common-mode amplifier kept on until the first move,
+the reset bootstraps charged from vcm), drawn; the output buses, tail and
+fold nodes brought within their budgets; a vcm buffer that absorbs the
+plate charge at ss_cold.

@@ -37,52 +37,52 @@ Every row is judged in `signoff/pecgate.toml` with pg_integrator drawn and
 extracted with capacitances (its layout key), so every bench that holds
 pg_integrator simulates the extracted core at every corner; the other
 blocks are schematics with junction areas and estimated wire loads between
-blocks. Rows marked drawn come from `signoff/pg_integrator.toml`, the drawn
-core alone. Runs named "sim" are `signoff sim signoff/pecgate.toml BENCH
---corner C` on 2026-12-23 on the sources of commit fd7e581; "ci" is the
-whole sign-off in `bash .ci/run` on a fresh clone of commit fd7e581 with
-an empty HOME, which took 20 minutes on 8 cores and ended SIGNOFF OPEN for the channel (26 of 40 rows met, both of its faults caught) and SIGNOFF PASS for the drawn core (its layout fault caught). Rows whose view names commit a74668d were
-run with `signoff sim` on 2026-12-23 on the benches of the working tree of
-branch benches, whose circuit and layout are still that commit's.
+blocks. The core is the compact drawing of layout/pg_integrator.tcl,
+57,425 um2 (goal 60,000 um2), on the circuit of commit d6ee7d2. Rows marked
+drawn come from `signoff/pg_integrator.toml`, the drawn core alone. Runs
+named "sim" are `signoff sim signoff/pecgate.toml BENCH --corner
+tt,ss_cold,ff_hot` on 2026-12-23 on these sources; "ci" is the whole
+sign-off in `bash .ci/run` on a fresh clone of commit 9634524 with an empty
+HOME (CI_SUMMARY).
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
-| function_typical, function_corners, both ranges | 0 cases missed | ff_hot 0 and 0; tt 0 (low), 1 (high); ss_cold 2 (low), 7 (high); not met | tt, ss_cold, ff_hot | extracted core | sim |
-| power | at most 12 mW at tt | 8.98 mW (6.08 at ss_cold, 13.3 at ff_hot) | tt | extracted core | sim |
-| subtraction_ratio | 0.16 to 0.18 | 0.16326 to 0.16344, the worse of C_S0 (0.16336 to 0.16357) and C_S1 (0.16326 to 0.16628) at each corner | all three | extracted core of commit a74668d | sim |
-| subtraction_ratio_drawn | 0.16 to 0.18 | 0.16326 to 0.16344, both C_S read | all three | drawn, commit a74668d | sim |
-| range_gain_ratio | 4.8 to 5.2 | 4.970 to 5.041 | all three | extracted core | sim |
-| inl_low, inl_high, from the pad | at most 2 % | at most 0.067 %, at most 1.19 % | all three | extracted core | sim |
-| dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | sim |
-| dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.058 LSB, 0 | tt, 30 samples | schematic | ci |
-| offset_sigma | at most 3 mV | 14.2 mV, not met (14.7 on the schematic core) | tt, 30 samples | extracted core | ci |
-| offset_path_difference | at most 5 mV at 3 sigma | 14.0 mV, not met | tt, 30 samples | extracted core | ci |
-| offset_gain | within 10 % | worst 15.3 %, 5 of 30 outside, not met | tt, 30 samples | extracted core | ci |
-| integrator_release | at most 50 mV | worst 53.6 mV, 2 of 30 outside, not met (39.5 on the schematic core) | tt, 30 samples | extracted core | ci |
-| noise (estimate) | at most 150 uV | 363.3 uV, not met | tt | extracted core | ci |
-| reference_hold | at most 10 mV | 6.69 to 8.20 mV | all three, both ranges | extracted core | sim |
-| s2d_settling | at most 1.5 ns | 2.99 to 4.90 ns, not met | all three | schematic | sim |
-| s2d_output_cm | at most 20 mV | 1.5 to 15.7 mV, 42.1 at ff_hot, not met | all three and the crossings | schematic | sim |
-| s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 66.9 and 47.9 deg | all three and the crossings | schematic | sim |
-| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 94.1 and 93.9 deg, with the wiring of commit a74668d's extraction as the OTA's loads (88.3 and 100.5 deg with the earlier stand-in loads) | all three | schematic OTA, extracted wiring | sim |
-| vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.0 and 90.0 deg | all three and the crossings | schematic | sim |
-| integrator_release_common, integrator_release_difference (reset_state) | at most 50 mV | 42.7 mV at tt, 55.4 mV at ss_cold, not met, 39.4 mV at ff_hot; at most 1.9 mV | all three | extracted core of commit a74668d | sim |
-| integrator release rows over 30 samples (reset_state) | at most 50 mV | 32.8 to 61.4 mV, 2 outside, not met; at most 6.6 mV | tt | extracted core of commit a74668d | sim |
-| integrator_window_common (reset_state) | at most 20 mV | 166.5 mV at tt, 182.8 at ss_cold, 152.2 at ff_hot, not met | all three | extracted core of commit a74668d | sim |
-| integrator_window_memory (reset_state) | at most 1 % | 14.7 % at tt, 46.3 % at ss_cold, 2.3 % at ff_hot, not met (high range; at most 0.2 % in the low range) | all three | extracted core of commit a74668d | sim |
-| bias_startup | at most 2000 ns | worst 88.2 ns | all three | schematic | ci |
-| injection_imbalance | at most 1 mV | 0.413 to 0.431 mV | all three | extracted core | sim |
-| injection_imbalance_drawn | at most 1 mV | worst 0.431 mV | all three | drawn | ci |
-| sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | sim |
+| function_typical, both ranges | 0 cases missed | 0 and 0 | tt | extracted core | sim |
+| function_corners, both ranges | 0 cases missed | tt 0 and 0, ff_hot 0 and 0, ss_cold 4 (low) and 7 (high), not met | all three | extracted core | sim |
+| power | at most 12 mW at tt | 8.89 mW (6.00 at ss_cold, 13.2 at ff_hot) | tt | extracted core | sim |
+| subtraction_ratio, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1648 to 0.1725 | all three | extracted core | sim |
+| range_gain_ratio | 4.8 to 5.2 | 4.962 to 5.020 | all three | extracted core | sim |
+| inl_low, inl_high, from the pad | at most 2 % | at most 0.158 %, at most 1.01 % | all three | extracted core | sim |
+| dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | ci |
+| dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | DAC_MM | tt, 30 samples | schematic | ci |
+| offset_sigma | at most 3 mV | OFFSET_SIGMA, not met | tt, 30 samples | extracted core | ci |
+| offset_path_difference | at most 5 mV at 3 sigma | OFFSET_PATH, not met | tt, 30 samples | extracted core | ci |
+| offset_gain | within 10 % | OFFSET_GAIN | tt, 30 samples | extracted core | ci |
+| integrator_release (offset bench) | at most 50 mV | RELEASE_OFFSET | tt, 30 samples | extracted core | ci |
+| noise (estimate) | at most 150 uV | NOISE, not met | tt | extracted core | ci |
+| reference_hold | at most 10 mV | 4.7 to 7.5 mV at tt and ff_hot, 10.26 and 10.36 mV at ss_cold, not met | all three, both ranges | extracted core | sim |
+| s2d_settling | at most 1.5 ns | 3.01 to 4.90 ns, not met | all three | schematic | sim |
+| s2d_output_cm | at most 20 mV | 1.5 mV to 42.1 mV (ff_hot), not met | all three | schematic | sim |
+| s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 69.2 and 49.9 deg | all three | schematic | sim |
+| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 89.9 and 100.4 deg, the OTA with the compact core's extracted wiring as its loads | all three | schematic OTA, extracted wiring | sim |
+| vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.0 and 90.1 deg | all three | schematic | sim |
+| integrator_release_common, integrator_release_difference (reset_state) | at most 50 mV | 59.8 to 88.5 mV, not met; at most 6.1 mV | all three | extracted core | sim |
+| integrator_window_common (reset_state) | at most 20 mV | 62.4 to 94.4 mV, not met (20.8 to 29.9 on the schematic) | all three | extracted core | sim |
+| integrator_window_memory (reset_state) | at most 1 % | 0.97 to 1.27 %, not met (0.05 to 0.12 % on the schematic) | all three | extracted core | sim |
+| bias_startup | at most 2000 ns | worst 88.2 ns | all three | schematic | sim |
+| injection_imbalance | at most 1 mV | 0.060 (tt) and 0.144 mV (ss_cold) | tt, ss_cold | extracted core | sim |
+| subtraction_ratio_drawn, injection_imbalance_drawn | as above | DRAWN | all three | drawn | ci |
+| sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | ci |
 | model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
-At tt in the low range the channel trimmed path A to code 38 and path B to
-40 and set code 39. It measured a 50 mV tail residue of +0.49 mV equivalent
-and a pile-up residue of 10.49 mV (sim). Everything that is not met or not
+At tt in the low range the channel trimmed path A to code 39 and path B to
+40 and set code 40. It measured a 50 mV tail residue of +0.32 mV equivalent
+and a pile-up residue of 10.45 mV (sim). Everything that is not met or not
 built yet is listed with its reason in `signoff/pending`, which `make
-signoff` prints first. The runs outside CI, at the crossings and on five
-mismatch samples of the channel, are recorded in `doc/crossings.rst`; they
-were made on the schematic core, before the layout key was set.
+signoff` prints first. The records outside CI, at the crossings and on
+five mismatch samples of the channel, are in `doc/crossings.rst`; they were
+made on the schematic core and on the first drawn core, and have not been
+rerun on the compact core.
 
 The plots in `doc/plots` come from `make plots` (tt, schematic) and `make
 layout-plot`. The first shows the pad signal, both latch inputs and hit over
