@@ -41,9 +41,9 @@ blocks. The core is the compact drawing of layout/pg_integrator.tcl,
 57,425 um2 (goal 60,000 um2), on the circuit of commit d6ee7d2. Rows marked
 drawn come from `signoff/pg_integrator.toml`, the drawn core alone. Runs
 named "sim" are `signoff sim signoff/pecgate.toml BENCH --corner
-tt,ss_cold,ff_hot` on 2026-12-23 on these sources; "ci" is the whole
-sign-off in `bash .ci/run` on a fresh clone of commit 9634524 with an empty
-HOME (CI_SUMMARY).
+tt,ss_cold,ff_hot` on 2026-12-23 on these sources; "ci fd7e581" is the whole sign-off in `bash .ci/run` on a fresh clone of
+commit fd7e581 with an empty HOME, on the first drawn core; those rows have
+not been rerun on the compact core.
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
@@ -53,13 +53,13 @@ HOME (CI_SUMMARY).
 | subtraction_ratio, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1648 to 0.1725 | all three | extracted core | sim |
 | range_gain_ratio | 4.8 to 5.2 | 4.962 to 5.020 | all three | extracted core | sim |
 | inl_low, inl_high, from the pad | at most 2 % | at most 0.158 %, at most 1.01 % | all three | extracted core | sim |
-| dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | ci |
-| dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | DAC_MM | tt, 30 samples | schematic | ci |
-| offset_sigma | at most 3 mV | OFFSET_SIGMA, not met | tt, 30 samples | extracted core | ci |
-| offset_path_difference | at most 5 mV at 3 sigma | OFFSET_PATH, not met | tt, 30 samples | extracted core | ci |
-| offset_gain | within 10 % | OFFSET_GAIN | tt, 30 samples | extracted core | ci |
-| integrator_release (offset bench) | at most 50 mV | RELEASE_OFFSET | tt, 30 samples | extracted core | ci |
-| noise (estimate) | at most 150 uV | NOISE, not met | tt | extracted core | ci |
+| dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | ci fd7e581 |
+| dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.058 LSB, 0 | tt, 30 samples | schematic | ci fd7e581 |
+| offset_sigma | at most 3 mV | 14.2 mV, not met | tt, 30 samples | first drawn core | ci fd7e581 |
+| offset_path_difference | at most 5 mV at 3 sigma | 14.0 mV, not met | tt, 30 samples | first drawn core | ci fd7e581 |
+| offset_gain | within 10 % | worst 15.3 %, 5 of 30 outside, not met | tt, 30 samples | first drawn core | ci fd7e581 |
+| integrator_release (offset bench) | at most 50 mV | worst 53.6 mV, not met | tt, 30 samples | first drawn core | ci fd7e581 |
+| noise (estimate) | at most 150 uV | 363.3 uV, not met | tt | first drawn core | ci fd7e581 |
 | reference_hold | at most 10 mV | 4.7 to 7.5 mV at tt and ff_hot, 10.26 and 10.36 mV at ss_cold, not met | all three, both ranges | extracted core | sim |
 | s2d_settling | at most 1.5 ns | 3.01 to 4.90 ns, not met | all three | schematic | sim |
 | s2d_output_cm | at most 20 mV | 1.5 mV to 42.1 mV (ff_hot), not met | all three | schematic | sim |
@@ -71,8 +71,8 @@ HOME (CI_SUMMARY).
 | integrator_window_memory (reset_state) | at most 1 % | 0.97 to 1.27 %, not met (0.05 to 0.12 % on the schematic) | all three | extracted core | sim |
 | bias_startup | at most 2000 ns | worst 88.2 ns | all three | schematic | sim |
 | injection_imbalance | at most 1 mV | 0.060 (tt) and 0.144 mV (ss_cold) | tt, ss_cold | extracted core | sim |
-| subtraction_ratio_drawn, injection_imbalance_drawn | as above | DRAWN | all three | drawn | ci |
-| sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | ci |
+| subtraction_ratio_drawn, injection_imbalance_drawn | as above | 0.1648 to 0.1725 and at most 0.144 mV, as the same extracted core in the rows above | all three | drawn | sim |
+| sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | ci fd7e581 |
 | model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
 At tt in the low range the channel trimmed path A to code 39 and path B to
