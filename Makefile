@@ -71,7 +71,7 @@ channel: all
 # outside CI: each block's shortest bench at the crossings, then the channel at
 # fast and hot at low supply in both ranges; doc/crossings.rst records the logs
 CROSSING_BENCHES := s2d_loop integrator_loop subtraction range reset_state vref_loop startup dac
-CROSSING_CORNERS := ss_cold ff_hot_low ss_lowrc ff_highrc
+CROSSING_CORNERS := ss_cold ff_hot_low ss_lowrc ff_highrc tt_cold_low
 # signoff sim exits non-zero on a missed row, which is recorded, so only a run
 # that did not finish stops the target
 crossings: all

@@ -1,8 +1,8 @@
-subtraction: charge share of C_S against C_M
+subtraction: charge share of C_S against C_M, at the latch strobe and settled
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/cells/pg_integrator.spice
 .param vdd=1.8
-.param amplitude=0.05
+.param amplitude=0
 * 0 reads C_S0, 1 reads C_S1 with the phases of the two swapped
 .param store=0
 
@@ -77,33 +77,86 @@ xrs2 sn resetother vlo vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd
 
 .control
 set num_threads=1
-let ratios = vector(2)
+* The shares are slopes between stand-in amplitudes 0 and 0.1 V a side (zero to the
+* pile-up level), so the switches' own charge, the same in both runs, drops out.
+* The strobe reads 5 ns after the move and read edges, as lat follows them.
+let strobe = vector(2)
+let settled = vector(2)
+let movedone = vector(2)
+let readgate = vector(2)
 foreach store 0 1
-  alterparam store = $store
-  alterparam controlstart = 0.8
-  reset
-  op
-  let bias = v(x1.reference)
-  alterparam controlstart = $&bias
-  reset
-  save v(mp) v(mn) v(sp) v(sn) v(outp) v(outn) v(x1.reference)
-  tran 0.02n 80n
-  let summ = v(mp) - v(mn)
-  let sums = v(sp) - v(sn)
-  meas tran mbefore find summ at=47n
-  meas tran mafter find summ at=54.5n
-  meas tran sbefore find sums at=72n
-  meas tran safter find sums at=79.5n
-  let ratios[$store] = (safter - sbefore) / (mafter - mbefore)
+  foreach amplitude 0 0.1
+    set level = zero
+    if $amplitude gt 0
+      set level = high
+    end
+    alterparam store = $store
+    alterparam amplitude = $amplitude
+    alterparam controlstart = 0.8
+    reset
+    op
+    let bias = v(x1.reference)
+    alterparam controlstart = $&bias
+    reset
+    save v(mp) v(mn) v(sp) v(sn) v(x1.gateread0) v(x1.gateread1) v(x1.gatepark)
+    tran 0.02n 80n
+    let summ = v(mp) - v(mn)
+    let sums = v(sp) - v(sn)
+    meas tran mbefore find summ at=47n
+    meas tran mstrobe find summ at=52.5n
+    meas tran msettled find summ at=54.5n
+    meas tran sbefore find sums at=72n
+    meas tran sstrobe find sums at=77.5n
+    meas tran ssettled find sums at=79.5n
+    meas tran parkpeak max v(x1.gatepark) from=47.5n to=52.5n
+    meas tran read0peak max v(x1.gateread0) from=72.5n to=77.5n
+    meas tran read1peak max v(x1.gateread1) from=72.5n to=77.5n
+    * keep this run's steps across the next run, which opens a new plot
+    let step = mstrobe - mbefore
+    set ms$level = $&step
+    let step = msettled - mbefore
+    set mt$level = $&step
+    let step = sstrobe - sbefore
+    set ss$level = $&step
+    let step = ssettled - sbefore
+    set st$level = $&step
+  end
+  let strobe[$store] = ($sshigh - $sszero) / ($mshigh - $mszero)
+  let settled[$store] = ($sthigh - $stzero) / ($mthigh - $mtzero)
+  let movedone[$store] = 100 * ($mshigh - $mszero) / ($mthigh - $mtzero)
+  let readgate[$store] = read0peak
+  if $store eq 1
+    let readgate[$store] = read1peak
+  end
 end
 
 * the row's band is centred on 0.17, so the worse store is the one farther from it
-let ratio = ratios[0]
-if abs(ratios[1] - 0.17) gt abs(ratios[0] - 0.17)
-  let ratio = ratios[1]
+let ratio = settled[0]
+if abs(settled[1] - 0.17) gt abs(settled[0] - 0.17)
+  let ratio = settled[1]
 end
-let ratio_cs0 = ratios[0]
-let ratio_cs1 = ratios[1]
+let strobe_ratio = strobe[0]
+if abs(strobe[1] - 0.17) gt abs(strobe[0] - 0.17)
+  let strobe_ratio = strobe[1]
+end
+let move_done_pct = movedone[0]
+if movedone[1] lt movedone[0]
+  let move_done_pct = movedone[1]
+end
+let strobe_cs0 = strobe[0]
+let strobe_cs1 = strobe[1]
+let ratio_cs0 = settled[0]
+let ratio_cs1 = settled[1]
+let read0_gate_v = readgate[0]
+let read1_gate_v = readgate[1]
+let park_gate_v = parkpeak
+echo "read0_gate_v = $&read0_gate_v"
+echo "read1_gate_v = $&read1_gate_v"
+echo "park_gate_v = $&park_gate_v"
+echo "move_done_pct = $&move_done_pct"
+echo "strobe_cs0 = $&strobe_cs0"
+echo "strobe_cs1 = $&strobe_cs1"
+echo "strobe_ratio = $&strobe_ratio"
 echo "ratio_cs0 = $&ratio_cs0"
 echo "ratio_cs1 = $&ratio_cs1"
 echo "ratio = $&ratio"
