@@ -10,9 +10,10 @@ from those two targets, run again on 2026-12-23 at commit fbe0716 on the
 schematic, with the references on their own divider and decoupling, each
 path's first reset at its own step and the OTA pair at W=400.
 
-Neither target has been rerun on the compact drawn core (circuit of commit
-d6ee7d2, layout of commit 960e8c0), so no figure here describes it. The
-nearest record for that core is the range ratio on its schematic with
+Neither target has been rerun whole on the compact drawn core (circuit of
+commit d6ee7d2), so no figure here describes it except its subtraction
+bench, which the last section records. The nearest record of its range
+ratio is the one on its schematic with
 estimated wire loads at the layout's budget: 4.738 at ss_lowrc and 5.132
 at ff_highrc (doc/design_notes.rst, load equalisation), so
 crossings_range_gain_ratio stays pending.
@@ -47,6 +48,11 @@ The corners are:
      - high
      - 1.62 V
      - 85 C
+   * - tt_cold_low
+     - tt
+     - typical
+     - 1.62 V
+     - -20 C
 
 Blocks
 ------
@@ -250,3 +256,57 @@ follows the cap corner, while the low range's error term
 e = (1 + C_o/C_f)/(gm R) also follows gm R, so C_eq's share of the
 equalisation moves with the crossing. Listed in signoff/pending
 (crossings_range_gain_ratio); not mended yet.
+
+The compact core's subtraction at the crossings
+-----------------------------------------------
+
+The subtraction bench reads each C_S's share at the latch strobe, 5 ns after
+the move and read edges, and settled, 2 ns later, as the slope between
+stand-in amplitudes 0 and 0.1 V. On the compact core of layout 960e8c0 the
+read and park bootstraps sat in the bottom row, and their gates rose only
+to 1.42 to 1.75 V at these two crossings, so the reads were far from
+complete at the strobe. With those bootstraps beside the hold switches
+every crossing reads within the limit (``signoff sim benches/crossings.toml
+subtraction --corner tt_cold_low,ss_lowrc,ff_hot_low,ff_highrc``,
+2026-12-24, both layouts with the same bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and layout
+     - Strobe, C_S0 and C_S1
+     - Settled, worse C_S
+     - C_M's move done at the strobe
+     - Read gate peak, C_S0
+   * - tt_cold_low, 960e8c0
+     - 0.1199 and 0.1839, missed
+     - 0.1525, missed
+     - 89.9 %
+     - 1.65 V
+   * - ss_lowrc, 960e8c0
+     - 0.1257 and 0.1859, missed
+     - 0.1353, missed
+     - 82.5 %
+     - 1.42 V
+   * - tt_cold_low
+     - 0.1664 and 0.1656
+     - 0.1658
+     - 100.1 %
+     - 2.03 V
+   * - ss_lowrc
+     - 0.1673 and 0.1659
+     - 0.1659
+     - 100.0 %
+     - 1.98 V
+   * - ff_hot_low
+     - 0.1688 and 0.1671
+     - 0.1671
+     - 100.0 %
+     - 1.98 V
+   * - ff_highrc
+     - 0.1679 and 0.1666
+     - 0.1667
+     - 100.0 %
+     - 2.06 V
+
+Both ratio columns are held to 0.16 to 0.18.

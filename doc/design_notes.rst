@@ -997,17 +997,37 @@ full track, which the sequencer's reset rules out.
 
 The compact core in the channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the compact core extracted (circuit of commit d6ee7d2, layout of
-commit 960e8c0) the channel misses no case at tt or ff_hot in either
-range, so function_typical is met. At ss_cold it misses 4 cases in the low
-range and 7 in the high range, and the reference error there reads 10.26
-and 10.36 mV against 10 mV (``signoff sim signoff/pecgate.toml channel
---corner tt,ss_cold,ff_hot --at rng=0,1``, 2026-12-23). The reset_state
-bench on the same core reads the outputs 62 to 94 mV from vcm at the
-window openings, against 21 to 30 mV on the same schematic, so the common
-mode still depends on the outputs' wiring, which is 461 and 470 fF against
-a budget of 321 fF. The move and read switches now take their plate charge
-from vcm every frame, which is what moves vcm past 10 mV at ss_cold. The
-next circuit step (the reset-state common-mode amplifier kept on until the
-first move, and the reset bootstraps charged from vcm) has been tried on
-the schematic but is not drawn yet, so it is not part of this core.
+With the compact core extracted (circuit of commit d6ee7d2, read and park
+bootstraps beside the hold switches) the channel misses no case at tt,
+ss_cold or ff_hot in either range, and the reference error reads at most
+8.85 mV, at ss_cold (``signoff sim signoff/pecgate.toml channel --corner
+tt,ss_cold,ff_hot``, 2026-12-24). With those bootstraps in the bottom row
+it missed 4 cases in the low range and 7 in the high range at ss_cold,
+with tails left unsubtracted, and the reference error read 10.26 and
+10.36 mV there. The reset_state bench on the same core still reads the
+outputs 62 to 95 mV from vcm at the window openings, against 21 to 30 mV
+on the same schematic, since the common mode depends on the outputs'
+wiring, 461 and 470 fF against a budget of 321 fF. The next circuit step
+(the reset-state common-mode amplifier kept on until the first move, and
+the reset bootstraps charged from vcm) has been tried on the schematic but
+is not drawn yet, so it is not part of this core.
+
+Read and park gates on the compact core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The compact redraw put all 15 bootstraps in one row at the bottom of the
+core, so the gates of the read switches (gateread0, gateread1) and of the
+park switches (gatepark) each ran about 200 um, up a riser, along the
+control corridor beside each other and up a column to the gate band: 38 to
+44 fF against the bootstrap's two units of about 100 fF. At ss_cold these
+gates rose to only 1.70 to 1.81 V, so a read switch had about 0.9 V of
+gate drive at vcm. At the latch strobe C_S0 had subtracted
+0.110 and C_M's move was 94 % done; the subtraction bench read 7 ns after
+the edges at one amplitude and did not see it. Fix: the bench reads at the
+strobe as a slope over two amplitudes (subtraction_ratio_strobe), and the
+three bootstraps sit on the vss rail right of the hold switches, each gate
+a short riser onto its line (12.9 to 14.1 fF). The gates now reach 2.01 to
+2.07 V at ss_cold and the strobe share reads 0.1659 to 0.1674 over the
+three corners (``signoff sim signoff/pecgate.toml subtraction --corner
+tt,ss_cold,ff_hot``, 2026-12-24). This is the fault of the first drawn
+core's track gates (Bootstrapped gates, above) met again: a bootstrap
+belongs beside the switch it drives.

@@ -382,9 +382,9 @@ findings I1 to I3 are not taken up yet and their rows stay pending.
        on one of the two hold capacitors, while C_S1's plates carry about
        twice C_S0's wiring on the drawn core.
      - measurement
-     - The bench runs twice, the second time with trk1 and rd1 in place of
-       trk0 and rd0, and prints ratio_cs0, ratio_cs1 and, as ratio, the one
-       farther from 0.17. On commit a74668d's extracted core
+     - The bench reads C_S1 with trk1 and rd1 in place of trk0 and rd0,
+       and prints ratio_cs0, ratio_cs1 and, as ratio, the one farther from
+       0.17. On commit a74668d's extracted core
        (``signoff sim signoff/pecgate.toml subtraction --corner
        tt,ss_cold,ff_hot``, 2026-12-23) C_S0 reads 0.16336 to 0.16357 and
        C_S1 0.16326 to 0.16628, so ratio reads 0.16326 to 0.16344; the
@@ -406,3 +406,10 @@ findings I1 to I3 are not taken up yet and their rows stay pending.
        with the old stand-ins (``signoff sim signoff/pecgate.toml
        integrator_loop --corner tt,ss_cold,ff_hot``, 2026-12-23).
      - integrator_dm_margin and integrator_cm_margin rows
+   * - W11
+     - Read and park gates peak at 1.70 to 1.81 V at ss_cold on the compact
+       core, so C_S0 subtracts 0.110 at the strobe.
+     - blocks subtraction
+     - Their bootstraps sit beside the hold switches (gate lines 13 to
+       14 fF).
+     - subtraction_ratio_strobe

@@ -41,10 +41,14 @@ the specification's 60,000 um2 (268,383 um2 at commit a74668d).
   own well, the three track-extension cells on the vss line and the input
   resistors; right of the hold switches, the reset amplifier and the init
   gate.
-- Bottom: the 14 switch drivers in two rows and the 15 bootstraps in one
-  row, each bootstrap with its two units over its own devices' edge, and one
+- Bottom: the 14 switch drivers in two rows and 12 bootstraps in one row,
+  each bootstrap with its two units over its own devices' edge, and one
   corridor of metal3 control lines above them. Every other net that joins
   two blocks is one metal4 column from one line to the other.
+- The bootstraps of the read and park switches (x27 to x29) sit on the vss
+  rail right of the hold switches, so each of their gate lines is a short
+  metal4 riser onto its line under the switches. Their three sites in the
+  bottom row stay free.
 
 The switch driver, the bootstrap and the track-extension block are placed
 cells (pg_switch_driver, pg_bootstrap, pg_track_extend), drawn once; every
@@ -70,9 +74,9 @@ Wiring capacitance
 
 Per-net wiring capacitance is the sum of the extracted Cw elements that
 touch the net, in ``build/extracted/pg_integrator.spice`` from ``signoff
-extract signoff/pg_integrator.toml pg_integrator``, working tree of branch
-layout at commit 960e8c0, 2026-12-23. The budget is half of the commit
-a74668d figure.
+extract signoff/pg_integrator.toml pg_integrator`` on the layout with the
+read and park bootstraps beside the hold switches, 2026-12-24. The budget
+is half of the commit a74668d figure.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +102,7 @@ a74668d figure.
      - 588.3
      - no
    * - outn
-     - 470.0
+     - 470.5
      - 321.1
      - 642.2
      - no
@@ -118,7 +122,7 @@ a74668d figure.
      - 162.5
      - no
    * - control
-     - 87.2
+     - 87.3
      - 83.0
      - 165.9
      - no
@@ -244,20 +248,22 @@ the load gates. Of the tail's 241 fF, about 68 fF is the input pair's own
 well to the substrate and about 108 fF the fold strips beside the tail
 strips inside the 80-finger pair.
 
+The bootstrapped gate lines of the read and park switches carry 12.9 fF
+(gateread0), 13.2 fF (gateread1) and 14.1 fF (gatepark) against each
+bootstrap's two units of about 100 fF. From the bottom row, through the
+corridor and a column to the gate band, they carried 43.8, 37.5 and
+37.9 fF, and at ss_cold their gates rose only to 1.70 to 1.81 V.
+
 Sign-off runs
 -------------
 
-``signoff run signoff/pg_integrator.toml`` on 2026-12-23, working tree of
-branch layout at commit 960e8c0 (schematic of commit d6ee7d2): DRC clean in
-the kit's KLayout deck and in Magic's rules, LVS match (528 devices), area
-57,425 um2 (goal met). That run read subtraction_ratio_drawn at -0.0008
-and injection_imbalance_drawn at 1.231 mV at ss_cold. The cause was the
-benches, not the core: they began with both C_S tracks low, so a
-track-extension latch could power up set and hold its bootstrap on before
-it had charged. The benches now begin with both tracks high for 2 ns, as
-the sequencer's reset state does. On the same extracted core
-(``signoff sim signoff/pecgate.toml subtraction injection range --corner
-tt,ss_cold,ff_hot``, 2026-12-23, main after the merge of 960e8c0):
+``signoff run signoff/pg_integrator.toml`` on 2026-12-24, on the layout with
+the read and park bootstraps beside the hold switches (schematic of commit
+d6ee7d2): DRC clean in the kit's KLayout deck and in Magic's rules, LVS
+match, area 57,425 um2 (goal met), and its layout fault caught. The
+subtraction and injection rows below come from that run, the range row
+from ``signoff sim signoff/pecgate.toml range --corner tt,ss_cold,ff_hot``
+on the same day and sources.
 
 .. list-table::
    :header-rows: 1
@@ -266,18 +272,22 @@ tt,ss_cold,ff_hot``, 2026-12-23, main after the merge of 960e8c0):
      - tt
      - ss_cold
      - ff_hot
-   * - subtraction_ratio (0.16 to 0.18), worse C_S
-     - 0.1725
-     - 0.1648
-     - 0.1717
+   * - subtraction_ratio_strobe (0.16 to 0.18), worse C_S
+     - 0.1661
+     - 0.1659
+     - 0.1674
+   * - subtraction_ratio and subtraction_ratio_drawn (0.16 to 0.18), worse C_S
+     - 0.1662
+     - 0.1661
+     - 0.1674
    * - injection_imbalance (at most 1 mV)
-     - 0.060 mV
-     - 0.144 mV
-     - 0.151 mV, read before the benches' change
+     - 0.071 mV
+     - 0.182 mV
+     - 0.081 mV
    * - range_gain_ratio (4.8 to 5.2)
-     - 4.995
-     - 5.020
-     - 4.962
+     - 5.001
+     - 5.023
+     - 4.968
 
 Planted faults
 --------------
@@ -285,7 +295,7 @@ Planted faults
 ``sp_strap_over_read_lines`` (``signoff/pg_integrator.toml``) takes sp to
 the edge of the hold switch row by a metal4 strap over that row's gate
 band, across the rd0d and gateread0 lines, while sn keeps its plain line.
-It passes DRC and LVS, and the injection row reads 1.32 mV (tt), 2.32 mV
-(ss_cold) and 1.36 mV (ff_hot). ``short_hold_array`` (``signoff/pecgate.toml``)
+It passes DRC and LVS, and the injection row reads 1.38 mV (tt), 1.18 mV
+(ss_cold) and 1.41 mV (ff_hot) in the same sign-off run. ``short_hold_array`` (``signoff/pecgate.toml``)
 draws C_M with five units a side in the schematic and, by the table entry
 ``cm_units``, in the layout script alike.

@@ -793,25 +793,33 @@ foreach {inst a y yb} $drivers {
         portstack $xo [expr {$yd + 5.0}]; riser $n $xo [expr {$yd + 5.0}] $c2($n)
     }
 }
-set yb 1.5
-set xdend [expr {3.0 + 7*($drvw + 2.6) + 1.3}]
-set bx [expr {$xdend + 1.5}]
-foreach {inst on a g} $boots {
+# bootstrap at bx yb, its on, g and a stubs out to their via columns
+proc bootstrap {inst bx yb} {
     box values 0 0 0 0
     getcell pg_bootstrap child 0 0 parent [g5 $bx]um [g5 $yb]um
     identify $inst
-    set boot($inst) $bx
     # on, from the left gap
     v2 [expr {$bx+0.25}] [expr {$yb+3.85}]; hw metal3 [expr {$yb+3.85}] [expr {$bx+0.25}] [expr {$bx-0.4}] 0.4
-    v3 [expr {$bx-0.4}] [expr {$yb+3.85}]; riser $on [expr {$bx-0.4}] [expr {$yb+3.85}] $c2($on)
+    v3 [expr {$bx-0.4}] [expr {$yb+3.85}]
     # g, from the pull-down's drain line
     v2 [expr {$bx+8.12}] [expr {$yb+1.3}]; hw metal3 [expr {$yb+1.3}] [expr {$bx+8.12}] [expr {$bx-1.2}] 0.4
     v3 [expr {$bx-1.2}] [expr {$yb+1.3}]
-    set gat($inst) [list $g [expr {$bx-1.2}] [expr {$yb+1.3}]]
     # a: the switched node, beside the first capacitor unit
     hw metal3 [expr {$yb+2.1}] [expr {$bx+9.38}] [expr {$bx+1.4}] 0.4
     v3 [expr {$bx+1.4}] [expr {$yb+2.1}]
-    set aat($inst) [list $a [expr {$bx+1.4}] [expr {$yb+2.1}]]
+}
+set yb 1.5
+set xdend [expr {3.0 + 7*($drvw + 2.6) + 1.3}]
+set bx [expr {$xdend + 1.5}]
+# the read and park bootstraps sit beside the hold switches, and their sites stay free
+foreach {inst on a g} $boots {
+    if {$inst ni {x27 x28 x29}} {
+        bootstrap $inst $bx $yb
+        set boot($inst) $bx
+        riser $on [expr {$bx-0.4}] [expr {$yb+3.85}] $c2($on)
+        set gat($inst) [list $g [expr {$bx-1.2}] [expr {$yb+1.3}]]
+        set aat($inst) [list $a [expr {$bx+1.4}] [expr {$yb+2.1}]]
+    }
     set bx [expr {$bx + $bootw + 1.8}]
 }
 # RESISTORS: both in one generated pair, inside one guard ring
@@ -875,7 +883,8 @@ foreach {n y0 y1 extra} [list \
     gatepark $c2(gatepark) $lh(gatepark) {}  gateread0 $c2(gateread0) $lh(gateread0) {} \
     gateread1 $c2(gateread1) $lh(gateread1) {}  trk0d $c2(trk0d) $lh(trk0d) {}  rd0d $c2(rd0d) $lh(rd0d) {} \
     trk1d $c2(trk1d) $lh(trk1d) {}  rd1d $c2(rd1d) $lh(rd1d) {}] {
-    run $n [lindex $slots $k] $y0 $y1 {*}$extra; incr k
+    if {$n ni {gatepark gateread0 gateread1}} {run $n [lindex $slots $k] $y0 $y1 {*}$extra}
+    incr k
 }
 # track extension cells between the resistors and the OTA, on the vss line, their ports down to the corridor
 lassign $trkx tw tybot tports
@@ -893,6 +902,20 @@ foreach {inst set track enable ext} {x31 moved trkd moveb trackm  x32 rd0d trk0d
     r metal1 [expr {$tx - 0.5}] [expr {$yr + 15.68}] [expr {$tx + $tw + 0.5}] [expr {$yr + 16.16}]
 }
 r metal1 33.0 [expr {$yr + 15.68}] 92.0 [expr {$yr + 16.16}]
+# READ AND PARK BOOTSTRAPS on the vss rail right of the hold switches. Their gate lines are
+# short risers onto the gate band, since wiring on a bootstrapped gate divides its boost.
+set by [expr {$yO + 8.72}]
+set yvh [expr {$by + 15.6}]
+foreach {inst on g bx} {x29 rd1late gateread1 194.5  x28 rd0late gateread0 218.5  x27 moved gatepark 234.6} {
+    bootstrap $inst $bx $by
+    riser $on [expr {$bx-0.4}] [expr {$by+3.85}] $c2($on)
+    riser $g [expr {$bx-1.2}] [expr {$by+1.3}] $lh($g)
+    riser vcm [expr {$bx+1.4}] [expr {$by+2.1}] $c1(vcm)
+    v1 [expr {$bx+1.0}] [expr {$by+7.44}]; vw metal2 [expr {$bx+1.0}] [expr {$by+7.44}] $yvh 0.28
+    v2 [expr {$bx+1.0}] $yvh; touch vdd $yvh [expr {$bx+1.0}]
+}
+# their vdd line, to the reset amplifier's vdd column
+v3 258.1 $yvh; touch vdd $yvh 258.1
 # east: corridor up to the CMFB switches and the reset amplifier, beyond the bootstraps
 array set ga [lindex $aux 4]; array set ta [lindex $aux 3]
 set k 0

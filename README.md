@@ -40,49 +40,52 @@ blocks are schematics with junction areas and estimated wire loads between
 blocks. The core is the compact drawing of layout/pg_integrator.tcl,
 57,425 um2 (goal 60,000 um2), on the circuit of commit d6ee7d2. Rows marked
 drawn come from `signoff/pg_integrator.toml`, the drawn core alone. Runs
-named "sim" are `signoff sim signoff/pecgate.toml BENCH --corner
-tt,ss_cold,ff_hot` on 2026-12-23 on these sources; "ci fd7e581" is the whole sign-off in `bash .ci/run` on a fresh clone of
-commit fd7e581 with an empty HOME, on the first drawn core; those rows have
-not been rerun on the compact core.
+named "sim 24" are `signoff sim signoff/pecgate.toml BENCH --corner
+tt,ss_cold,ff_hot` on 2026-12-24 on these sources, and "sim 23" the same
+on 2026-12-23, for benches whose blocks have not changed since. "ci
+fd7e581" is the whole sign-off in `bash .ci/run` on a fresh clone of commit
+fd7e581 with an empty HOME, on the first drawn core; those rows have not
+been rerun on the compact core.
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
-| function_typical, both ranges | 0 cases missed | 0 and 0 | tt | extracted core | sim |
-| function_corners, both ranges | 0 cases missed | tt 0 and 0, ff_hot 0 and 0, ss_cold 4 (low) and 7 (high), not met | all three | extracted core | sim |
-| power | at most 12 mW at tt | 8.89 mW (6.00 at ss_cold, 13.2 at ff_hot) | tt | extracted core | sim |
-| subtraction_ratio, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1648 to 0.1725 | all three | extracted core | sim |
-| range_gain_ratio | 4.8 to 5.2 | 4.962 to 5.020 | all three | extracted core | sim |
-| inl_low, inl_high, from the pad | at most 2 % | at most 0.158 %, at most 1.01 % | all three | extracted core | sim |
+| function_typical, both ranges | 0 cases missed | 0 and 0 | tt | extracted core | sim 24 |
+| function_corners, both ranges | 0 cases missed | 0 and 0 at every corner | all three | extracted core | sim 24 |
+| power | at most 12 mW at tt | 8.88 mW (6.00 at ss_cold, 13.2 at ff_hot) | tt | extracted core | sim 24 |
+| subtraction_ratio_strobe, at the latch strobe, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1659 to 0.1674 | all three | extracted core | sim 24 |
+| subtraction_ratio, settled 2 ns after the strobe, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1661 to 0.1674 | all three | extracted core | sim 24 |
+| range_gain_ratio | 4.8 to 5.2 | 4.968 to 5.023 | all three | extracted core | sim 24 |
+| inl_low, inl_high, from the pad | at most 2 % | at most 0.156 %, at most 1.01 % | all three | extracted core | sim 24 |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | ci fd7e581 |
 | dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.058 LSB, 0 | tt, 30 samples | schematic | ci fd7e581 |
 | offset_sigma | at most 3 mV | 14.2 mV, not met | tt, 30 samples | first drawn core | ci fd7e581 |
 | offset_path_difference | at most 5 mV at 3 sigma | 14.0 mV, not met | tt, 30 samples | first drawn core | ci fd7e581 |
 | offset_gain | within 10 % | worst 15.3 %, 5 of 30 outside, not met | tt, 30 samples | first drawn core | ci fd7e581 |
 | integrator_release (offset bench) | at most 50 mV | worst 53.6 mV, not met | tt, 30 samples | first drawn core | ci fd7e581 |
-| noise (estimate) | at most 150 uV | 363.3 uV, not met | tt | first drawn core | ci fd7e581 |
-| reference_hold | at most 10 mV | 4.7 to 7.5 mV at tt and ff_hot, 10.26 and 10.36 mV at ss_cold, not met | all three, both ranges | extracted core | sim |
-| s2d_settling | at most 1.5 ns | 3.01 to 4.90 ns, not met | all three | schematic | sim |
-| s2d_output_cm | at most 20 mV | 1.5 mV to 42.1 mV (ff_hot), not met | all three | schematic | sim |
-| s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 69.2 and 49.9 deg | all three | schematic | sim |
-| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 89.9 and 100.4 deg, the OTA with the compact core's extracted wiring as its loads | all three | schematic OTA, extracted wiring | sim |
-| vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.0 and 90.1 deg | all three | schematic | sim |
-| integrator_release_common, integrator_release_difference (reset_state) | at most 50 mV | 59.8 to 88.5 mV, not met; at most 6.1 mV | all three | extracted core | sim |
-| integrator_window_common (reset_state) | at most 20 mV | 62.4 to 94.4 mV, not met (20.8 to 29.9 on the schematic) | all three | extracted core | sim |
-| integrator_window_memory (reset_state) | at most 1 % | 0.97 to 1.27 %, not met (0.05 to 0.12 % on the schematic) | all three | extracted core | sim |
-| bias_startup | at most 2000 ns | worst 88.2 ns | all three | schematic | sim |
-| injection_imbalance | at most 1 mV | 0.060 (tt) and 0.144 mV (ss_cold) | tt, ss_cold | extracted core | sim |
-| subtraction_ratio_drawn, injection_imbalance_drawn | as above | 0.1648 to 0.1725 and at most 0.144 mV, as the same extracted core in the rows above | all three | drawn | sim |
+| noise (estimate) | at most 150 uV | 360.1 uV, not met | tt | extracted core | sim 24 |
+| reference_hold | at most 10 mV | 4.1 to 8.9 mV, worst at ss_cold | all three, both ranges | extracted core | sim 24 |
+| s2d_settling | at most 1.5 ns | 3.01 to 4.90 ns, not met | all three | schematic | sim 23 |
+| s2d_output_cm | at most 20 mV | 1.5 mV to 42.1 mV (ff_hot), not met | all three | schematic | sim 23 |
+| s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 69.2 and 49.9 deg | all three | schematic | sim 23 |
+| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 89.9 and 100.4 deg, the OTA with the compact core's extracted wiring as its loads | all three | schematic OTA, extracted wiring | sim 23 |
+| vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.0 and 90.1 deg | all three | schematic | sim 23 |
+| integrator_release_common, integrator_release_difference (reset_state) | at most 50 mV | 58.5 to 89.6 mV, not met; at most 5.7 mV | all three | extracted core | sim 24 |
+| integrator_window_common (reset_state) | at most 20 mV | 62.1 to 95.0 mV, not met (20.8 to 29.9 on the schematic) | all three | extracted core | sim 24 |
+| integrator_window_memory (reset_state) | at most 1 % | 0.72 to 2.58 %, not met (0.05 to 0.12 % on the schematic) | all three | extracted core | sim 24 |
+| bias_startup | at most 2000 ns | worst 88.2 ns | all three | schematic | sim 23 |
+| injection_imbalance | at most 1 mV | 0.071 (tt) and 0.182 mV (ss_cold) | tt, ss_cold | extracted core | sim 24 |
+| subtraction_ratio_drawn, injection_imbalance_drawn | as above | 0.1661 to 0.1674 and at most 0.182 mV (0.081 mV at ff_hot), the same extracted core as the rows above | all three | drawn | signoff run, 2026-12-24 |
 | sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | ci fd7e581 |
 | model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
 At tt in the low range the channel trimmed path A to code 39 and path B to
 40 and set code 40. It measured a 50 mV tail residue of +0.32 mV equivalent
-and a pile-up residue of 10.45 mV (sim). Everything that is not met or not
+and a pile-up residue of 10.24 mV (sim 24). Everything that is not met or not
 built yet is listed with its reason in `signoff/pending`, which `make
 signoff` prints first. The records outside CI, at the crossings and on
 five mismatch samples of the channel, are in `doc/crossings.rst`; they were
-made on the schematic core and on the first drawn core, and have not been
-rerun on the compact core.
+made on the schematic core and on the first drawn core, and only the
+subtraction bench has been rerun on the compact core.
 
 The plots in `doc/plots` come from `make plots` (tt, schematic) and `make
 layout-plot`. The first shows the pad signal, both latch inputs and hit over
@@ -126,7 +129,7 @@ switch-table` regenerates `doc/switch_table.rst`.
 | offset | whole pecgate to window 6, one mismatch sample, extracted core | about 2.2 min |
 | noise | .noise of the input stage, integrator and preamplifier | 40 s |
 | reset_state | two extracted cores with the mapped sequencer, pg_vref, pg_bias, subtractors and comparators, 270 ns a range | about 2.7 to 2.9 min a corner, 50 s a mismatch sample (release only) |
-| subtraction, range, linearity, injection | extracted pg_integrator alone, linearity from the pad, subtraction once for each C_S | under 1 min each |
+| subtraction, range, linearity, injection | extracted pg_integrator alone, linearity from the pad, subtraction at two amplitudes for each C_S | under 1.5 min each |
 | s2d_loop, integrator_loop, vref_loop, startup | loop gains by injection, bias start-up | under 1 min each |
 | dac | all 128 codes in .op | 10 s |
 | sequencer | reset test in Icarus, RTL and mapped cells | 2 s |
