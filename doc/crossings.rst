@@ -2,13 +2,15 @@ Crossings and channel mismatch
 ==============================
 
 These runs sit outside CI. ``make crossings`` runs each block's shortest
-bench at slow and cold (ss_cold) and at the three crossings of
-``benches/crossings.toml``, and then the whole channel at fast and hot at
-low supply in both ranges. ``make channel-mismatch`` runs the channel on
-five mismatch samples at tt in the low range. Every figure below comes
-from those two targets, run again on 2026-12-23 at commit fbe0716 on the
-schematic, with the references on their own divider and decoupling, each
-path's first reset at its own step and the OTA pair at W=400.
+bench at slow and cold (ss_cold) and at the four corners of
+``benches/crossings.toml`` (three crossings and tt_cold_low), and then the
+whole channel at fast and hot at low supply in both ranges. ``make
+channel-mismatch`` runs the channel on five mismatch samples at tt in the
+low range. The figures of the next three sections come from those two
+targets, run on 2026-12-23 at commit fbe0716, before tt_cold_low was
+added, on the schematic, with the references on their own divider and
+decoupling, each path's first reset at its own step and the OTA pair at
+W=400.
 
 Neither target has been rerun whole on the compact drawn core (circuit of
 commit d6ee7d2), so no figure here describes it except its subtraction
