@@ -407,8 +407,8 @@ findings I1 to I3 are not taken up yet and their rows stay pending.
        integrator_loop --corner tt,ss_cold,ff_hot``, 2026-12-23).
      - integrator_dm_margin and integrator_cm_margin rows
    * - W11
-     - Read and park gates peak at 1.70 to 1.81 V at ss_cold on the compact
-       core, so C_S0 subtracts 0.110 at the strobe.
+     - Read and park gates reach only 1.70 to 1.81 V at ss_cold, so C_S0
+       subtracts 0.110 at the strobe.
      - blocks subtraction
      - Their bootstraps sit beside the hold switches (gate lines 13 to
        14 fF).
