@@ -43,9 +43,8 @@ drawn come from `signoff/pg_integrator.toml`, the drawn core alone. Runs
 named "sim 24" are `signoff sim signoff/pecgate.toml BENCH --corner
 tt,ss_cold,ff_hot` on 2026-12-24 on these sources, and "sim 23" the same
 on 2026-12-23, for benches whose blocks have not changed since. "ci
-fd7e581" is the whole sign-off in `bash .ci/run` on a fresh clone of commit
-fd7e581 with an empty HOME, on the first drawn core; those rows have not
-been rerun on the compact core.
+64a345b" is the whole sign-off in `bash .ci/run` on a fresh clone of commit
+64a345b with an empty HOME, on the same circuit and layout as these sources.
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
@@ -56,12 +55,12 @@ been rerun on the compact core.
 | subtraction_ratio, settled 2 ns after the strobe, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1661 to 0.1674 | all three | extracted core | sim 24 |
 | range_gain_ratio | 4.8 to 5.2 | 4.968 to 5.023 | all three | extracted core | sim 24 |
 | inl_low, inl_high, from the pad | at most 2 % | at most 0.156 %, at most 1.01 % | all three | extracted core | sim 24 |
-| dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 3.7e-5 LSB, 0 | all three | schematic | ci fd7e581 |
-| dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.058 LSB, 0 | tt, 30 samples | schematic | ci fd7e581 |
-| offset_sigma | at most 3 mV | 14.2 mV, not met | tt, 30 samples | first drawn core | ci fd7e581 |
-| offset_path_difference | at most 5 mV at 3 sigma | 14.0 mV, not met | tt, 30 samples | first drawn core | ci fd7e581 |
-| offset_gain | within 10 % | worst 15.3 %, 5 of 30 outside, not met | tt, 30 samples | first drawn core | ci fd7e581 |
-| integrator_release (offset bench) | at most 50 mV | worst 53.6 mV, not met | tt, 30 samples | first drawn core | ci fd7e581 |
+| dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 4.0e-5 LSB, 0 | all three | schematic | ci 64a345b |
+| dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.058 LSB, 0 | tt, 30 samples | schematic | ci 64a345b |
+| offset_sigma | at most 3 mV | 14.64 mV, not met | tt, 30 samples | extracted core | ci 64a345b |
+| offset_path_difference | at most 5 mV at 3 sigma | 12.26 mV, not met | tt, 30 samples | extracted core | ci 64a345b |
+| offset_gain | within 10 % | 30.0 to 51.0 %, against the first drawn core's typical gain, not met | tt, 30 samples | extracted core | ci 64a345b |
+| integrator_release (offset bench) | at most 50 mV | 65.2 to 98.1 mV, not met | tt, 30 samples | extracted core | ci 64a345b |
 | noise (estimate) | at most 150 uV | 360.1 uV, not met | tt | extracted core | sim 24 |
 | reference_hold | at most 10 mV | 4.1 to 8.9 mV, worst at ss_cold | all three, both ranges | extracted core | sim 24 |
 | s2d_settling | at most 1.5 ns | 3.01 to 4.90 ns, not met | all three | schematic | sim 23 |
@@ -70,12 +69,13 @@ been rerun on the compact core.
 | integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 89.9 and 100.4 deg, the OTA with the compact core's extracted wiring as its loads | all three | schematic OTA, extracted wiring | sim 23 |
 | vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.0 and 90.1 deg | all three | schematic | sim 23 |
 | integrator_release_common, integrator_release_difference (reset_state) | at most 50 mV | 58.5 to 89.6 mV, not met; at most 5.7 mV | all three | extracted core | sim 24 |
+| integrator_release_common_mismatch, integrator_release_difference_mismatch (reset_state) | at most 50 mV | 74.9 to 100.7 mV, not met; at most 12.9 mV | tt, 30 samples | extracted core | ci 64a345b |
 | integrator_window_common (reset_state) | at most 20 mV | 62.1 to 95.0 mV, not met (20.8 to 29.9 on the schematic) | all three | extracted core | sim 24 |
 | integrator_window_memory (reset_state) | at most 1 % | 0.72 to 2.58 %, not met (0.05 to 0.12 % on the schematic) | all three | extracted core | sim 24 |
 | bias_startup | at most 2000 ns | worst 88.2 ns | all three | schematic | sim 23 |
 | injection_imbalance | at most 1 mV | 0.071 (tt) and 0.182 mV (ss_cold) | tt, ss_cold | extracted core | sim 24 |
 | subtraction_ratio_drawn, injection_imbalance_drawn | as above | 0.1661 to 0.1674 and at most 0.182 mV (0.081 mV at ff_hot), the same extracted core as the rows above | all three | drawn | signoff run, 2026-12-24 |
-| sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | ci fd7e581 |
+| sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | ci 64a345b |
 | model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
 At tt in the low range the channel trimmed path A to code 39 and path B to
