@@ -133,7 +133,10 @@ switch-table` regenerates `doc/switch_table.rst`.
 | s2d_loop, integrator_loop, vref_loop, startup | loop gains by injection, bias start-up | under 1 min each |
 | dac | all 128 codes in .op | 10 s |
 | sequencer | reset test in Icarus, RTL and mapped cells | 2 s |
-| pg_integrator.toml | DRC, LVS, extraction, subtraction and injection on the drawn core, and its layout fault | about 2 min wall |
+| pg_integrator.toml | DRC, LVS, extraction, subtraction and injection on the drawn core, and its layout fault | about 3 min wall |
+
+The whole of `bash .ci/run` took about 36 minutes on 8 cores (ci 64a345b),
+over the 30-minute aim, 1942 s of it in the channel configuration's benches.
 
 ## Pins
 
