@@ -811,9 +811,14 @@ proc bootstrap {inst bx yb} {
 set yb 1.5
 set xdend [expr {3.0 + 7*($drvw + 2.6) + 1.3}]
 set bx [expr {$xdend + 1.5}]
-# the read and park bootstraps sit beside the hold switches, and their sites stay free
+# the read and park bootstraps sit beside the hold switches at these x, and their sites stay free
+set besidehold {x29 194.5  x28 218.5  x27 234.6}
+set holdgates {}
 foreach {inst on a g} $boots {
-    if {$inst ni {x27 x28 x29}} {
+    if {[dict exists $besidehold $inst]} {
+        set holdnets($inst) [list $on $a $g]
+        lappend holdgates $g
+    } else {
         bootstrap $inst $bx $yb
         set boot($inst) $bx
         riser $on [expr {$bx-0.4}] [expr {$yb+3.85}] $c2($on)
@@ -883,7 +888,7 @@ foreach {n y0 y1 extra} [list \
     gatepark $c2(gatepark) $lh(gatepark) {}  gateread0 $c2(gateread0) $lh(gateread0) {} \
     gateread1 $c2(gateread1) $lh(gateread1) {}  trk0d $c2(trk0d) $lh(trk0d) {}  rd0d $c2(rd0d) $lh(rd0d) {} \
     trk1d $c2(trk1d) $lh(trk1d) {}  rd1d $c2(rd1d) $lh(rd1d) {}] {
-    if {$n ni {gatepark gateread0 gateread1}} {run $n [lindex $slots $k] $y0 $y1 {*}$extra}
+    if {$n ni $holdgates} {run $n [lindex $slots $k] $y0 $y1 {*}$extra}
     incr k
 }
 # track extension cells between the resistors and the OTA, on the vss line, their ports down to the corridor
@@ -906,11 +911,12 @@ r metal1 33.0 [expr {$yr + 15.68}] 92.0 [expr {$yr + 16.16}]
 # short risers onto the gate band, since wiring on a bootstrapped gate divides its boost.
 set by [expr {$yO + 8.72}]
 set yvh [expr {$by + 15.6}]
-foreach {inst on g bx} {x29 rd1late gateread1 194.5  x28 rd0late gateread0 218.5  x27 moved gatepark 234.6} {
+dict for {inst bx} $besidehold {
+    lassign $holdnets($inst) on a g
     bootstrap $inst $bx $by
     riser $on [expr {$bx-0.4}] [expr {$by+3.85}] $c2($on)
     riser $g [expr {$bx-1.2}] [expr {$by+1.3}] $lh($g)
-    riser vcm [expr {$bx+1.4}] [expr {$by+2.1}] $c1(vcm)
+    riser $a [expr {$bx+1.4}] [expr {$by+2.1}] $c1($a)
     v1 [expr {$bx+1.0}] [expr {$by+7.44}]; vw metal2 [expr {$bx+1.0}] [expr {$by+7.44}] $yvh 0.28
     v2 [expr {$bx+1.0}] $yvh; touch vdd $yvh [expr {$bx+1.0}]
 }
