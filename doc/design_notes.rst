@@ -343,6 +343,16 @@ Load equalisation from the circuit's own loads
    range's feedback factor is 0.33 against the high range's 0.71, so the
    two ranges settle differently before int opens) and is not mended yet.
 
+Range ratio from the pad
+   Driven from the pad through pg_s2d on pg_bias's current, the extracted
+   core's range ratio at full scale reads 4.644 at ff_hot, 4.970 at tt and
+   5.110 at ss_cold (range bench, second part, sim 2026-12-24), against
+   4.859 to 4.926 on the ideal stand-in. pg_s2d's gain rises 2.7 % from 50
+   to 250 mV at ff_hot and falls 1.1 to 1.6 % at tt and ss_cold, and the
+   OTA's low-range DC gain halves on the 27 uA that pg_bias gives at
+   ff_hot. C_eq shifts all corners alike, so it cannot close a spread of
+   0.47; not mended yet (doc/attempts/range_gain_ratio_pad.rst).
+
 Capacitor units
    Every capacitor in the core is the 50 fF cap_mim_m3_1 unit (4.85 um
    square). Counts a side of one path's integrator:

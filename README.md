@@ -53,7 +53,8 @@ on 2026-12-23, for benches whose blocks have not changed since. "ci
 | power | at most 12 mW at tt | 8.88 mW (6.00 at ss_cold, 13.2 at ff_hot) | tt | extracted core | sim 24 |
 | subtraction_ratio_strobe, at the latch strobe, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1659 to 0.1674 | all three | extracted core | sim 24 |
 | subtraction_ratio, settled 2 ns after the strobe, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1661 to 0.1674 | all three | extracted core | sim 24 |
-| range_gain_ratio | 4.8 to 5.2 | 4.968 to 5.023 | all three | extracted core | sim 24 |
+| range_gain_ratio, the core alone at the full scale of each range | 4.8 to 5.2 | 4.859 (ff_hot) to 4.926 (ss_cold) | all three | extracted core | sim 24 |
+| range_gain_ratio_pad, from the pad through pg_s2d at the full scale of each range | 4.8 to 5.2 | 4.644 (ff_hot), 4.970 (tt), 5.110 (ss_cold), not met | all three | extracted core | sim 24 |
 | inl_low, inl_high, from the pad | at most 2 % | at most 0.156 %, at most 1.01 % | all three | extracted core | sim 24 |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 4.0e-5 LSB, 0 | all three | schematic | ci 64a345b |
 | dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.058 LSB, 0 | tt, 30 samples | schematic | ci 64a345b |
@@ -129,7 +130,7 @@ switch-table` regenerates `doc/switch_table.rst`.
 | offset | whole pecgate to window 6, one mismatch sample, extracted core | about 2.2 min |
 | noise | .noise of the input stage, integrator and preamplifier | 40 s |
 | reset_state | two extracted cores with the mapped sequencer, pg_vref, pg_bias, subtractors and comparators, 270 ns a range | about 2.7 to 2.9 min a corner, 50 s a mismatch sample (release only) |
-| subtraction, range, linearity, injection | extracted pg_integrator alone, linearity from the pad, subtraction at two amplitudes for each C_S | under 1.5 min each |
+| subtraction, range, linearity, injection | extracted pg_integrator alone, range and linearity also from the pad through pg_s2d with path B's core, subtraction at two amplitudes for each C_S | under 1.5 min each |
 | s2d_loop, integrator_loop, vref_loop, startup | loop gains by injection, bias start-up | under 1 min each |
 | dac | all 128 codes in .op | 10 s |
 | sequencer | reset test in Icarus, RTL and mapped cells | 2 s |
