@@ -49,16 +49,20 @@ C_eq plus 40 units a side                              4.967    5.251   5.399
 NMOS cascode bias diode W 1 to 1.4 um (L 3)            4.699            5.144
 NMOS cascode bias diode W 1 to 2 um                    4.707            5.263
 NMOS cascodes L 0.25 to 0.5 um, W doubled              4.638            5.114
-both of the two rows above (diode 1.4 um)              4.728            5.131
+NMOS cascodes L 0.5 um and bias diode W 1.4 um         4.728            5.131
+OTA input pair L 0.35 to 0.5 um, W 14.3 um a finger    4.692            5.123
+the pad-driven core on an ideal 20 uA                  4.738            5.031
+10 uA added to pg_bias's current for that core         4.176            4.967
 =====================================================  =======  ======  =======
 
 C_eq moves every corner by the same amount, so the spread of 0.47 stays
 wider than the row's window of 0.4. The cascode changes raise the DC gain
-but move ff_hot by at most 0.08. A mend needs the spread cut at its two
+but move ff_hot by at most 0.08, and a longer input pair (twice its gate
+area) by 0.05 with a spread of 0.43. A mend needs the spread cut at its two
 sources: pg_s2d's gain over amplitude, whose block carries the listed
 settling, output common-mode, offset and noise misses, and the OTA's gain
-over its bias current. Not tried yet: a bias for the integrator's OTA that
-does not rise at ff_hot, and a longer input pair.
+over its bias current. Not tried yet: a bias for the integrator's OTA whose
+current does not rise at ff_hot.
 
 Also seen: 2.9 ns after int falls the high range's held output still rises
 0.6 % in the next 0.9 ns (0.1 % in the low range), so the read at 43 ns is
