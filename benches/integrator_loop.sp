@@ -1,5 +1,6 @@
 integrator_loop: differential and common-mode loop gain in the integrate state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/cells/pg_bias.spice
 .include build/cells/pg_integrator.spice
 .param vdd=1.8
 .param range=0
@@ -9,9 +10,16 @@ integrator_loop: differential and common-mode loop gain in the integrate state
 .param loadswitch={range > 0.5 ? 180 : 1e12}
 
 * SUPPLIES AND REFERENCES
+* The OTA takes its current from pg_bias, as in the channel, so its margins are
+* read on the 13.3 to 24 uA that it gives over the corners; the
+* other outputs end in diodes like the blocks they feed.
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib vdd ib 20u
+xbias vdd vss ibx1 ib ibx2 ibx3 ibx4 pg_bias
+xload1 ibx1 ibx1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2 ibx2 ibx2 vss vss sky130_fd_pr__nfet_01v8 L=2 W=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xload3 ibx3 ibx3 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload4 ibx4 ibx4 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vlo vlosource 0 {0.28*vdd}
 rlo vlosource vlo 100
 

@@ -32,14 +32,17 @@ cd5 d5 0 0.3p
 
 * ZERO-CURRENT STATE
 * n-side bias at ground, p-side bias at the supply and the start-up node
-* discharged, its slowest start. The operating point holds these nodes and the
-* transient releases them. With uic the nodes left out started with
-* inconsistent charge, which pushed pbias 1 V above the supply.
+* discharged, its slowest start; the integrators' threshold loop likewise,
+* follow and threshold at ground and pint at the supply. The operating point
+* holds these nodes and the transient releases them. With uic the nodes left
+* out started with inconsistent charge, which pushed pbias 1 V above the
+* supply.
 .ic v(xbias.nbias)=0 v(xbias.degenerated)=0 v(xbias.pbias)={held*vdd} v(xbias.start)=0
++ v(xbias.follow)=0 v(xbias.threshold)=0 v(xbias.pint)={held*vdd}
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vsupply) v(xbias.pbias)
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vsupply) v(xbias.pbias) v(xbias.pint)
 let latest = 0
 foreach state 1 0
   alterparam held = $state

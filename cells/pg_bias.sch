@@ -48,18 +48,18 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l21 sel=true lab=pbias}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l22 sel=true lab=vdd}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l23 sel=true lab=vdd}
 T {20 uA, matches MP2} 40 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 200 0 0 {name=MPO2 W=8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 200 0 0 {name=MPO2 W=11.8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 230 0 0 {name=l24 sel=true lab=ib_inta}
-C {devices/lab_pin.sym} 240 200 0 0 {name=l25 sel=true lab=pbias}
+C {devices/lab_pin.sym} 240 200 0 0 {name=l25 sel=true lab=pint}
 C {devices/lab_pin.sym} 280 170 0 0 {name=l26 sel=true lab=vdd}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l27 sel=true lab=vdd}
-T {20 uA, matches MP2} 300 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 200 0 0 {name=MPO3 W=8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.48 times MPI3} 300 240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 200 0 0 {name=MPO3 W=11.8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l28 sel=true lab=ib_intb}
-C {devices/lab_pin.sym} 500 200 0 0 {name=l29 sel=true lab=pbias}
+C {devices/lab_pin.sym} 500 200 0 0 {name=l29 sel=true lab=pint}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l30 sel=true lab=vdd}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l31 sel=true lab=vdd}
-T {20 uA, matches MP2} 560 240 0 0 0.3 0.3 {}
+T {1.48 times MPI3} 560 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 200 0 0 {name=MPO4 W=8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l32 sel=true lab=ib_cmpa}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l33 sel=true lab=pbias}
@@ -91,3 +91,57 @@ C {devices/lab_pin.sym} 500 400 0 0 {name=l49 sel=true lab=start}
 C {devices/lab_pin.sym} 540 430 0 0 {name=l50 sel=true lab=vss}
 C {devices/lab_pin.sym} 540 400 0 0 {name=l51 sel=true lab=vss}
 T {kicks PMOS gate low} 560 440 0 0 0.3 0.3 {}
+T {INTEGRATOR OTA CURRENT, THRESHOLD OVER A RESISTOR} -20 560 0 0 0.5 0.5 {}
+T {The integrator OTA's gain falls as its current rises, and the range ratio with it: a constant-gm current rises 1.8 times from ss_cold to ff_hot.} -20 600 0 0 0.3 0.3 {}
+T {An lvt threshold falls at ff and hot while n-diffusion rises with temperature, so V_GS / R falls at ff_hot and rises at ss_cold.} -20 620 0 0 0.3 0.3 {}
+T {Each integrator output takes 1.48 times V_GS / R less a quarter of the constant-gm current: 19.5 uA at tt, 13.3 uA at ff_hot, 24 uA at ss_cold.} -20 640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MPI3 W=8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l61 sel=true lab=vdd}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l62 sel=true lab=pint}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l63 sel=true lab=pint}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l64 sel=true lab=vdd}
+T {diode, carries V_GS(MI1) / RI} 40 740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 700 0 0 {name=MPI4 W=8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 670 0 0 {name=l65 sel=true lab=vdd}
+C {devices/lab_pin.sym} 240 700 0 0 {name=l66 sel=true lab=pint}
+C {devices/lab_pin.sym} 280 730 0 0 {name=l67 sel=true lab=follow}
+C {devices/lab_pin.sym} 280 700 0 0 {name=l68 sel=true lab=vdd}
+T {matches MPI3, feeds MI1} 300 740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MI2 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l69 sel=true lab=pint}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l70 sel=true lab=follow}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l71 sel=true lab=threshold}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l72 sel=true lab=vss}
+T {follower: RI sees V_GS(MI1);} 40 940 0 0 0.3 0.3 {}
+T {lvt, so MPI4 keeps 0.4 V at ss_cold and 1.62 V} 40 956 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 900 0 0 {name=MI1 W=160 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 870 0 0 {name=l73 sel=true lab=follow}
+C {devices/lab_pin.sym} 240 900 0 0 {name=l74 sel=true lab=threshold}
+C {devices/lab_pin.sym} 280 930 0 0 {name=l75 sel=true lab=vss}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l76 sel=true lab=vss}
+T {weak inversion, W/L 320: its V_GS} 300 940 0 0 0.3 0.3 {}
+T {falls 0.08 V at ff_hot against tt} 300 956 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_generic_nd.sym} 520 900 0 0 {name=RI W=1 L=215 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 870 0 0 {name=l77 sel=true lab=threshold}
+C {devices/lab_pin.sym} 520 930 0 0 {name=l78 sel=true lab=vss}
+C {devices/lab_pin.sym} 500 900 0 0 {name=l79 sel=true lab=vss}
+T {n-diffusion, +1.4e-3/K, about 26k} 560 940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 700 0 0 {name=MS4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 670 0 0 {name=l80 sel=true lab=vdd}
+C {devices/lab_pin.sym} 760 700 0 0 {name=l81 sel=true lab=pbias}
+C {devices/lab_pin.sym} 800 730 0 0 {name=l82 sel=true lab=follow}
+C {devices/lab_pin.sym} 800 700 0 0 {name=l83 sel=true lab=vdd}
+T {start-up: 0.3 uA from the constant-gm} 820 740 0 0 0.3 0.3 {}
+T {mirror lifts follow off its zero state} 820 756 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 900 0 0 {name=MNO2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 870 0 0 {name=l201 sel=true lab=ib_inta}
+C {devices/lab_pin.sym} 1020 900 0 0 {name=l202 sel=true lab=nbias}
+C {devices/lab_pin.sym} 1060 930 0 0 {name=l203 sel=true lab=vss}
+C {devices/lab_pin.sym} 1060 900 0 0 {name=l204 sel=true lab=vss}
+T {takes a quarter of MN1, 5 uA at tt} 1080 940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 900 0 0 {name=MNO3 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 870 0 0 {name=l205 sel=true lab=ib_intb}
+C {devices/lab_pin.sym} 1280 900 0 0 {name=l206 sel=true lab=nbias}
+C {devices/lab_pin.sym} 1320 930 0 0 {name=l207 sel=true lab=vss}
+C {devices/lab_pin.sym} 1320 900 0 0 {name=l208 sel=true lab=vss}
+T {takes a quarter of MN1, 5 uA at tt} 1340 940 0 0 0.3 0.3 {}

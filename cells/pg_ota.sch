@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {BIAS} 60 -420 0 0 0.4 0.4 {}
+T {currents below are for 20 uA at ib; pg_bias gives 19.5 uA at tt, 13.3 at ff_hot and 24 at ss_cold} 60 -380 0 0 0.2 0.2 {}
 T {FOLDED CASCODE} 820 -420 0 0 0.4 0.4 {}
 T {CMFB REFERENCE} 1740 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 140 -200 0 1 {name=M4 W=6 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

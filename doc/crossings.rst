@@ -14,11 +14,8 @@ W=400.
 
 Neither target has been rerun whole on the compact drawn core (circuit of
 commit d6ee7d2), so no figure here describes it except its subtraction
-bench, which the last section records. The nearest record of its range
-ratio is the one on its schematic with
-estimated wire loads at the layout's budget: 4.738 at ss_lowrc and 5.132
-at ff_highrc (doc/design_notes.rst, load equalisation), so
-crossings_range_gain_ratio stays pending.
+bench and its range bench with pg_bias's start-up, which the last two
+sections record; crossings_range_gain_ratio stays pending.
 
 The corners are:
 
@@ -312,3 +309,39 @@ subtraction --corner tt_cold_low,ss_lowrc,ff_hot_low,ff_highrc``,
      - 2.06 V
 
 Both ratio columns are held to 0.16 to 0.18.
+
+Range ratio and bias on the compact core
+----------------------------------------
+
+``signoff sim benches/crossings.toml range --corner
+ff_hot_low,tt_cold_low,ss_lowrc,ff_highrc`` and the same with ``startup``,
+2026-12-24, on the compact extracted core with the integrators' current
+from pg_bias's threshold loop less a quarter of its constant-gm current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Integrator current
+     - range_gain_ratio, core alone
+     - range_gain_ratio_pad
+   * - ff_hot_low
+     - 13.3 uA
+     - 4.746, missed
+     - 4.838
+   * - tt_cold_low
+     - 23.8 uA
+     - 4.847
+     - 4.902
+   * - ss_lowrc
+     - 29.2 uA
+     - 4.758, missed
+     - 4.587, missed
+   * - ff_highrc
+     - 10.8 uA
+     - 4.986
+     - 5.285, missed
+
+The core alone runs on an ideal 20 uA, so its column does not depend on
+pg_bias. Both rows are held to 4.8 to 5.2; crossings_range_gain_ratio stays
+pending.

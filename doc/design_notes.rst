@@ -344,14 +344,37 @@ Load equalisation from the circuit's own loads
    two ranges settle differently before int opens) and is not mended yet.
 
 Range ratio from the pad
-   Driven from the pad through pg_s2d on pg_bias's current, the extracted
-   core's range ratio at full scale reads 4.644 at ff_hot, 4.970 at tt and
-   5.110 at ss_cold (range bench, second part, sim 2026-12-24), against
-   4.859 to 4.926 on the ideal stand-in. pg_s2d's gain rises 2.7 % from 50
-   to 250 mV at ff_hot and falls 1.1 to 1.6 % at tt and ss_cold, and the
-   OTA's low-range DC gain halves on the 27 uA that pg_bias gives at
-   ff_hot. C_eq shifts all corners alike, so it cannot close a spread of
-   0.47; not mended yet (doc/attempts/range_gain_ratio_pad.rst).
+   Driven from the pad through pg_s2d on pg_bias's constant-gm current, the
+   extracted core's range ratio at full scale read 4.644 at ff_hot, 4.970 at
+   tt and 5.110 at ss_cold, a spread of 0.47 against the row's 0.4, where
+   the core alone on an ideal 20 uA read 4.859 to 4.926. Cause: the ratio
+   falls as the OTA's current rises (on an ideal current at ff_hot 5.03 at
+   10 uA, 4.83 at 14, 4.74 at 20, 4.64 at 27; the low range's DC gain
+   halves from 20 to 27 uA), and a constant-gm reference gives 15 uA at
+   ss_cold and 27 uA at ff_hot; pg_s2d's gain also rises 2.7 % from 50 to
+   250 mV at ff_hot and falls 1.1 to 1.6 % at tt and ss_cold. C_eq moves
+   every corner alike and cannot close such a spread. A flat 13 uA from a
+   V_GS / R loop on res_high_po put the ratio at 4.89 to 5.15 but took the
+   release common mode at tt from 89.6 to 105.4 mV, and 17 uA at tt from an
+   lvt threshold over n-diffusion took it to 94.5 mV and the offset bench's
+   release over 30 samples from 98.1 to 113.0 mV. Fix: each integrator's current is 1.48 times the V_GS / R
+   loop's (an lvt threshold in weak inversion over n-diffusion, falling at
+   ff and hot) less a quarter of the constant-gm current, so tt keeps its
+   current and ff_hot loses a third: 19.5 uA at tt, 13.3 at ff_hot, 24.0 at
+   ss_cold (startup bench, sim 2026-12-24). The ratio from the pad reads
+   4.850 (ff_hot), 4.975 (tt) and 4.980 (ss_cold) (range bench, sim
+   2026-12-24). At the crossings the integrators get 10.8 uA (ff_highrc) to
+   29.2 uA (ss_lowrc), where the constant-gm reference gives 17.4 to 26.0
+   uA (startup bench on benches/crossings.toml, 2026-12-24).
+
+Offset samples and the order of draws
+   The fixed seeds give each device its draw in netlist order, so a device
+   added to pg_bias hands every later device another draw. The 30-sample
+   offset sigma of the same constant-gm circuit read 14.64 mV (CI run of
+   commit 64a345b) and 19.68 mV with pg_bias's instance moved to the end of
+   pecgate; the present circuit reads 21.45 and 21.57 mV in the two orders
+   (offset bench, 2026-12-24). A change to the offset rows of less than a
+   third is not shown by one 30-sample run.
 
 Capacitor units
    Every capacitor in the core is the 50 fF cap_mim_m3_1 unit (4.85 um
@@ -503,10 +526,10 @@ Input stage
 
 Test charge
    The test charge enters the feedback taps through a 9 um by 9 um MIM
-   capacitor on each side, one driven by tp and its dummy at vss. It equals
-   a 10 mV pulse in the low range (about 23 mV at the latch input at tt), so
-   it is flagged there and, being a fifth of the smallest flagged pulse, not
-   flagged in the high range. A charge flagged in both ranges would need a
+   capacitor on each side, one driven by tp and its dummy at vss. It is
+   flagged in the low range and not in the high range, where the same
+   charge meets a threshold five times higher (channel bench, every
+   corner). A charge flagged in both ranges would need a
    capacitor five times larger on each tap node, which would put a pole near
    90 MHz into the input stage's feedback.
 

@@ -67,8 +67,8 @@ not built yet is on the pending list, signoff/pending.
      - Undefined reset state. A counter cleared to step 0 left A integrating
        its offset through reset.
      - degrades first frames
-     - In reset both paths hold int low and trk and rst high, and hit is
-       low until both paths have decided a whole window. The same reset
+     - In reset both paths hold int low and trk and rst high. The first
+       hit bit is path A's first window. The same reset
        state also sets the integrators' output common mode (design notes).
      - sequencer_reset row, channel window 0 (first crossing after release)
    * - R8
@@ -404,7 +404,9 @@ findings I1 to I3 are not taken up yet and their rows stay pending.
        commit 960e8c0) and C_eq at 70 units they read at least 89.9 deg
        and 100.4 deg over the three corners, against 88.3 and 100.5 deg
        with the old stand-ins (``signoff sim signoff/pecgate.toml
-       integrator_loop --corner tt,ss_cold,ff_hot``, 2026-12-23).
+       integrator_loop --corner tt,ss_cold,ff_hot``, 2026-12-23). The bench
+       now draws the OTA's current from pg_bias and reads at least 89.0
+       and 98.5 deg (same command, 2026-12-24).
      - integrator_dm_margin and integrator_cm_margin rows
    * - W11
      - Read and park gates reach only 1.70 to 1.81 V at ss_cold, so C_S0
@@ -413,3 +415,9 @@ findings I1 to I3 are not taken up yet and their rows stay pending.
      - Their bootstraps sit beside the hold switches (gate lines 13 to
        14 fF).
      - subtraction_ratio_strobe
+   * - W12
+     - From the pad the range ratio read 4.64 at ff_hot, where constant-gm
+       bias gives the OTA 27 uA and its gain falls.
+     - blocks range ratio
+     - pg_bias gives the OTAs 19.5 uA at tt, 13.3 at ff_hot.
+     - range_gain_ratio_pad

@@ -44,36 +44,37 @@ named "sim 24" are `signoff sim signoff/pecgate.toml BENCH --corner
 tt,ss_cold,ff_hot` on 2026-12-24 on these sources, and "sim 23" the same
 on 2026-12-23, for benches whose blocks have not changed since. "ci
 64a345b" is the whole sign-off in `bash .ci/run` on a fresh clone of commit
-64a345b with an empty HOME, on the same circuit and layout as these sources.
+64a345b with an empty HOME; the rows that cite it (the DAC and the logic)
+use no block that has changed since.
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
 | function_typical, both ranges | 0 cases missed | 0 and 0 | tt | extracted core | sim 24 |
 | function_corners, both ranges | 0 cases missed | 0 and 0 at every corner | all three | extracted core | sim 24 |
-| power | at most 12 mW at tt | 8.88 mW (6.00 at ss_cold, 13.2 at ff_hot) | tt | extracted core | sim 24 |
+| power | at most 12 mW at tt | 8.87 mW (7.51 at ss_cold, 10.58 at ff_hot) | tt | extracted core | sim 24 |
 | subtraction_ratio_strobe, at the latch strobe, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1659 to 0.1674 | all three | extracted core | sim 24 |
 | subtraction_ratio, settled 2 ns after the strobe, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1661 to 0.1674 | all three | extracted core | sim 24 |
 | range_gain_ratio, the core alone at the full scale of each range | 4.8 to 5.2 | 4.859 (ff_hot) to 4.926 (ss_cold) | all three | extracted core | sim 24 |
-| range_gain_ratio_pad, from the pad through pg_s2d at the full scale of each range | 4.8 to 5.2 | 4.644 (ff_hot), 4.970 (tt), 5.110 (ss_cold), not met | all three | extracted core | sim 24 |
-| inl_low, inl_high, from the pad | at most 2 % | at most 0.156 %, at most 1.01 % | all three | extracted core | sim 24 |
+| range_gain_ratio_pad, from the pad through pg_s2d at the full scale of each range | 4.8 to 5.2 | 4.850 (ff_hot), 4.975 (tt), 4.980 (ss_cold) | all three | extracted core | sim 24 |
+| inl_low, inl_high, from the pad | at most 2 % | at most 0.178 %, at most 1.41 % | all three | extracted core | sim 24 |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 4.0e-5 LSB, 0 | all three | schematic | ci 64a345b |
 | dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.058 LSB, 0 | tt, 30 samples | schematic | ci 64a345b |
-| offset_sigma | at most 3 mV | 14.64 mV, not met | tt, 30 samples | extracted core | ci 64a345b |
-| offset_path_difference | at most 5 mV at 3 sigma | 12.26 mV, not met | tt, 30 samples | extracted core | ci 64a345b |
-| offset_gain | within 10 % | 30.0 to 51.0 %, against the first drawn core's typical gain, not met | tt, 30 samples | extracted core | ci 64a345b |
-| integrator_release (offset bench) | at most 50 mV | 65.2 to 98.1 mV, not met | tt, 30 samples | extracted core | ci 64a345b |
-| noise (estimate) | at most 150 uV | 360.1 uV, not met | tt | extracted core | sim 24 |
-| reference_hold | at most 10 mV | 4.1 to 8.9 mV, worst at ss_cold | all three, both ranges | extracted core | sim 24 |
-| s2d_settling | at most 1.5 ns | 3.01 to 4.90 ns, not met | all three | schematic | sim 23 |
-| s2d_output_cm | at most 20 mV | 1.5 mV to 42.1 mV (ff_hot), not met | all three | schematic | sim 23 |
-| s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 69.2 and 49.9 deg | all three | schematic | sim 23 |
-| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 89.9 and 100.4 deg, the OTA with the compact core's extracted wiring as its loads | all three | schematic OTA, extracted wiring | sim 23 |
+| offset_sigma | at most 3 mV | 21.45 mV, not met; the 32 codes below zero (about 18 mV at tt) do not reach every chip's untrimmed offset | tt, 30 samples | extracted core | sim 24 |
+| offset_path_difference | at most 5 mV at 3 sigma | 14.89 mV, not met | tt, 30 samples | extracted core | sim 24 |
+| offset_gain | within 10 % | 4.0 to 47.1 %, against the first drawn core's typical gain, not met | tt, 30 samples | extracted core | sim 24 |
+| integrator_release (offset bench) | at most 50 mV | 76.5 to 102.4 mV, not met | tt, 30 samples | extracted core | sim 24 |
+| noise (estimate) | at most 150 uV | 360.5 uV, not met | tt | extracted core | sim 24 |
+| reference_hold | at most 10 mV | 4.0 to 9.1 mV, worst at ss_cold | all three, both ranges | extracted core | sim 24 |
+| s2d_settling | at most 1.5 ns | 3.01 to 4.90 ns, not met | all three | schematic | sim 24 |
+| s2d_output_cm | at most 20 mV | 1.5 mV to 42.1 mV (ff_hot), not met | all three | schematic | sim 24 |
+| s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 69.2 and 49.9 deg | all three | schematic | sim 24 |
+| integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 89.0 and 98.5 deg, the OTA on pg_bias's current with the compact core's extracted wiring as its loads | all three | schematic OTA, extracted wiring | sim 24 |
 | vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.0 and 90.1 deg | all three | schematic | sim 23 |
-| integrator_release_common, integrator_release_difference (reset_state) | at most 50 mV | 58.5 to 89.6 mV, not met; at most 5.7 mV | all three | extracted core | sim 24 |
-| integrator_release_common_mismatch, integrator_release_difference_mismatch (reset_state) | at most 50 mV | 74.9 to 100.7 mV, not met; at most 12.9 mV | tt, 30 samples | extracted core | ci 64a345b |
-| integrator_window_common (reset_state) | at most 20 mV | 62.1 to 95.0 mV, not met (20.8 to 29.9 on the schematic) | all three | extracted core | sim 24 |
-| integrator_window_memory (reset_state) | at most 1 % | 0.72 to 2.58 %, not met (0.05 to 0.12 % on the schematic) | all three | extracted core | sim 24 |
-| bias_startup | at most 2000 ns | worst 88.2 ns | all three | schematic | sim 23 |
+| integrator_release_common, integrator_release_difference (reset_state) | at most 50 mV | 61.5 to 90.7 mV, not met; at most 6.7 mV | all three | extracted core | sim 24 |
+| integrator_release_common_mismatch, integrator_release_difference_mismatch (reset_state) | at most 50 mV | 74.5 to 107.5 mV, not met; at most 15.3 mV | tt, 30 samples | extracted core | sim 24 |
+| integrator_window_common (reset_state) | at most 20 mV | 75.4 to 97.4 mV, not met (20.8 to 29.9 on the schematic, constant-gm current) | all three | extracted core | sim 24 |
+| integrator_window_memory (reset_state) | at most 1 % | 0.88 to 2.59 %, not met (0.05 to 0.12 % on the schematic, constant-gm current) | all three | extracted core | sim 24 |
+| bias_startup | at most 2000 ns | worst 350.2 ns (ss_cold) | all three | schematic | sim 24 |
 | injection_imbalance | at most 1 mV | 0.071 (tt) and 0.182 mV (ss_cold) | tt, ss_cold | extracted core | sim 24 |
 | subtraction_ratio_drawn, injection_imbalance_drawn | as above | 0.1661 to 0.1674 and at most 0.182 mV (0.081 mV at ff_hot), the same extracted core as the rows above | all three | drawn | signoff run, 2026-12-24 |
 | sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | ci 64a345b |
@@ -81,12 +82,13 @@ on 2026-12-23, for benches whose blocks have not changed since. "ci
 
 At tt in the low range the channel trimmed path A to code 39 and path B to
 40 and set code 40. It measured a 50 mV tail residue of +0.32 mV equivalent
-and a pile-up residue of 10.24 mV (sim 24). Everything that is not met or not
+and a pile-up residue of 10.20 mV (sim 24). Everything that is not met or not
 built yet is listed with its reason in `signoff/pending`, which `make
 signoff` prints first. The records outside CI, at the crossings and on
 five mismatch samples of the channel, are in `doc/crossings.rst`; they were
 made on the schematic core and on the first drawn core, and only the
-subtraction bench has been rerun on the compact core.
+subtraction and range benches and pg_bias's start-up have been rerun on
+the compact core.
 
 The plots in `doc/plots` come from `make plots` (tt, schematic) and `make
 layout-plot`. The first shows the pad signal, both latch inputs and hit over
@@ -144,11 +146,11 @@ over the 30-minute aim, 1942 s of it in the channel configuration's benches.
 | Pin | Direction | Function |
 |---|---|---|
 | in, inref | input | pad signal and its reference, each terminated in 100 ohm and 1 pF |
-| tp | input | test charge, equal to a 10 mV pulse in the low range, on each rising edge |
+| tp | input | test charge on each rising edge, flagged in the low range and not in the high range |
 | clk | input | 200 MHz clock |
 | rst_n | input | reset, active low, released to meet recovery to clk |
 | rng | input | 0: 0 to 50 mV, 1: 0 to 250 mV |
-| thr0..thr6 | input | threshold code, 32 is zero, about 0.55 mV equivalent a step in the low range |
+| thr0..thr6 | input | threshold code, 32 is zero, about 0.55 mV equivalent a step in the low range at tt |
 | hit | output | one bit per crossing |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -156,8 +158,8 @@ Counting the first rising clk edge that meets recovery after rst_n rises as
 edge 1, path A's first window opens on edge 10. Windows then alternate
 between the paths every 25 ns. A pulse belongs to a window if it starts in
 it, and the window's hit bit is valid from 17.5 ns after the window closes
-until the next bit is loaded 25 ns later. hit stays low until both paths have
-decided a whole window.
+until the next bit is loaded 25 ns later. The first hit bit is path A's first
+window.
 
 ## Repository
 
