@@ -342,6 +342,6 @@ from pg_bias's threshold loop less a quarter of its constant-gm current:
      - 4.986
      - 5.285, missed
 
-The core alone runs on an ideal 20 uA, so its column does not depend on
-pg_bias. Both rows are held to 4.8 to 5.2; crossings_range_gain_ratio stays
+The constant-gm reference gives 17.4 to 26.0 uA at these corners. The core
+alone runs on an ideal 20 uA, so its column does not depend on pg_bias. Both rows are held to 4.8 to 5.2; crossings_range_gain_ratio stays
 pending.

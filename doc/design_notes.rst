@@ -357,15 +357,14 @@ Range ratio from the pad
    V_GS / R loop on res_high_po put the ratio at 4.89 to 5.15 but took the
    release common mode at tt from 89.6 to 105.4 mV, and 17 uA at tt from an
    lvt threshold over n-diffusion took it to 94.5 mV and the offset bench's
-   release over 30 samples from 98.1 to 113.0 mV. Fix: each integrator's current is 1.48 times the V_GS / R
-   loop's (an lvt threshold in weak inversion over n-diffusion, falling at
-   ff and hot) less a quarter of the constant-gm current, so tt keeps its
-   current and ff_hot loses a third: 19.5 uA at tt, 13.3 at ff_hot, 24.0 at
-   ss_cold (startup bench, sim 2026-12-24). The ratio from the pad reads
-   4.850 (ff_hot), 4.975 (tt) and 4.980 (ss_cold) (range bench, sim
-   2026-12-24). At the crossings the integrators get 10.8 uA (ff_highrc) to
-   29.2 uA (ss_lowrc), where the constant-gm reference gives 17.4 to 26.0
-   uA (startup bench on benches/crossings.toml, 2026-12-24).
+   release over 30 samples from 98.1 to 113.0 mV. Fix: each integrator's
+   current is 1.48 times the V_GS / R loop's (an lvt threshold in weak
+   inversion over n-diffusion, falling at ff and hot) less a quarter of the
+   constant-gm current, so tt keeps its current and ff_hot loses a third:
+   19.5 uA at tt, 13.3 at ff_hot, 24.0 at ss_cold (startup bench, sim
+   2026-12-24). The ratio from the pad reads 4.850 (ff_hot), 4.975 (tt) and
+   4.980 (ss_cold) (range bench, sim 2026-12-24). The crossings, where the
+   current spreads wider, are in doc/crossings.rst.
 
 Offset samples and the order of draws
    The fixed seeds give each device its draw in netlist order, so a device
