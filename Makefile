@@ -12,7 +12,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 .PHONY: all netlists check-tools reset-test tcltest test signoff clean switch-table plots \
   channel crossings channel-mismatch layout layout-plot
 
-all: check-tools netlists build/pg_sequencer.spice build/layout/pg_integrator.gds
+all: check-tools netlists build/pg_sequencer.spice build/sequencer/cells.toml \
+  build/layout/pg_integrator.gds
 
 check-tools:
 	@for tool in xschem ngspice yosys iverilog tclsh signoff magic; do \
@@ -28,10 +29,14 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/cells -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
 
-# sequencer as sky130_fd_sc_hd transistors
+# sequencer as sky130_fd_sc_hd transistors, and the list of its kit cells that
+# signoff/pecgate.toml includes, so that the benches run them extracted
 build/pg_sequencer.spice: rtl/pg_sequencer.sv flow/synth_sequencer.tcl flow/spice_netlist.tcl
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/sequencer_synth.log -c flow/synth_sequencer.tcl
+	@grep -q '^name = "sky130_fd_sc_hd__' build/sequencer/cells.toml || { echo "error: no cell list"; exit 1; }
+
+build/sequencer/cells.toml: build/pg_sequencer.spice
 
 # the schematic core with estimated wire loads (benches/wire_loads_SET.spice)
 # added inside the cell, for what-if runs outside the netlist that LVS reads

@@ -10,8 +10,9 @@ Sequencer
 The sequencer counts the ten steps of a frame with a five-bit Johnson counter
 and a copy of it taken on the falling edge. Each phase is a product of
 literals of these registers, so only one input of any gate moves on an edge
-and no phase can glitch. Arming flags and window parities change on falling
-edges, when no step decode moves.
+and no phase can glitch. Arming flags, window parities and hit change on
+falling edges, when no step decode of the count moves, and read their step
+from the falling-edge copy.
 
 Reset and the first window
    rst_n clears every register asynchronously and holds both paths in reset
@@ -68,6 +69,23 @@ Liberty read before the check
    undriven, because the mapped cells were unknown modules without pin
    directions. The synthesis script reads the Liberty file with ``-lib``
    first.
+
+Falling-edge registers on half a period
+   hit, the arming flags and the window parities first read step decodes of
+   the count, which moves on rising edges, so each had half a clock period
+   after the count's clock-to-output. Path A's load of hit went from
+   count[2] through three cells in it: A's load select, the cmpa/cmpb mux
+   and the hold mux. With the kit cells simulated as their extracted
+   layouts, which every bench now does from the cell list that make writes,
+   at ss_cold hit kept path B's 1 wherever path A had to load a 0 after it
+   (windows 2, 26, 28 and 38), the trim set path A to code 50 and B to 38,
+   and 4 cases were missed in each range (``signoff sim signoff/pecgate.toml
+   channel --corner ss_cold``, 2026-12-24, previous sequencer). On the kit's
+   SPICE library, with no junction areas or wiring, the same path had
+   fitted. These registers now decode their step from late, which holds the
+   step before at their edge, so each has a whole period. The same run on
+   this sequencer decides every case at ss_cold in both ranges, at code 39
+   on both paths.
 
 Simulation
 ----------

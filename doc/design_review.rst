@@ -421,3 +421,10 @@ findings I1 to I3 are not taken up yet and their rows stay pending.
      - blocks range ratio
      - pg_bias gives the OTAs 19.5 uA at tt, 13.3 at ff_hot.
      - range_gain_ratio_pad
+   * - W13
+     - At ss_cold, on the kit cells' extracted layouts, hit kept path B's 1
+       over path A's 0: a falling-edge load decoded from the rising-edge
+       count.
+     - blocks function
+     - Falling-edge registers decode their step from late.
+     - function_corners

@@ -121,3 +121,32 @@ proc spice_netlist::write {json_text top subckts port_order} {
     lappend lines ".ends $top"
     return "[join $lines \n]\n"
 }
+
+# [[cell]] entries of a signoff configuration, one for each kit cell type that
+# module top uses, sorted: each is simulated as the kit's layout, extracted
+# with junction areas and wiring capacitance (parasitics "c"), and matched
+# against the kit's SPICE at schematic
+proc spice_netlist::cell_entries {json_text top schematic} {
+    if {[catch {::json::json2dict $json_text} design]} {
+        error "netlist is not valid JSON: $design"
+    }
+    if {![dict exists $design modules $top]} {
+        error "module $top not in the netlist"
+    }
+    set types {}
+    dict for {instance cell} [dict get $design modules $top cells] {
+        set type [dict get $cell type]
+        if {![regexp {^[A-Za-z0-9_]+$} $type]} {
+            error "cell type '$type' of $instance is not a kit cell name"
+        }
+        if {$type ni $types} {lappend types $type}
+    }
+    if {[llength $types] == 0} {
+        error "module $top has no cells"
+    }
+    set text ""
+    foreach type [lsort $types] {
+        append text "\n\[\[cell\]\]\nname = \"$type\"\nparasitics = \"c\"\nschematic = \"$schematic\"\n"
+    }
+    return $text
+}

@@ -1,4 +1,5 @@
-# Sequencer onto sky130_fd_sc_hd, written as a SPICE subcircuit of kit cells.
+# Sequencer onto sky130_fd_sc_hd, written as a SPICE subcircuit of kit cells,
+# with the list of those cells that the sign-off configuration includes.
 # Run from the project root: yosys -c flow/synth_sequencer.tcl
 
 yosys -import
@@ -39,4 +40,14 @@ set subckts [spice_netlist::read_subckts $library/spice/sky130_fd_sc_hd.spice]
 set handle [open build/pg_sequencer.spice w]
 puts $handle "* pg_sequencer mapped to sky130_fd_sc_hd; written by flow/synth_sequencer.tcl"
 puts -nonewline $handle [spice_netlist::write $json_text pg_sequencer $subckts $ports]
+close $handle
+
+# SIGNOFF CELLS
+# signoff/pecgate.toml includes this list, so that every bench runs each kit
+# cell as its extracted layout, with junction areas and internal wiring, which
+# the kit's SPICE library lacks
+set handle [open build/sequencer/cells.toml w]
+puts $handle "# kit cells of the mapped pg_sequencer; written by flow/synth_sequencer.tcl"
+puts -nonewline $handle [spice_netlist::cell_entries $json_text pg_sequencer \
+    {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}]
 close $handle

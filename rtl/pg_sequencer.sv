@@ -52,18 +52,28 @@ module pg_sequencer (
   end
 
   // STEP DECODES
-  logic step2, step3, step4, step7, step8, step9;
+  // The phase outputs decode count itself.
+  logic step4, step9;
 
-  assign step2 = count[1] && !count[2];
-  assign step3 = count[2] && !count[3];
   assign step4 = count[3] && !count[4];
-  assign step7 = count[2] && !count[1];
-  assign step8 = count[3] && !count[2];
   assign step9 = count[4] && !count[3];
 
+  // fallN is high when the next falling edge is the one inside step N. The
+  // registers on falling edges read it from late, which holds step N-1 there,
+  // so each decode and the logic after it have a whole clock period, where a
+  // decode of count would have half of one after count's clock-to-output.
+  logic fall2, fall3, fall4, fall7, fall8, fall9;
+
+  assign fall2 = late[0] && !late[1];   // step 1 is 00001
+  assign fall3 = late[1] && !late[2];   // step 2 is 00011
+  assign fall4 = late[2] && !late[3];   // step 3 is 00111
+  assign fall7 = late[1] && !late[0];   // step 6 is 11110
+  assign fall8 = late[2] && !late[1];   // step 7 is 11100
+  assign fall9 = late[3] && !late[2];   // step 8 is 11000
+
   // ARMING AND WINDOW PARITY
-  // Both flags and both parities change on falling edges, when no step
-  // decode moves. Path A leaves reset at 9.5 of the first frame and path B
+  // Both flags and both parities change on falling edges, when no decode
+  // of count moves. Path A leaves reset at 9.5 of the first frame and path B
   // at 4.5 of the second, so each path's first window is a whole one.
   logic armed_a, armed_b;
   logic track_odd_a, track_odd_b;
@@ -75,11 +85,11 @@ module pg_sequencer (
       track_odd_a <= 1'b0;
       track_odd_b <= 1'b0;
     end else begin
-      if (step9)            armed_a <= 1'b1;
-      if (step4 && armed_a) armed_b <= 1'b1;
+      if (fall9)            armed_a <= 1'b1;
+      if (fall4 && armed_a) armed_b <= 1'b1;
       // A's next window starts in the next frame, B's in this one
-      if (step7)            track_odd_a <= ~odd;
-      if (step2)            track_odd_b <= odd;
+      if (fall7)            track_odd_a <= ~odd;
+      if (fall2)            track_odd_b <= odd;
     end
   end
 
@@ -134,8 +144,8 @@ module pg_sequencer (
   // A's decision loads at 8.5 and B's at 3.5
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)                hit <= 1'b0;
-    else if (armed_a && step8) hit <= cmpa;
-    else if (armed_b && step3) hit <= cmpb;
+    else if (armed_a && fall8) hit <= cmpa;
+    else if (armed_b && fall3) hit <= cmpb;
   end
 
 endmodule

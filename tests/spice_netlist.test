@@ -69,4 +69,36 @@ test empty-library "a library with no .subckt fails" -body {
     spice_netlist::read_subckts $root/tests/cases/two_cells.json
 } -returnCodes error -match glob -result {no .subckt in *}
 
+# CELL LIST FOR THE SIGN-OFF CONFIGURATION
+test cell-entries "one entry a cell type, sorted, repeats dropped" -body {
+    spice_netlist::cell_entries $json chain kit.spice
+} -result {
+[[cell]]
+name = "sky130_fd_sc_hd__conb_1"
+parasitics = "c"
+schematic = "kit.spice"
+
+[[cell]]
+name = "sky130_fd_sc_hd__inv_1"
+parasitics = "c"
+schematic = "kit.spice"
+
+[[cell]]
+name = "sky130_fd_sc_hd__nand2_1"
+parasitics = "c"
+schematic = "kit.spice"
+}
+
+test cell-entries-garbled "a cut JSON file gives no cell list" -body {
+    spice_netlist::cell_entries [string range $json 0 200] chain kit.spice
+} -returnCodes error -match glob -result {netlist is not valid JSON*}
+
+test cell-entries-module "a wrong top gives no cell list" -body {
+    spice_netlist::cell_entries $json nothere kit.spice
+} -returnCodes error -result {module nothere not in the netlist}
+
+test cell-entries-name "a cell type that is no plain name fails" -body {
+    spice_netlist::cell_entries [string map {sky130_fd_sc_hd__inv_1 {$_NOT_}} $json] chain kit.spice
+} -returnCodes error -match glob -result {cell type '$_NOT_' of * is not a kit cell name}
+
 cleanupTests

@@ -29,7 +29,8 @@ pg_bias: ib_* currents          pg_vref: vcm, vlo, dac_top, dac_bot
 Each path's held C_S lands crossed on the other path's sum node, so it
 subtracts from the next decision. The sequencer derives every phase from the
 200 MHz clock on both edges and runs in each channel simulation as
-sky130_fd_sc_hd transistors.
+sky130_fd_sc_hd cells, each the kit's layout extracted with its junction
+areas and internal wiring.
 
 ## Results
 
@@ -37,21 +38,22 @@ Every row is judged in `signoff/pecgate.toml` with pg_integrator drawn and
 extracted with capacitances (its layout key), so every bench that holds
 pg_integrator simulates the extracted core at every corner; the other
 blocks are schematics with junction areas and estimated wire loads between
-blocks. The core is the compact drawing of layout/pg_integrator.tcl,
-57,425 um2 (goal 60,000 um2), on the circuit of commit d6ee7d2. Rows marked
-drawn come from `signoff/pg_integrator.toml`, the drawn core alone. Runs
-named "sim 24" are `signoff sim signoff/pecgate.toml BENCH --corner
-tt,ss_cold,ff_hot` on 2026-12-24 on these sources, and "sim 23" the same
-on 2026-12-23, for benches whose blocks have not changed since. "ci
-64a345b" is the whole sign-off in `bash .ci/run` on a fresh clone of commit
-64a345b with an empty HOME; the rows that cite it (the DAC and the logic)
-use no block that has changed since.
+blocks, and the sequencer's kit cells are their extracted layouts. The
+core is the compact drawing of layout/pg_integrator.tcl, 57,425 um2 (goal
+60,000 um2), on the circuit of commit d6ee7d2. Rows marked drawn come from
+`signoff/pg_integrator.toml`, the drawn core alone. Runs named "sim 24"
+are `signoff sim signoff/pecgate.toml BENCH --corner tt,ss_cold,ff_hot` on
+2026-12-24 on these sources, and "sim 23" the same on 2026-12-23, for
+benches whose blocks have not changed since. "ci 64a345b" is the whole
+sign-off in `bash .ci/run` on a fresh clone of commit 64a345b with an
+empty HOME; the rows that cite it (the DAC) use no block that has changed
+since.
 
 | Row | Limit | Figure | Corners | View | Run |
 |---|---|---|---|---|---|
 | function_typical, both ranges | 0 cases missed | 0 and 0 | tt | extracted core | sim 24 |
 | function_corners, both ranges | 0 cases missed | 0 and 0 at every corner | all three | extracted core | sim 24 |
-| power | at most 12 mW at tt | 8.87 mW (7.51 at ss_cold, 10.58 at ff_hot) | tt | extracted core | sim 24 |
+| power | at most 12 mW at tt | 8.97 mW (7.59 at ss_cold, 10.69 at ff_hot) | tt | extracted core | sim 24 |
 | subtraction_ratio_strobe, at the latch strobe, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1659 to 0.1674 | all three | extracted core | sim 24 |
 | subtraction_ratio, settled 2 ns after the strobe, worse of C_S0 and C_S1 | 0.16 to 0.18 | 0.1661 to 0.1674 | all three | extracted core | sim 24 |
 | range_gain_ratio, the core alone at the full scale of each range | 4.8 to 5.2 | 4.859 (ff_hot) to 4.926 (ss_cold) | all three | extracted core | sim 24 |
@@ -59,30 +61,30 @@ use no block that has changed since.
 | inl_low, inl_high, from the pad | at most 2 % | at most 0.178 %, at most 1.41 % | all three | extracted core | sim 24 |
 | dac_dnl, dac_monotonic | 0.5 LSB, 0 steps | at most 4.0e-5 LSB, 0 | all three | schematic | ci 64a345b |
 | dac_dnl_mismatch, dac_monotonic_mismatch | 0.5 LSB, 0 steps | at most 0.058 LSB, 0 | tt, 30 samples | schematic | ci 64a345b |
-| offset_sigma | at most 3 mV | 21.45 mV, not met; the 32 codes below zero (about 18 mV at tt) do not reach every chip's untrimmed offset | tt, 30 samples | extracted core | sim 24 |
-| offset_path_difference | at most 5 mV at 3 sigma | 14.89 mV, not met | tt, 30 samples | extracted core | sim 24 |
-| offset_gain | within 10 % | 4.0 to 47.1 %, against the first drawn core's typical gain, not met | tt, 30 samples | extracted core | sim 24 |
-| integrator_release (offset bench) | at most 50 mV | 76.5 to 102.4 mV, not met | tt, 30 samples | extracted core | sim 24 |
+| offset_sigma | at most 3 mV | 21.33 mV, not met; the 32 codes below zero (about 18 mV at tt) do not reach every chip's untrimmed offset | tt, 30 samples | extracted core | sim 24 |
+| offset_path_difference | at most 5 mV at 3 sigma | 14.79 mV, not met | tt, 30 samples | extracted core | sim 24 |
+| offset_gain | within 10 % | 8.4 to 45.6 %, against the first drawn core's typical gain, not met | tt, 30 samples | extracted core | sim 24 |
+| integrator_release (offset bench) | at most 50 mV | 40.0 to 61.9 mV, 13 of 30 over, not met | tt, 30 samples | extracted core | sim 24 |
 | noise (estimate) | at most 150 uV | 360.5 uV, not met | tt | extracted core | sim 24 |
-| reference_hold | at most 10 mV | 4.0 to 9.1 mV, worst at ss_cold | all three, both ranges | extracted core | sim 24 |
+| reference_hold | at most 10 mV | 4.1 to 9.7 mV, worst at ss_cold | all three, both ranges | extracted core | sim 24 |
 | s2d_settling | at most 1.5 ns | 3.01 to 4.90 ns, not met | all three | schematic | sim 24 |
 | s2d_output_cm | at most 20 mV | 1.5 mV to 42.1 mV (ff_hot), not met | all three | schematic | sim 24 |
 | s2d_dm_margin, s2d_cm_margin | 60 deg, 45 deg | at least 69.2 and 49.9 deg | all three | schematic | sim 24 |
 | integrator_dm_margin, integrator_cm_margin | 60 deg, 45 deg | at least 89.0 and 98.5 deg, the OTA on pg_bias's current with the compact core's extracted wiring as its loads | all three | schematic OTA, extracted wiring | sim 24 |
 | vcm_buffer_margin, vlo_buffer_margin | 45 deg | at least 87.0 and 90.1 deg | all three | schematic | sim 23 |
-| integrator_release_common, integrator_release_difference (reset_state) | at most 50 mV | 61.5 to 90.7 mV, not met; at most 6.7 mV | all three | extracted core | sim 24 |
-| integrator_release_common_mismatch, integrator_release_difference_mismatch (reset_state) | at most 50 mV | 74.5 to 107.5 mV, not met; at most 15.3 mV | tt, 30 samples | extracted core | sim 24 |
-| integrator_window_common (reset_state) | at most 20 mV | 75.4 to 97.4 mV, not met (20.8 to 29.9 on the schematic, constant-gm current) | all three | extracted core | sim 24 |
-| integrator_window_memory (reset_state) | at most 1 % | 0.88 to 2.59 %, not met (0.05 to 0.12 % on the schematic, constant-gm current) | all three | extracted core | sim 24 |
+| integrator_release_common, integrator_release_difference (reset_state) | at most 50 mV | 47.0 (tt) to 93.7 mV (ff_hot), not met; at most 7.7 mV | all three | extracted core | sim 24 |
+| integrator_release_common_mismatch, integrator_release_difference_mismatch (reset_state) | at most 50 mV | 34.5 to 59.9 mV, 11 of 30 over, not met; at most 9.0 mV | tt, 30 samples | extracted core | sim 24 |
+| integrator_window_common (reset_state) | at most 20 mV | 75.9 to 101.6 mV, not met (20.8 to 29.9 on the schematic, constant-gm current) | all three | extracted core | sim 24 |
+| integrator_window_memory (reset_state) | at most 1 % | 0.99 (ss_cold) to 1.99 %, not met (0.05 to 0.12 % on the schematic, constant-gm current) | all three | extracted core | sim 24 |
 | bias_startup | at most 2000 ns | worst 350.2 ns (ss_cold) | all three | schematic | sim 24 |
 | injection_imbalance | at most 1 mV | 0.071 (tt) and 0.182 mV (ss_cold) | tt, ss_cold | extracted core | sim 24 |
 | subtraction_ratio_drawn, injection_imbalance_drawn | as above | 0.1661 to 0.1674 and at most 0.182 mV (0.081 mV at ff_hot), the same extracted core as the rows above | all three | drawn | signoff run, 2026-12-24 |
-| sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | ci 64a345b |
+| sequencer_reset, first_window, handoff, reset_state | 0 | 0, 0, 0, 0 | logic | RTL and mapped cells | sim 24 |
 | model_agreement, sequencer_bench, flow rows | | not built yet | | | |
 
 At tt in the low range the channel trimmed path A to code 39 and path B to
-40 and set code 40. It measured a 50 mV tail residue of +0.32 mV equivalent
-and a pile-up residue of 10.20 mV (sim 24). Everything that is not met or not
+41 and set code 40. It measured a 50 mV tail residue of -0.03 mV equivalent
+and a pile-up residue of 10.13 mV (sim 24). Everything that is not met or not
 built yet is listed with its reason in `signoff/pending`, which `make
 signoff` prints first. The records outside CI, at the crossings and on
 five mismatch samples of the channel, are in `doc/crossings.rst`; they were
@@ -121,8 +123,9 @@ make test
 ```
 
 `make` alone netlists the xschem cells into `build/cells/`, maps the
-sequencer into `build/pg_sequencer.spice` and draws the core into
-`build/layout/`. A missing tool or PDK stops it with a message. `make
+sequencer into `build/pg_sequencer.spice`, lists its kit cells in
+`build/sequencer/cells.toml` for `signoff/pecgate.toml` to include, and
+draws the core into `build/layout/`. A missing tool or PDK stops it with a message. `make
 crossings` and `make channel-mismatch` run the records outside CI, and `make
 switch-table` regenerates `doc/switch_table.rst`.
 
