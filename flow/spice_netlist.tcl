@@ -73,17 +73,22 @@ proc spice_netlist::net {names bit} {
     return net$bit
 }
 
-# SPICE text of module top, its ports first as given in port_order
-proc spice_netlist::write {json_text top subckts port_order} {
-    variable supply_nets
-    variable output_pins
+# module top of a Yosys JSON netlist, as a dict
+proc spice_netlist::module {json_text top} {
     if {[catch {::json::json2dict $json_text} design]} {
         error "netlist is not valid JSON: $design"
     }
     if {![dict exists $design modules $top]} {
         error "module $top not in the netlist"
     }
-    set module [dict get $design modules $top]
+    return [dict get $design modules $top]
+}
+
+# SPICE text of module top, its ports first as given in port_order
+proc spice_netlist::write {json_text top subckts port_order} {
+    variable supply_nets
+    variable output_pins
+    set module [module $json_text $top]
     set names [bit_names $module]
     foreach port $port_order {
         if {$port ni {vdd vss} && ![dict exists $module ports $port]} {
@@ -127,14 +132,8 @@ proc spice_netlist::write {json_text top subckts port_order} {
 # with junction areas and wiring capacitance (parasitics "c"), and matched
 # against the kit's SPICE at schematic
 proc spice_netlist::cell_entries {json_text top schematic} {
-    if {[catch {::json::json2dict $json_text} design]} {
-        error "netlist is not valid JSON: $design"
-    }
-    if {![dict exists $design modules $top]} {
-        error "module $top not in the netlist"
-    }
     set types {}
-    dict for {instance cell} [dict get $design modules $top cells] {
+    dict for {instance cell} [dict get [module $json_text $top] cells] {
         set type [dict get $cell type]
         if {![regexp {^[A-Za-z0-9_]+$} $type]} {
             error "cell type '$type' of $instance is not a kit cell name"
