@@ -345,3 +345,42 @@ from pg_bias's threshold loop less a quarter of its constant-gm current:
 The constant-gm reference gives 17.4 to 26.0 uA at these corners. The core
 alone runs on an ideal 20 uA, so its column does not depend on pg_bias. Both rows are held to 4.8 to 5.2; crossings_range_gain_ratio stays
 pending.
+
+Sequencer on the extracted kit cells at two crossings
+-----------------------------------------------------
+
+``signoff sim benches/crossings.toml channel --corner ss_lowrc,ff_hot_low
+--at rng=0,1``, 2026-12-24, on the compact extracted core, with the
+sequencer's falling-edge registers decoding their step from late and its
+kit cells simulated as their extracted layouts. The slow crossing is the
+one whose logic is slowest and the fast one at low supply the least
+headroom. make crossings' block benches were not rerun for this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Cases missed
+     - Codes A, B, set
+     - Reference hold
+     - Power
+   * - ss_lowrc, low
+     - 0
+     - 44, 43, 44
+     - 8.70 mV
+     - 9.44 mW
+   * - ss_lowrc, high
+     - 0
+     - 48, 44, 46
+     - 8.84 mV
+     - 9.44 mW
+   * - ff_hot_low, low
+     - 0
+     - 40, 41, 41
+     - 5.45 mV
+     - 7.65 mW
+   * - ff_hot_low, high
+     - 0
+     - 41, 41, 41
+     - 5.31 mV
+     - 7.66 mW
